@@ -1,0 +1,89 @@
+amplifier open-loop testbench
+.include spice/amplifier.spice
+
+* SUPPLY AND BIAS
+Vdda vdda 0 {vdd}
+Vsense vdda vdda_amp 0
+Biref vdda iref I = 5u*(temper+273.15)/300.15
+Vref ref 0 0.4
+Rref ref inp 10
+Vfb fb_src 0 {vdd}
+Rfb fb_src fb 1k
+Rfbb fbb 0 1k
+Vxs xs_src 0 0.4
+Rxs xs_src xs 10k
+
+* DEVICE UNDER TEST
+Xamp inp sns xs out fb fbb iref vdda_amp 0 amplifier
+Cload out 0 50f
+
+* DC SERVO
+* Vshift sets OUT at 1.5 V. The inductor must stay huge, because at 1 Hz its reactance
+* loads OUT and has to sit well above the amplifier's output resistance.
+Vshift out out_shift 1.1
+Lservo out_shift sns 1e12
+Cservo sns drive 1
+Vdrive drive 0 dc 0 ac 1
+
+.option method=gear reltol=1e-4
+
+.control
+set noaskquit
+
+* OPERATING POINT
+op
+echo vout_op = $&v(out)
+echo vsns_op = $&v(sns)
+
+* OPEN-LOOP RESPONSE
+* Every measured figure starts at -1, so a .meas that fails shows up as -1.
+ac dec 20 1 1g
+let h = -v(out)/v(sns)
+let hdb = db(h)
+let hph = cph(h)*180/pi
+let a0_db = -1
+let ugf = -1
+let phu = -1
+meas ac a0_db find hdb at=1
+meas ac ugf when hdb=0
+meas ac phu find hph when hdb=0
+let ugf_mhz = -1
+let pm_deg = -1
+if ugf > 0
+  let ugf_mhz = ugf/1e6
+  let pm_deg = 180 + phu
+end
+echo a0_db = $&a0_db
+echo ugf_mhz = $&ugf_mhz
+echo pm_deg = $&pm_deg
+set a0_min = $&a0_db
+
+* NOISE
+noise v(out) vdrive lin 1 100k 100k
+setplot noise1
+let noise_in_nv = inoise_spectrum*1e9
+echo noise_in_nv = $&noise_in_nv
+
+* SUPPLY CURRENT
+tran 10n 3u
+let idd = -1
+meas tran idd avg i(vsense) from=1u to=3u
+let idd_amplifier_ua = idd*1e6
+echo idd_amplifier_ua = $&idd_amplifier_ua
+
+* GAIN OVER THE OUTPUT RANGE
+foreach vout 1.0 1.2 2.0 2.2
+  let shift = $vout - 0.4
+  alter vshift dc = $&shift
+  ac dec 10 1 10
+  let hlow = db(-v(out)/v(sns))
+  let a0_here = -1
+  meas ac a0_here find hlow at=1
+  if a0_here < $a0_min
+    set a0_min = $&a0_here
+  end
+  echo a0 at vout $vout: $&a0_here dB
+end
+echo a0_min_db = $a0_min
+.endc
+.end

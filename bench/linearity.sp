@@ -1,0 +1,153 @@
+Linearity: CDS transfer curve over the gate window, sampled by the real switch sequence
+.include spice/pixel_switches.spice
+.include spice/level_shifter.spice
+.include spice/conveyor.spice
+.include spice/amplifier.spice
+.include spice/sampler.spice
+.include spice/pixel.spice
+.include spice/array.spice
+.include spice/column.spice
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+
+.include bench/lib/supplies.spice
+.include bench/lib/reset_idle.spice
+.include bench/lib/select_static.spice
+.include bench/lib/column_instance.spice
+
+* GATE STAIRCASE
+* The reset level (top of the window) first, then 21 levels from the top down, 1.2 us each with
+* 10 ns edges. Every pixel gate follows, only the selected row counts.
+Vpd pd_src 0 pwl(
++ 0 {vt_mrd + 1.47}
++ 3.400u {vt_mrd + 1.47 - 0.00}
++ 3.410u {vt_mrd + 1.47 - 0.05}
++ 4.600u {vt_mrd + 1.47 - 0.05}
++ 4.610u {vt_mrd + 1.47 - 0.10}
++ 5.800u {vt_mrd + 1.47 - 0.10}
++ 5.810u {vt_mrd + 1.47 - 0.15}
++ 7.000u {vt_mrd + 1.47 - 0.15}
++ 7.010u {vt_mrd + 1.47 - 0.20}
++ 8.200u {vt_mrd + 1.47 - 0.20}
++ 8.210u {vt_mrd + 1.47 - 0.25}
++ 9.400u {vt_mrd + 1.47 - 0.25}
++ 9.410u {vt_mrd + 1.47 - 0.30}
++ 10.600u {vt_mrd + 1.47 - 0.30}
++ 10.610u {vt_mrd + 1.47 - 0.35}
++ 11.800u {vt_mrd + 1.47 - 0.35}
++ 11.810u {vt_mrd + 1.47 - 0.40}
++ 13.000u {vt_mrd + 1.47 - 0.40}
++ 13.010u {vt_mrd + 1.47 - 0.45}
++ 14.200u {vt_mrd + 1.47 - 0.45}
++ 14.210u {vt_mrd + 1.47 - 0.50}
++ 15.400u {vt_mrd + 1.47 - 0.50}
++ 15.410u {vt_mrd + 1.47 - 0.55}
++ 16.600u {vt_mrd + 1.47 - 0.55}
++ 16.610u {vt_mrd + 1.47 - 0.60}
++ 17.800u {vt_mrd + 1.47 - 0.60}
++ 17.810u {vt_mrd + 1.47 - 0.65}
++ 19.000u {vt_mrd + 1.47 - 0.65}
++ 19.010u {vt_mrd + 1.47 - 0.70}
++ 20.200u {vt_mrd + 1.47 - 0.70}
++ 20.210u {vt_mrd + 1.47 - 0.75}
++ 21.400u {vt_mrd + 1.47 - 0.75}
++ 21.410u {vt_mrd + 1.47 - 0.80}
++ 22.600u {vt_mrd + 1.47 - 0.80}
++ 22.610u {vt_mrd + 1.47 - 0.85}
++ 23.800u {vt_mrd + 1.47 - 0.85}
++ 23.810u {vt_mrd + 1.47 - 0.90}
++ 25.000u {vt_mrd + 1.47 - 0.90}
++ 25.010u {vt_mrd + 1.47 - 0.95}
++ 26.200u {vt_mrd + 1.47 - 0.95}
++ 26.210u {vt_mrd + 1.47 - 1.00}
++ )
+Rpd0 pd_src pd0 1k
+Rpd1 pd_src pd1 1k
+Rpd2 pd_src pd2 1k
+Rpd3 pd_src pd3 1k
+Rpd4 pd_src pd4 1k
+Rpd5 pd_src pd5 1k
+Rpd6 pd_src pd6 1k
+Rpd7 pd_src pd7 1k
+Rpd8 pd_src pd8 1k
+Rpd9 pd_src pd9 1k
+Rpd10 pd_src pd10 1k
+Rpd11 pd_src pd11 1k
+Rpd12 pd_src pd12 1k
+Rpd13 pd_src pd13 1k
+Rpd14 pd_src pd14 1k
+Rpd15 pd_src pd15 1k
+
+* MODE
+Vfb fb_src 0 {vddl}
+Rfb fb_src fb 1k
+
+* SAMPLER SEQUENCE
+* Reset sample: tracks from the start, bottom plate opens at 2.0 us, top gate at 2.05 us.
+* Signal sample: tracks from the start of each level, bottom plate opens 1.0 us in, top gate 50 ns
+* later, bottom plate back on VCM at 1.1 us, value read at 1.15 us.
+Vshrt shrt_src 0 pwl(0 {vddl} 2.05u {vddl} 2.052u 0)
+Rshrt shrt_src shrt 1k
+Vshrb shrb_src 0 pwl(0 {vddl} 2u {vddl} 2.002u 0 2.1u 0 2.102u {vddl})
+Rshrb shrb_src shrb 1k
+Vshst shst_src 0 pulse(0 {vddl} 2.2u 2n 2n 1.048u 1.2u)
+Rshst shst_src shst 1k
+Vshsb shsb_src 0 pulse({vddl} 0 3.2u 2n 2n 0.098u 1.2u)
+Rshsb shsb_src shsb 1k
+
+.param row=0
+
+.control
+set wr_singlescale
+set wr_vecnames
+* THRESHOLD AND LINE HOLD
+* V_T of the replica by maximum-gm extrapolation at 50 mV less half the drain voltage. Below 27 C
+* the kit's wire would be lighter than the specification's line, so line_hold lifts it back.
+dc vrepg 0.3 1.5 0.01
+let idrep = -i(vrepd)
+let gmrep = deriv(idrep)
+let gmmax = vecmax(gmrep)
+let vt = 0
+let k = 0
+while k < length(gmrep)
+  if gmrep[k] >= gmmax
+    let vt = v(repg)[k] - idrep[k]/gmrep[k] - 0.025
+  end
+  let k = k + 1
+end
+let hold = 1
+if $temp < 27
+  let hold = 1/(1 + 0.00353*($temp - 27))
+end
+alterparam vt_mrd = $&vt
+alterparam line_hold = $&hold
+reset
+set vt = "$&vt"
+set hold = "$&hold"
+echo "vt_mrd_v = $vt"
+
+* STAIRCASE
+tran 2n 27.4u 0 10n
+let level = 0
+let vpd = vector(21)
+let cds = vector(21)
+while level < 21
+  let at = 2.2u + level*1.2u + 1.15u
+  meas tran vpd_at find v(pd_src) at=$&at
+  meas tran outr_at find v(outr) at=$&at
+  meas tran outs_at find v(outs) at=$&at
+  let vpd[level] = vpd_at
+  let cds[level] = outr_at - outs_at
+  let level = level + 1
+end
+set transient = $curplot
+
+setplot new
+let level = vector(21)
+let vpd = {$transient}.vpd
+let cds = {$transient}.cds
+wrdata linearity.txt vpd cds
+.endc
+.end

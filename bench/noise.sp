@@ -1,0 +1,126 @@
+Noise: gate-referred read noise after CDS, estimated from .noise at the signal sample
+.include spice/pixel_switches.spice
+.include spice/level_shifter.spice
+.include spice/conveyor.spice
+.include spice/amplifier.spice
+.include spice/sampler.spice
+.include spice/pixel.spice
+.include spice/array.spice
+.include spice/column.spice
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+
+.include bench/lib/supplies.spice
+.include bench/lib/reset_idle.spice
+.include bench/lib/select_static.spice
+.include bench/lib/mode_static.spice
+
+* PIXEL GATES
+* Every gate is held directly by one noiseless bench source, as a photodiode node in hold.
+Vpd pd 0 dc {vt_mrd + 0.47 + gate} ac 1
+
+* COLUMN UNDER TEST
+XDUT vdda vddl 0 vref vrst vcm irefc irefa
++ rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
++ sel0 sel1 sel2 sel3 sel4 sel5 sel6 sel7 sel8 sel9 sel10 sel11 sel12 sel13 sel14 sel15
++ fb shrb shrt shsb shst
++ pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd pd
++ outr outs column
+
+.param gate=0.5 row=15
+
+.control
+set wr_singlescale
+set wr_vecnames
+* THRESHOLD AND LINE HOLD
+* V_T of the replica by maximum-gm extrapolation at 50 mV less half the drain voltage. Below 27 C
+* the kit's wire would be lighter than the specification's line, so line_hold lifts it back.
+dc vrepg 0.3 1.5 0.01
+let idrep = -i(vrepd)
+let gmrep = deriv(idrep)
+let gmmax = vecmax(gmrep)
+let vt = 0
+let k = 0
+while k < length(gmrep)
+  if gmrep[k] >= gmmax
+    let vt = v(repg)[k] - idrep[k]/gmrep[k] - 0.025
+  end
+  let k = k + 1
+end
+let hold = 1
+if $temp < 27
+  let hold = 1/(1 + 0.00353*($temp - 27))
+end
+alterparam vt_mrd = $&vt
+alterparam line_hold = $&hold
+reset
+set vt = "$&vt"
+set hold = "$&hold"
+echo "vt_mrd_v = $vt"
+
+* SWITCH STATES ASSUMED
+* Signal sample tracking, reset sample holding, reset transistor off, row selected.
+op
+let vh = v(vdda)
+set vh = "$&vh"
+let states_ok = 1
+if v(xdut.shsth) < 0.9*$vh
+  let states_ok = 0
+end
+if v(xdut.shsbh) < 0.9*$vh
+  let states_ok = 0
+end
+if v(xdut.shrth) > 0.1*$vh
+  let states_ok = 0
+end
+if v(xdut.rstb15) < 0.9*$vh
+  let states_ok = 0
+end
+if v(xdut.selh15) < 0.9*$vh
+  let states_ok = 0
+end
+if v(xdut.fbh) < 0.9*$vh
+  let states_ok = 0
+end
+if states_ok = 0
+  echo "error: switch states differ from those the noise estimate assumes"
+  quit 1
+end
+echo "switch_states_ok = 1"
+
+* TRACKING NOISE AT THE SIGNAL SAMPLE
+noise v(outs) vpd dec 20 1 1g
+setplot noise1
+let psd = onoise_spectrum^2
+let gain = onoise_spectrum[0]/inoise_spectrum[0]
+set gain = "$&gain"
+wrdata noise_track.txt psd
+
+* HELD WINDOW
+* Bottom plate open, top gate still closed.
+alter @vshsb[dc] = 0
+op
+if v(xdut.shsbh) > 0.1*$vh
+  echo "error: bottom plate switch did not open for the held window"
+  quit 1
+end
+noise v(outs) vpd dec 20 1 1g
+setplot noise3
+let psd = onoise_spectrum^2
+wrdata noise_window.txt psd
+
+* CDS TIMING
+* Samples 2.8 us apart, and the held window of one 50 ns clock between a bottom plate opening and its
+* top gate opening. share is C_load / (C_sample + C_load) for the 198 fF load and the 1.02 pF sample
+* cap, the part of a step in that window that stays on the held plate.
+setplot new
+let index = vector(1)
+let gain = $gain
+let dt = 2.8e-6
+let tw = 50e-9
+let share = 0.163
+wrdata noise_params.txt gain dt tw share
+.endc
+.end

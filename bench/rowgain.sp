@@ -1,0 +1,92 @@
+Row gain: DC gain at Z of rows 0 and 15 with both lines scaled
+.include spice/pixel_switches.spice
+.include spice/level_shifter.spice
+.include spice/conveyor.spice
+.include spice/amplifier.spice
+.include spice/sampler.spice
+.include spice/pixel.spice
+.include spice/array.spice
+.include spice/column.spice
+
+* SUPPLIES
+Vdda vdda 0 {vdd}
+Vddl vddl 0 {vddl}
+
+.include bench/lib/supplies.spice
+.include bench/lib/reset_idle.spice
+.include bench/lib/select_static.spice
+.include bench/lib/mode_static.spice
+.include bench/lib/pd_static.spice
+.include bench/lib/column_instance.spice
+
+.param row=0
+
+* LINE PROBE
+Vlineprobe line_probe 0 {line_scale*line_hold}
+
+
+.control
+set wr_singlescale
+set wr_vecnames
+* THRESHOLD AND LINE HOLD
+* V_T of the replica by maximum-gm extrapolation at 50 mV less half the drain voltage. Below 27 C
+* the kit's wire would be lighter than the specification's line, so line_hold lifts it back.
+dc vrepg 0.3 1.5 0.01
+let idrep = -i(vrepd)
+let gmrep = deriv(idrep)
+let gmmax = vecmax(gmrep)
+let vt = 0
+let k = 0
+while k < length(gmrep)
+  if gmrep[k] >= gmmax
+    let vt = v(repg)[k] - idrep[k]/gmrep[k] - 0.025
+  end
+  let k = k + 1
+end
+let hold = 1
+if $temp < 27
+  let hold = 1/(1 + 0.00353*($temp - 27))
+end
+alterparam vt_mrd = $&vt
+alterparam line_hold = $&hold
+reset
+set vt = "$&vt"
+set hold = "$&hold"
+echo "vt_mrd_v = $vt"
+
+* WINDOW
+op
+let vl = v(vddl)
+set vl = "$&vl"
+let vlo = $vt + 0.47
+let vhi = $vt + 1.47
+set vlo = "$&vlo"
+set vhi = "$&vhi"
+
+* ROW 0
+alter @vsel0[dc] = $vl
+alter @vsel15[dc] = 0
+dc vpd $vlo $vhi 0.05
+let z0 = v(xdut.z)
+set plot0 = $curplot
+
+* ROW 15
+alter @vsel0[dc] = 0
+alter @vsel15[dc] = $vl
+dc vpd $vlo $vhi 0.05
+let z15 = v(xdut.z)
+set plot15 = $curplot
+
+let line = 4*v(line_probe)[0]*(1 + 0.00353*($temp - 27))
+set line = "$&line"
+
+setplot new
+let vpd = {$plot0}.v(pd_src)
+let z0 = {$plot0}.z0
+let z15 = {$plot15}.z15
+wrdata rowgain.txt vpd z0 z15
+
+* LINE USED
+echo "line_kohm = $line"
+.endc
+.end

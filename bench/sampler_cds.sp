@@ -1,0 +1,126 @@
+* sampler CDS bench
+.include spice/sampler.spice
+
+* SUPPLY AND REFERENCE
+VDDA vdda 0 {vdd}
+VCM vcm_src 0 0.6
+RCM vcm_src vcm 2k
+
+* CONVEYOR OUTPUT
+* Six current levels, one per 5 us frame, stepping 200 ns into the frame.
+IZ 0 z PWL(0 1.5u 0.2u 1.5u 0.205u 1.5u
++ 5.2u 1.5u 5.205u 4.1u
++ 10.2u 4.1u 10.205u 6.7u
++ 15.2u 6.7u 15.205u 9.3u
++ 20.2u 9.3u 20.205u 11.9u
++ 25.2u 11.9u 25.205u 14.5u)
+CZ z 0 50f
+
+* SWITCH DRIVES
+* Reset tracks from the frame start, signal from 2.4 us, each sampled bottom plate first.
+VSHRT shrt_src 0 PULSE({vdd} 0 2.25u 3n 3n 2.747u 5u)
+VSHRTB shrtb_src 0 PULSE(0 {vdd} 2.25u 3n 3n 2.747u 5u)
+VSHRB shrb_src 0 PULSE({vdd} 0 2.2u 3n 3n 97n 5u)
+VSHST shst_src 0 PULSE(0 {vdd} 2.4u 3n 3n 2.047u 5u)
+VSHSTB shstb_src 0 PULSE({vdd} 0 2.4u 3n 3n 2.047u 5u)
+VSHSB shsb_src 0 PULSE({vdd} 0 4.4u 3n 3n 97n 5u)
+RSHRT shrt_src shrt 1k
+RSHRTB shrtb_src shrtb 1k
+RSHRB shrb_src shrb 1k
+RSHST shst_src shst 1k
+RSHSTB shstb_src shstb 1k
+RSHSB shsb_src shsb 1k
+
+* DEVICE UNDER TEST
+XDUT z outr outs shrt shrtb shrb shst shstb shsb vcm vdda 0 sampler
+XLR outr 0 cap_cmim w=11.55u l=11.55u ; 200f next stage
+XLS outs 0 cap_cmim w=11.55u l=11.55u
+
+.option method=gear reltol=1e-4
+.control
+tran 1n 30u 0 5n
+
+let levels = 6
+let frame = 5u
+let zr = vector(6)
+let zs = vector(6)
+let hr = vector(6)
+let hs = vector(6)
+let failed = 0
+
+* HELD VALUES
+let k = 0
+while k < levels
+  let tz = k*frame + 2.19u
+  let th = k*frame + 4.9u
+  let probe = -99
+  meas tran probe find v(z) at=$&tz
+  let zr[k] = probe
+  if probe < -90
+    let failed = failed + 1
+  end
+  let tz = k*frame + 4.39u
+  let probe = -99
+  meas tran probe find v(z) at=$&tz
+  let zs[k] = probe
+  if probe < -90
+    let failed = failed + 1
+  end
+  let probe = -99
+  meas tran probe find v(outr) at=$&th
+  let hr[k] = probe
+  if probe < -90
+    let failed = failed + 1
+  end
+  let probe = -99
+  meas tran probe find v(outs) at=$&th
+  let hs[k] = probe
+  if probe < -90
+    let failed = failed + 1
+  end
+  let zr_k = zr[k]
+  let hr_k = hr[k]
+  let zs_k = zs[k]
+  let hs_k = hs[k]
+  echo "level $&k z_reset $&zr_k held_reset $&hr_k z_signal $&zs_k held_signal $&hs_k"
+  let k = k + 1
+end
+
+* TIME CONSTANT
+* Taken on the 6.7u to 9.3u step at 15.2 us, reset cap tracking, from the 20% and 80% crossings.
+let v0 = -99
+let v1 = -99
+meas tran v0 find v(z) at=15.19u
+meas tran v1 find v(z) at=17.19u
+let v20 = v0 + 0.2*(v1 - v0)
+let v80 = v0 + 0.8*(v1 - v0)
+let t20 = -99
+let t80 = -99
+meas tran t20 when v(z)=$&v20 rise=1 from=15.2u
+meas tran t80 when v(z)=$&v80 rise=1 from=15.2u
+if t20 < 0
+  let failed = failed + 1
+end
+if t80 < 0
+  let failed = failed + 1
+end
+let tau_ns = (t80 - t20)/ln(4)*1e9
+
+* ERROR AND LINEARITY
+let held_error_mv = 1e3*max(vecmax(abs(hr - zr)), vecmax(abs(hs - zs)))
+let slope_r = (mean(zr*hr) - mean(zr)*mean(hr))/(mean(zr*zr) - mean(zr)^2)
+let offset_r = mean(hr) - slope_r*mean(zr)
+let slope_s = (mean(zs*hs) - mean(zs)*mean(hs))/(mean(zs*zs) - mean(zs)^2)
+let offset_s = mean(hs) - slope_s*mean(zs)
+let inl_r = vecmax(abs(hr - slope_r*zr - offset_r))
+let inl_s = vecmax(abs(hs - slope_s*zs - offset_s))
+let inl_sampler_pct = 100*max(inl_r, inl_s)/1.3
+
+echo "gain_r = $&slope_r"
+echo "gain_s = $&slope_s"
+echo "meas_failed = $&failed"
+echo "tau_ns = $&tau_ns"
+echo "held_error_mv = $&held_error_mv"
+echo "inl_sampler_pct = $&inl_sampler_pct"
+.endc
+.end

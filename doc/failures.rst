@@ -1,0 +1,121 @@
+Design failures
+===============
+
+Each entry is a failure met while building the column, with its cause and the fix. Figures are
+from the schematic, at the corner named, in the block or column bench named.
+
+Conveyor
+--------
+
+PMOS reference too weak
+   At 2/50 the follower's current-source reference needed 2.7 V of Vsg and the source left
+   saturation. The hv PMOS has about a third of the NMOS current factor. We resized the pair to
+   12/25 and 5/25.
+
+Mirror device mis-scaled
+   The first 6/18 mirror needed 2.6 V of Vsg at 15 uA. Device characterisation caught it before the
+   block bench did. The mirror is now 18/6.
+
+Cascode bias did not track temperature
+   A triode-replica cascode bias moved the input cascode's margin from +0.27 V at ss_cold to
+   -0.12 V at ss_hot at the bottom of the window. Two diode replicas (the cascode replica with its
+   bulk on its source) replaced it.
+
+Fixed cascode bias leaves little room over 1.5 to 15 uA
+   The two cascode margins add up to about 0.18 V at tt, so the input mirror has 0.078 V at 15 uA
+   (tt, beyond its window) and the input cascode 0.064 V at 1.4 uA (ss_hot). Open: a cascode bias
+   that follows the signal current would remove it.
+
+X impedance limited by the follower's gain
+   With a 1 um follower the flipped follower gave 0.76 kohm at DC. L = 3 um brought it to 0.32 kohm.
+
+Y too low at ff_cold
+   A weak-inversion follower left Y at 1.16 V with X at 0.4 V. A 2/3 follower in moderate inversion
+   keeps Y at 1.30 V or more, and costs X impedance at 3 MHz (0.84 to 1.09 kohm at tt).
+
+Ringing with an ideal load at X
+   With only a current source on X the local loop rang near 150 MHz (Q about 3). A 10 kohm rppd and
+   0.5 pF MIM snubber on X damps it. With the column line on X there is no ringing either way.
+
+X bias sink instead of local feedback
+   A plain follower needs about 20 uA through X to reach 1.5 kohm at 3 MHz (U_T / I at 85 C), and a
+   sink of that size at 0.3 V of headroom would take most of the noise budget. We used a flipped
+   voltage follower with a 2.2 uA sink. Its X impedance at 3 MHz is 1.09 kohm at tt and 1.27 kohm at
+   ss_hot (conveyor_zx).
+
+Read noise over the limit through the X node
+   The noise bench gives 818 to 999 uV at tt against 450 uV. The conveyor's white noise at Z is on
+   plan (about 160 nV/rtHz at the gate), but above the loop's unity-gain frequency nothing holds X,
+   and the follower's voltage noise (with its current source's noise over its gm) drives the 6 pF of
+   column and sense line. The shunt supplies that charging current and the mirror copies it to Z. It
+   rises with frequency and is flat after the sampler's pole, so most of the sampled noise lies
+   between 1 and 10 MHz, and the held window sees even more of it. Open: the follower needs about
+   four times its gm (about 8 uA in weak inversion) to bring its voltage noise near 7 nV/rtHz.
+
+Amplifier
+---------
+
+PMOS mirror in triode at tt
+   The mirror had 0.25 V across it against 0.35 V needed, because the cascode bias diode (1u/2u) was
+   too strong. A 1u/5.5u diode and a 6u/4u mirror fixed it.
+
+Noise 20.8 nV/rtHz at tt
+   The 10u/3u folding sinks at 0.26 V of overdrive had 71 uS of gm and were as noisy as the input
+   pair. Sinks of 3u/6u at about 0.7 V of overdrive, with the folding nodes raised to about 0.7 V,
+   brought the input noise to 16.7 nV/rtHz.
+
+Input pair in triode at ss_hot
+   The pair had 0.09 V across it and the gain fell to 57.5 dB (37 dB at the edge of the output
+   range). The long NMOS bias diode's overdrive grows with temperature and the PTAT current, which
+   lifts the folding nodes while the pair's threshold drops. The pair's bulk now sits on VDDA, which
+   lifts the tail by about 0.6 V, and ss_hot gives 87.4 dB (65.5 dB at OUT = 1.0 V).
+
+Compensation capacitor of 22 pF
+   The 20 nV/rtHz input noise asks for about 150 uS of input gm, and a 1 MHz unity-gain frequency
+   then needs 22 pF (a 122 um square of MIM). It fits the budgets but not a narrow column pitch.
+
+Sampler and level shifter
+-------------------------
+
+Sampler time constant too high
+   The first 26.5 um caps gave 145.5 ns at tt, because the rppd's and the switches' junction
+   capacitance at Z was underestimated. 26.1 um caps give 142.2 ns.
+
+Sampler time constant at ss_hot
+   It reads 173.5 ns at ss_hot against 168.8 ns at ss_cold, because the rppd rises about 1.1% at
+   85 C. The 170 ns planning value was set at ss_cold. The settling row covers the effect at every
+   corner.
+
+Level shifter did not switch at ss_cold
+   With VDDL at 1.08 V into VDDA at 3.6 V, 0.6 um pull-downs lost to the cross-coupled PMOS at
+   0.23 V of overdrive. 2 um pull-downs flip in 3.5 ns there.
+
+Column and benches
+------------------
+
+Operating point failed with a held sample
+   A held top plate has no DC path, so every operating point fell back to a transient one, which can
+   leave a level shifter in the wrong state. The benches shunt every node with 1 Tohm
+   (``rshunt``), which moves a held sample by a few uV over a row.
+
+Sequencer co-simulation hung at its first output change
+   Icarus under d_cosim passes at most 32 bits through one port, and the 38 sequencer outputs in one
+   vector stalled the transient. The co-simulation wrapper now has one input vector and two output
+   vectors (rows and control).
+
+Readout deck could not find the threshold
+   d_cosim's simulator runs one analysis a load, so the maximum-gm sweep on the replica and the
+   parameter reload that the other benches do before their analysis killed the sequencer. The
+   readout deck holds its replica at the tt threshold current with a servo instead, and lifts the
+   line segments by ``alter``.
+
+Rows read at different times differed by 5.5%
+   The first readout reset both rows together and read them 5.4 us apart, and the kit's diode
+   model, which stands in for the photodiode, leaks about 0.15 nA at 1.8 V. The later row lost
+   14 mV more, and the match was 5.45% at tt. The bench now resets and reads row 15 exactly 5.4 us
+   after row 0, so both rows integrate the same dark current.
+
+Plain conveyor row gain
+   With the planted fault that takes the amplifier's sense input from X, the loop holds X instead of
+   the drain, and the row gain difference at tt with the line raised 25% is 11.6%. With the sense
+   line it is 0.019%.

@@ -1,0 +1,116 @@
+// Row sequencer of the pixel column readout, one command at a time at 20 MHz.
+module sequencer (
+    input  logic        clk,
+    input  logic        rst_n,
+    input  logic        start,     // one-cycle command strobe, taken while idle
+    input  logic [3:0]  row,
+    input  logic        op,        // 0 read, 1 reset only
+    input  logic        fb_mode,   // 1 drain feedback, 0 plain conveyor
+    output logic [15:0] sel,
+    output logic [15:0] rst,
+    output logic        fb_en,
+    output logic        shsb,
+    output logic        shst,
+    output logic        shrb,
+    output logic        shrt,
+    output logic        busy
+);
+
+    // READ TIMELINE (clock cycles from SEL)
+    localparam int unsigned FB_ON      = 2;    // 0.1 us
+    localparam int unsigned SIG_BOTTOM = 44;   // 2.2 us
+    localparam int unsigned SIG_TOP    = 45;
+    localparam int unsigned SIG_HOLD   = 46;
+    localparam int unsigned RST_ON     = 46;   // 2.3 us
+    localparam int unsigned RST_OFF    = 56;   // 2.8 us
+    localparam int unsigned RST_TRACK  = 56;
+    localparam int unsigned RST_BOTTOM = 100;  // 5.0 us
+    localparam int unsigned RST_TOP    = 101;
+    localparam int unsigned DESELECT   = 102;  // 5.1 us
+
+    // RESET-ONLY TIMELINE
+    localparam int unsigned ONLY_RST_OFF = 10; // 0.5 us pulse
+    localparam int unsigned ONLY_END     = 11;
+
+    logic [6:0] count;
+    logic [3:0] row_held;
+    logic       op_held;
+    logic       fb_held;
+
+    // COMMAND COUNTER
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            busy     <= 1'b0;
+            count    <= '0;
+            row_held <= '0;
+            op_held  <= 1'b0;
+            fb_held  <= 1'b0;
+        end else if (!busy) begin
+            if (start) begin
+                busy     <= 1'b1;
+                count    <= '0;
+                row_held <= row;
+                op_held  <= op;
+                fb_held  <= fb_mode;
+            end
+        end else if ((op_held && count == 7'(ONLY_END)) || (!op_held && count == 7'(DESELECT))) begin
+            busy  <= 1'b0;
+            count <= '0;
+        end else begin
+            count <= count + 7'd1;
+        end
+    end
+
+    // OUTPUT DECODE
+    logic        sel_next;
+    logic        rst_next;
+    logic        fb_next;
+    logic        shsb_next;
+    logic        shst_next;
+    logic        shrb_next;
+    logic        shrt_next;
+
+    always_comb begin
+        sel_next  = 1'b0;
+        rst_next  = 1'b0;
+        fb_next   = 1'b0;
+        shsb_next = 1'b1;
+        shst_next = 1'b0;
+        shrb_next = 1'b1;
+        shrt_next = 1'b0;
+        if (busy && op_held) begin
+            rst_next = count < 7'(ONLY_RST_OFF);
+        end else if (busy) begin
+            sel_next  = count < 7'(DESELECT);
+            fb_next   = fb_held && count >= 7'(FB_ON) && count < 7'(DESELECT);
+            shst_next = count >= 7'(FB_ON) && count < 7'(SIG_TOP);
+            shsb_next = !(count >= 7'(SIG_BOTTOM) && count < 7'(SIG_HOLD));
+            rst_next  = count >= 7'(RST_ON) && count < 7'(RST_OFF);
+            shrt_next = count >= 7'(RST_TRACK) && count < 7'(RST_TOP);
+            shrb_next = !(count >= 7'(RST_BOTTOM) && count < 7'(DESELECT));
+        end
+    end
+
+    // REGISTERED OUTPUTS
+    // The decode is registered so that every switch drive leaves a flip-flop and never glitches.
+    always_ff @(posedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            sel   <= '0;
+            rst   <= '0;
+            fb_en <= 1'b0;
+            shsb  <= 1'b1;
+            shst  <= 1'b0;
+            shrb  <= 1'b1;
+            shrt  <= 1'b0;
+        end else begin
+            sel   <= sel_next ? 16'(1) << row_held : '0;
+            rst   <= rst_next ? 16'(1) << row_held : '0;
+            fb_en <= fb_next;
+            shsb  <= shsb_next;
+            shst  <= shst_next;
+            shrb  <= shrb_next;
+            shrt  <= shrt_next;
+        end
+    end
+
+endmodule

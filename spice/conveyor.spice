@@ -1,0 +1,48 @@
+.subckt conveyor Y X Z IREF VDDA VSS
+
+* REFERENCE
+XMref IREF IREF VSS VSS sg13_hv_nmos w=20u l=12u ng=1 ; 5 uA at Vov about 0.25 V, the most the X sink can take at X = 0.4 V
+XMsink X IREF VSS VSS sg13_hv_nmos w=8.8u l=12u ng=1 ; X bias sink, 2.2 uA, 106 um2, 25 Mohm
+XMnsource source_gate IREF VSS VSS sg13_hv_nmos w=20u l=12u ng=1 ; full 5 uA, scaled down in PMOS to cut its noise share
+XMnbias cascode IREF VSS VSS sg13_hv_nmos w=8.4u l=12u ng=1 ; 2.1 uA for the cascode bias, 101 um2
+XMpsource_ref source_gate source_gate VDDA VDDA sg13_hv_pmos w=12u l=25u ng=1 ; Vov about 0.85 V for low gm
+XMpsource drive source_gate VDDA VDDA sg13_hv_pmos w=5u l=25u ng=1 ; follower current 2.08 uA, 125 um2
+
+* The follower current is set about 5% below the X sink so that the shunt always conducts,
+* even with no pixel selected. The difference is a constant offset at Z of 10 to 60 nA.
+
+* CASCODE BIAS
+* Diode replicas of the mirror device and of the cascode near the bottom of the window, so the
+* cascode bias follows process and temperature. The cascode replica has its bulk on its source,
+* which lowers the stack by one body effect and keeps the mirror devices saturated up to 15 uA.
+XMreplica stack stack VDDA VDDA sg13_hv_pmos w=20u l=6u ng=1 ; same L as the mirror devices, 120 um2
+XMreplica_cascode cascode cascode stack stack sg13_hv_pmos w=50u l=2u ng=1 ; same W and L as the cascodes
+
+* FLIPPED FOLLOWER
+XMfollower drive Y X VSS sg13_hv_nmos w=2u l=3u ng=1 ; moderate inversion keeps Y above 1.3 V at ff_cold, L for gain
+XMshunt X drive mirror mirror sg13_hv_pmos w=10u l=0.4u ng=1 ; small gate on the loop node, bulk on source for headroom
+
+* MAIN MIRROR
+XMinput_cascode mirror cascode tap_in VDDA sg13_hv_pmos w=50u l=2u ng=1 ; weak inversion, small Vgs spread over the window
+XMinput tap_in mirror VDDA VDDA sg13_hv_pmos w=18u l=6u ng=1 ; 40 uS at 10 uA for the noise budget, 108 um2
+XMoutput tap_out mirror VDDA VDDA sg13_hv_pmos w=18u l=6u ng=1 ; matched to XMinput
+XMoutput_cascode Z cascode tap_out VDDA sg13_hv_pmos w=50u l=2u ng=1 ; matched to XMinput_cascode
+
+* DAMPING
+* With only a current source on X the follower loop rings near 150 MHz. The snubber adds
+* about 100 uS there and under 10 uS at 3 MHz.
+XRdamp X damp VSS rppd w=2u l=76u b=0 ; about 10 kohm
+XCdamp damp VSS cap_cmim w=18u l=18u ; about 0.5 pF
+
+* WIRING
+XCx X VSS cparasitic c=10f
+XCz Z VSS cparasitic c=5f
+XCdrive drive VSS cparasitic c=3f
+XCmirror mirror VSS cparasitic c=5f
+XCcascode cascode VSS cparasitic c=5f
+XCtap_in tap_in VSS cparasitic c=3f
+XCtap_out tap_out VSS cparasitic c=3f
+XCsource_gate source_gate VSS cparasitic c=3f
+XCstack stack VSS cparasitic c=2f
+XCiref IREF VSS cparasitic c=3f
+.ends conveyor

@@ -1,0 +1,28 @@
+* CDS sampler at the conveyor Z output
+
+.subckt sampler Z OUTR OUTS SHRT SHRTB SHRB SHST SHSTB SHSB VCM VDDA VSS
+
+* LOAD RESISTOR
+* 20 legs of 36.45u x 2u in rppd, 100k at tt. Keep it near 100k because its noise is a budget line.
+XRZ Z VSS VSS rppd w=2u l=36.45u b=19
+
+* RESET SAMPLE
+XTNR Z SHRT OUTR VSS sg13_hv_nmos w=1u l=0.45u ; top gate, same W and L as the PMOS so injection cancels
+XTPR Z SHRTB OUTR VDDA sg13_hv_pmos w=1u l=0.45u
+XCR OUTR BOTR cap_cmim w=26.1u l=26.1u ; 1.02p, tau at Z 142 ns at tt keeps ff_cold at 115 ns and ss_cold under 170 ns
+XBR BOTR SHRB VCM VSS sg13_hv_nmos w=2u l=0.45u ; wide for a short RC with the sample cap, its injection sees only VCM
+
+* SIGNAL SAMPLE
+XTNS Z SHST OUTS VSS sg13_hv_nmos w=1u l=0.45u
+XTPS Z SHSTB OUTS VDDA sg13_hv_pmos w=1u l=0.45u
+XCS OUTS BOTS cap_cmim w=26.1u l=26.1u
+XBS BOTS SHSB VCM VSS sg13_hv_nmos w=2u l=0.45u
+
+* WIRE LOAD
+XPZ Z VSS cparasitic c=5f
+XPOR OUTR VSS cparasitic c=3f
+XPOS OUTS VSS cparasitic c=3f
+XPBR BOTR VSS cparasitic c=2f
+XPBS BOTS VSS cparasitic c=2f
+
+.ends sampler
