@@ -40,7 +40,7 @@ signoff: $(SETUP) $(COSIM)
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # BLOCK BENCHES AT EVERY CORNER
-BLOCK_BENCHES := conveyor_zx amplifier_ol sampler_cds level_shifter_edge
+BLOCK_BENCHES := conveyor_zx amplifier_ol sampler_cds level_shifter_edge junctions
 CORNERS := tt ss_hot ss_cold ff_cold
 
 blocks: $(SETUP)

@@ -12,7 +12,7 @@ Gain FPN: DC gain at Z of each of the 16 pixels in one mismatch sample
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
-.include bench/lib/supplies.spice
+.include bench/lib/references.spice
 .include bench/lib/reset_idle.spice
 .include bench/lib/select_static.spice
 .include bench/lib/mode_static.spice

@@ -12,7 +12,7 @@ Linearity: CDS transfer curve over the gate window, sampled by the real switch s
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
-.include bench/lib/supplies.spice
+.include bench/lib/references.spice
 .include bench/lib/reset_idle.spice
 .include bench/lib/select_static.spice
 .include bench/lib/column_instance.spice

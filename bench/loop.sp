@@ -11,7 +11,7 @@ Loop: drain-feedback and plain loop gain, broken at the amplifier output
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
-.include bench/lib/supplies.spice
+.include bench/lib/references.spice
 
 * SWITCH DRIVES AT VDDA LEVELS
 * The loop needs no logic, so the level shifters' outputs are stood in by sources through 1 kohm.

@@ -12,7 +12,7 @@ Noise: gate-referred read noise after CDS, estimated from .noise at the signal s
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
-.include bench/lib/supplies.spice
+.include bench/lib/references.spice
 .include bench/lib/reset_idle.spice
 .include bench/lib/select_static.spice
 .include bench/lib/mode_static.spice

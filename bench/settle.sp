@@ -12,7 +12,7 @@ Settle: full-scale step from row 0 at the bottom of the window to row 15 at the 
 Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
-.include bench/lib/supplies.spice
+.include bench/lib/references.spice
 .include bench/lib/reset_idle.spice
 
 * ROW SELECT

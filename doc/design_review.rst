@@ -22,7 +22,7 @@ bench, check or test in this project that covers the finding.
      - serious
      - The X-to-amplifier ladder is one budget of at most 55 ns. MSL (2u/0.45u) and MSN
        (1.5u/0.45u) together are about 2.8 kohm at ss_hot, and the conveyor's X impedance is
-       1.27 kohm at 3 MHz there.
+       0.62 kohm at 3 MHz there.
      - ``loop`` at row 15 and gate 0, both modes, every corner (``phase_margin``,
        ``phase_margin_plain``, with ``ugf_mhz`` and ``ugf_plain_mhz`` printed beside them), and
        ``conveyor_zx``.
@@ -31,7 +31,7 @@ bench, check or test in this project that covers the finding.
        the X pole at 2.5 to 3.5 MHz.
      - serious
      - Local feedback at X (a flipped voltage follower whose shunt carries the pixel current into
-       the mirror), 1.09 kohm at 3 MHz at tt. A plain follower would need about 20 uA through X.
+       the mirror), 0.55 kohm at 3 MHz at tt. A plain follower would need about 20 uA through X.
      - ``conveyor_zx`` (``zx_3mhz_kohm``, held to 1.5 kohm by a goal), and both margins at gate 0.
    * - 3
      - A fixed reference, the MIM spread and the change of mode move the unity-gain frequency by

@@ -31,7 +31,9 @@ X impedance limited by the follower's gain
 
 Y too low at ff_cold
    A weak-inversion follower left Y at 1.16 V with X at 0.4 V. A 2/3 follower in moderate inversion
-   keeps Y at 1.30 V or more, and costs X impedance at 3 MHz (0.84 to 1.09 kohm at tt).
+   kept Y at 1.30 V or more, and cost X impedance at 3 MHz (0.84 to 1.09 kohm at tt). The 4/3
+   follower of the first noise attempt takes Y to 1.23 V at ff_cold, still inside the amplifier's
+   1.0 to 2.2 V output range with 87 dB of gain there.
 
 Ringing with an ideal load at X
    With only a current source on X the local loop rang near 150 MHz (Q about 3). A 10 kohm rppd and
@@ -40,17 +42,33 @@ Ringing with an ideal load at X
 X bias sink instead of local feedback
    A plain follower needs about 20 uA through X to reach 1.5 kohm at 3 MHz (U_T / I at 85 C), and a
    sink of that size at 0.3 V of headroom would take most of the noise budget. We used a flipped
-   voltage follower with a 2.2 uA sink. Its X impedance at 3 MHz is 1.09 kohm at tt and 1.27 kohm at
-   ss_hot (conveyor_zx).
+   voltage follower with a 2.2 uA sink. Its X impedance at 3 MHz was 1.09 kohm at tt and 1.27 kohm
+   at ss_hot, and is 0.55 and 0.62 kohm with the 4/3 follower and the mirror filter (conveyor_zx).
 
 Read noise over the limit through the X node
-   The noise bench gives 818 to 999 uV at tt against 450 uV. The conveyor's white noise at Z is on
-   plan (about 160 nV/rtHz at the gate), but above the loop's unity-gain frequency nothing holds X,
-   and the follower's voltage noise (with its current source's noise over its gm) drives the 6 pF of
-   column and sense line. The shunt supplies that charging current and the mirror copies it to Z. It
-   rises with frequency and is flat after the sampler's pole, so most of the sampled noise lies
-   between 1 and 10 MHz, and the held window sees even more of it. Open: the follower needs about
-   four times its gm (about 8 uA in weak inversion) to bring its voltage noise near 7 nV/rtHz.
+   The noise bench gave 818 to 999 uV at tt against 450 uV with the first conveyor. The conveyor's
+   white noise at Z was on plan (about 160 nV/rtHz at the gate), but above the loop's unity-gain
+   frequency nothing holds X, and the follower's voltage noise (with its current source's noise
+   over its gm) drives the 6 pF of column and sense line. The shunt supplies that charging current
+   and the mirror copies it to Z. It rises with frequency and is flat after the sampler's pole, so
+   most of the sampled noise lay between 1 and 10 MHz, and the held window saw even more of it.
+
+Read noise, first attempt
+   A 2.4 pF MIM on the mirror's diode node rolls the copy to Z off near 2 MHz at 10 uA, so the
+   line's charging current stays out of Z, and a 4/3 follower doubles the follower's gm at the same
+   current. At tt the noise fell to 372, 409 and 535 uV at gates 0, 0.5 and 1 (noise bench, plain
+   ngspice at one corner). Gate 1 still misses, and the row stays open. On the way:
+
+   * An RC filter on the output gate alone (10 kohm rppd, 7.8 pF) put the pole near 400 kHz,
+     because the diode's own resistance dominates, and settling at tt took 3.55 us.
+   * Four times the follower current, with the X sink and the current source raised to match,
+     made gate 1 worse (502 against 486 uV): their noise reaches Z directly and the white floor
+     rose from 162 to 230 nV/rtHz.
+   * A 4.6 pF filter cap gave 458 uV at gate 1, but its pole falls with the diode's gm at the
+     bottom of the window, and settling at ss_hot took 2.78 us.
+
+   What is left at gate 1 is mostly the white floor: the mirror devices, MRD, the sampler's bottom
+   switch with the bench's 1 kohm VCM source, and the load.
 
 Amplifier
 ---------
@@ -114,8 +132,3 @@ Rows read at different times differed by 5.5%
    model, which stands in for the photodiode, leaks about 0.15 nA at 1.8 V. The later row lost
    14 mV more, and the match was 5.45% at tt. The bench now resets and reads row 15 exactly 5.4 us
    after row 0, so both rows integrate the same dark current.
-
-Plain conveyor row gain
-   With the planted fault that takes the amplifier's sense input from X, the loop holds X instead of
-   the drain, and the row gain difference at tt with the line raised 25% is 11.6%. With the sense
-   line it is 0.019%.

@@ -19,7 +19,7 @@ XMreplica stack stack VDDA VDDA sg13_hv_pmos w=20u l=6u ng=1 ; same L as the mir
 XMreplica_cascode cascode cascode stack stack sg13_hv_pmos w=50u l=2u ng=1 ; same W and L as the cascodes
 
 * FLIPPED FOLLOWER
-XMfollower drive Y X VSS sg13_hv_nmos w=2u l=3u ng=1 ; moderate inversion keeps Y above 1.3 V at ff_cold, L for gain
+XMfollower drive Y X VSS sg13_hv_nmos w=4u l=3u ng=1 ; twice the gm of a 2/3 at the same current, Y 1.23 V at ff_cold, L for gain
 XMshunt X drive mirror mirror sg13_hv_pmos w=10u l=0.4u ng=1 ; small gate on the loop node, bulk on source for headroom
 
 * MAIN MIRROR
@@ -27,6 +27,13 @@ XMinput_cascode mirror cascode tap_in VDDA sg13_hv_pmos w=50u l=2u ng=1 ; weak i
 XMinput tap_in mirror VDDA VDDA sg13_hv_pmos w=18u l=6u ng=1 ; 40 uS at 10 uA for the noise budget, 108 um2
 XMoutput tap_out mirror VDDA VDDA sg13_hv_pmos w=18u l=6u ng=1 ; matched to XMinput
 XMoutput_cascode Z cascode tap_out VDDA sg13_hv_pmos w=50u l=2u ng=1 ; matched to XMinput_cascode
+
+* MIRROR FILTER
+* The cap on the diode node rolls off the copy to Z near 2 MHz at 10 uA. Above the loop's
+* unity-gain frequency the line's charging current carries the follower's noise, and this keeps it
+* out of Z. The pole moves down with the diode's gm, so a larger cap slows the step to the bottom
+* of the window. 4.6 pF took the settling at ss_hot from 1.4 to 2.8 us.
+XCfilter mirror VDDA cap_cmim w=40u l=40u ; 2.4 pF
 
 * DAMPING
 * With only a current source on X the follower loop rings near 150 MHz. The snubber adds

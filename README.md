@@ -53,8 +53,8 @@ and the column is a plain conveyor.
 
 ## Running it
 
-Two commands, from a clone on the `chip` machine (ngspice 45 with d_cosim, Icarus Verilog, the IHP
-SG13G2 kit under `$PDK_ROOT`, Python 3 with pip):
+Two commands, from a clone on a machine with ngspice 45 (with d_cosim), Icarus Verilog, the IHP
+SG13G2 kit under `$PDK_ROOT` and Python 3 with pip:
 
 ```
 make readout    # reads rows 0 and 15 at typical under the sequencer, prints both CDS results and their match
@@ -67,7 +67,9 @@ Both install the Python packages in `requirements.txt` and build the co-simulate
 The project needs the sign-off command `signoff`, installed on the machine. It runs the benches of
 `signoff/column.toml` at the corners of the locked limits (`signoff/column.limits.toml`) and judges
 each figure. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`, which `make check` prints.
+that everything that failed is listed in `signoff/pending`, which `make check` prints. The block benches (`conveyor_zx`, `amplifier_ol`, `sampler_cds`,
+`level_shifter_edge`, `junctions`) carry no row, so `signoff run` leaves them out, and `make check`
+runs them at every corner with `signoff sim` and prints their figures.
 
 ## Benches
 
@@ -90,6 +92,7 @@ to V_T + 1.47 V (gate 1). Below 27 C every deck lifts the lines back to the spec
 | `amplifier_ol` | `a0_db`, `ugf_mhz` | amplifier open loop into the conveyor's Y load |
 | `sampler_cds` | `tau_ns`, `inl_sampler_pct` | sampler time constant and held-value linearity |
 | `level_shifter_edge` | `delay_rise_ns`, `delay_fall_ns` | level shifter edges from a real logic gate |
+| `junctions` | `drain_node_ff` | one pixel's drain node, showing the kit's computed junction areas (`mrd_ad_um2`) |
 
 The readout deck cannot run the replica sweep before its transient, because d_cosim's simulator runs
 one analysis a load. It holds its replica at the tt threshold current with a bench servo instead,
@@ -101,6 +104,11 @@ devices are silent in transient.
 ## Results
 
 RESULTS_TABLE
+
+The planted fault in `tests/faults/sense_from_x.patch` takes the amplifier's sense input from X, so
+the loop holds X instead of the drain, as in a plain conveyor. With it the row gain difference at tt
+with the line raised 25% is 11.6%, against 0.019% with the sense line (`signoff sim` of `rowgain` at
+tt on the schematic, each way).
 
 ## Open items
 
