@@ -24,8 +24,8 @@ def main(path):
             found[entry["row"]][corner].append(float(entry["value"]))
             netlists[entry["row"]].add(entry["netlist"])
 
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|")
+    print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From | Status |")
+    print("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
     for row in rows:
         name = row["name"]
         limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
@@ -36,12 +36,19 @@ def main(path):
             values = found[name].get(corner)
             if values:
                 cells.append(f"{worst(values, row):.4g}")
-            elif corner not in row.get("corners", CORNERS):
+            elif corner not in row.get("corners", ["tt"] if "samples" in row else CORNERS):
                 cells.append("")
             else:
                 cells.append("not run")
         source = ", ".join(sorted(netlists[name])) or "no bench yet"
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} |")
+        every = [value for values in found[name].values() for value in values]
+        if not every:
+            status = "open"
+        elif "min" in row:
+            status = "met" if min(every) >= row["min"] else "missed"
+        else:
+            status = "met" if max(every) <= row["max"] else "missed"
+        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} | {status} |")
 
 
 if __name__ == "__main__":

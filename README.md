@@ -58,7 +58,7 @@ SG13G2 kit under `$PDK_ROOT` and Python 3 with pip:
 
 ```
 make readout    # reads rows 0 and 15 at typical under the sequencer, prints both CDS results and their match
-make check      # pytest suite, then `signoff run signoff/column.toml`, then the open items
+make check      # pytest suite, block benches, `signoff run signoff/column.toml`, open items
 ```
 
 Both install the Python packages in `requirements.txt` and build the co-simulated sequencer first.
@@ -67,9 +67,11 @@ Both install the Python packages in `requirements.txt` and build the co-simulate
 The project needs the sign-off command `signoff`, installed on the machine. It runs the benches of
 `signoff/column.toml` at the corners of the locked limits (`signoff/column.limits.toml`) and judges
 each figure. Its last line is the verdict, and only `SIGNOFF PASS` is signed off. `SIGNOFF OPEN` means
-that everything that failed is listed in `signoff/pending`, which `make check` prints. The block benches (`conveyor_zx`, `amplifier_ol`, `sampler_cds`,
-`level_shifter_edge`, `junctions`) carry no row, so `signoff run` leaves them out, and `make check`
-runs them at every corner with `signoff sim` and prints their figures.
+that everything that failed is listed in `signoff/pending`, which `make check` prints.
+
+The block benches (`conveyor_zx`, `amplifier_ol`, `sampler_cds`, `level_shifter_edge`, `junctions`)
+carry no row, so `signoff run` leaves them out. `make check` runs them at every corner with
+`signoff sim` and prints their figures.
 
 ## Benches
 
@@ -88,7 +90,7 @@ to V_T + 1.47 V (gate 1). Below 27 C every deck lifts the lines back to the spec
 | `noise` | `noise_uv` | .noise from 1 Hz at the signal sample, CDS weighting for 2.8 us, held-window share added |
 | `supply` | `idd_ua` | transient, row 15 at the top of the window, mean supply and reference currents over 1 us |
 | `readout` | `row_match_pct` | whole column with the sequencer in d_cosim (Icarus), power-up, rows 0 and 15 reset, exposed alike and read |
-| `conveyor_zx` | `zx_3mhz_kohm` | conveyor X impedance at 3 MHz at the bottom of the window (goal: at most 1.5 kohm) |
+| `conveyor_zx` | `zx_3mhz_kohm` | conveyor X impedance at 3 MHz at the bottom of the window (planned at most 1.5 kohm) |
 | `amplifier_ol` | `a0_db`, `ugf_mhz` | amplifier open loop into the conveyor's Y load |
 | `sampler_cds` | `tau_ns`, `inl_sampler_pct` | sampler time constant and held-value linearity |
 | `level_shifter_edge` | `delay_rise_ns`, `delay_fall_ns` | level shifter edges from a real logic gate |
@@ -103,7 +105,53 @@ devices are silent in transient.
 
 ## Results
 
-RESULTS_TABLE
+These figures are from `signoff run signoff/column.toml` in one CI run (`bash .ci/run` with an empty
+HOME, on a clean clone of commit 24a9c5c with 8 cores), and every one of them is from the schematic.
+Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. The
+table was written from that run's `values.csv` by `doc/results_table.py`. Blank cells are corners at
+which the locked limits do not judge the row. The stretch rows gate nothing.
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| linearity | at most 2 | 1.054 | 1.242 | 1.456 | 1.012 | % | schematic | met |
+| row_gain | at most 0.5 | 0.01889 | 0.03283 | 0.01597 | 0.01586 | % | schematic | met |
+| gain_fpn | at most 2 | 0.3737 |  |  |  | % | schematic | met |
+| settling | at most 2 | 1.404 | 1.401 | 1.561 | 1.202 | us | schematic | met |
+| phase_margin | at least 60 | 77.16 | 75.5 | 77.87 | 76.05 | deg | schematic | met |
+| phase_margin_plain | at least 60 | 87.2 | 87.31 | 87.45 | 86.93 | deg | schematic | met |
+| read_noise | at most 450 | 535 | 643.6 | 415 | 456.1 | uV | schematic | missed |
+| supply_current | at most 250 | 69.43 |  |  |  | uA | schematic | met |
+| readout_typical | at most 0.5 | 0.07555 |  |  |  | % | schematic | met |
+| readout | at most 0.5 | 0.07555 | 0.1042 | 0.1204 | 0.07469 | % | schematic | met |
+| model | at most 1 | not run | not run | not run | not run | % | no bench yet | open |
+| sequencer_bench | at most 0 | not run |  |  |  |  | no bench yet | open |
+| sequencer_reset | at most 0 | not run |  |  |  |  | no bench yet | open |
+| flow_violations | at most 0 | not run |  |  |  |  | no bench yet | open |
+| flow_setup_slack | at least 0 | not run |  |  |  | ns | no bench yet | open |
+| flow_hold_slack | at least 0 | not run |  |  |  | ns | no bench yet | open |
+| read_noise_stretch | at most 300 (stretch) | 535 | 643.6 | 415 | 456.1 | uV | schematic | missed |
+| row_gain_stretch | at most 0.2 (stretch) | 0.01889 | 0.03283 | 0.01597 | 0.01586 | % | schematic | met |
+
+The same run's block benches (`make blocks`) gave a conveyor X impedance at 3 MHz of 0.55 kohm at
+tt and 0.62 kohm at ss_hot, an amplifier unity-gain frequency of 0.92 to 1.17 MHz, a sampler time
+constant of 115 to 174 ns and level shifter delays of at most 1.9 ns. The readout's CDS results at tt
+were 426 and 426 mV against 400 mV planned.
+
+### Run times
+
+Wall time of each ngspice run in that CI run, with up to eight runs at once. The spec group took
+338 s, the planted fault 13 s, and the whole of `.ci/run` about 6.5 minutes.
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| linearity | 8 | 100 s | 775 s |
+| readout | 4 | 141 s | 551 s |
+| fpn | 5 | 61 s | 286 s |
+| noise | 12 | 20 s | 213 s |
+| settle | 4 | 32 s | 124 s |
+| loop | 24 | 5 s | 96 s |
+| rowgain | 4 | 15 s | 56 s |
+| supply | 1 | 12 s | 12 s |
 
 The planted fault in `tests/faults/sense_from_x.patch` takes the amplifier's sense input from X, so
 the loop holds X instead of the drain, as in a plain conveyor. With it the row gain difference at tt
