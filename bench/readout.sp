@@ -25,8 +25,8 @@ Birefa vdda irefa I = 5u*(temper + 273.15)/300.15*min(1, time/1u)
 * THRESHOLD SERVO
 * d_cosim's simulator runs one analysis a load, so this deck cannot sweep the replica before its
 * transient as the other benches do. A servo instead holds the replica at 63 nA and 50 mV drain,
-* which is its current at the maximum-gm threshold at tt; at the other corners that threshold
-* lies within about 20 mV of this one.
+* which is its current at the maximum-gm threshold at tt. At the other corners this places VRST
+* up to 55 mV from the window top that the maximum-gm threshold gives.
 Vrepd repd 0 0.05
 Xrep repd threshold 0 0 sg13_hv_nmos w=1.2u l=8u
 Bservo 0 threshold I = 3*(63n + i(vrepd))

@@ -124,8 +124,8 @@ Sequencer co-simulation hung at its first output change
 Readout deck could not find the threshold
    d_cosim's simulator runs one analysis a load, so the maximum-gm sweep on the replica and the
    parameter reload that the other benches do before their analysis killed the sequencer. The
-   readout deck holds its replica at the tt threshold current with a servo instead, and lifts the
-   line segments by ``alter``.
+   readout deck holds its replica at the tt threshold current with a servo instead, which puts
+   VRST within 55 mV of the other benches' window top, and lifts the line segments by ``alter``.
 
 Rows read at different times differed by 5.5%
    The first readout reset both rows together and read them 5.4 us apart, and the kit's diode

@@ -98,7 +98,8 @@ to V_T + 1.47 V (gate 1). Below 27 C every deck lifts the lines back to the spec
 
 The readout deck cannot run the replica sweep before its transient, because d_cosim's simulator runs
 one analysis a load. It holds its replica at the tt threshold current with a bench servo instead,
-which places VRST within about 20 mV of the other benches' window top at the other corners.
+which places VRST within 55 mV of the other benches' window top at the other corners (50 mV
+higher at ss_hot, 35 and 54 mV lower at ss_cold and ff_cold, in the CI run below).
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient.
