@@ -32,7 +32,8 @@ bench, check or test in this project that covers the finding.
      - serious
      - Local feedback at X (a flipped voltage follower whose shunt carries the pixel current into
        the mirror), 0.55 kohm at 3 MHz at tt. A plain follower would need about 20 uA through X.
-     - ``conveyor_zx`` (``zx_3mhz_kohm``, held to 1.5 kohm by a goal), and both margins at gate 0.
+     - ``conveyor_zx`` (``zx_3mhz_kohm``, planned at most 1.5 kohm, run at every corner by
+       ``make blocks``), and both margins at gate 0.
    * - 3
      - A fixed reference, the MIM spread and the change of mode move the unity-gain frequency by
        about 1.9 times.
