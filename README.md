@@ -109,7 +109,8 @@ devices are silent in transient.
 These figures are from `signoff run signoff/column.toml` in one CI run (`bash .ci/run` with an empty
 HOME, on a clean clone of commit 24a9c5c with 8 cores), and every one of them is from the schematic.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. The
-table was written from that run's `values.csv` by `doc/results_table.py`. Blank cells are corners at
+table was written from that run's `values.csv` by `doc/results_table.py`. A second CI run, on
+commit 50ab259, gave the same table. Blank cells are corners at
 which the locked limits do not judge the row. The stretch rows gate nothing.
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
