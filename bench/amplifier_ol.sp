@@ -1,5 +1,6 @@
 amplifier open-loop testbench
 .include spice/amplifier.spice
+.include spice/conveyor.spice
 
 * SUPPLY AND BIAS
 Vdda vdda 0 {vdd}
@@ -15,7 +16,15 @@ Rxs xs_src xs 10k
 
 * DEVICE UNDER TEST
 Xamp inp sns xs out fb fbb iref vdda_amp 0 amplifier
-Cload out 0 50f
+
+* COLUMN LOAD
+* OUT drives the conveyor's Y and its wire as in the column. X carries a bottom-of-window pixel
+* current, and Z the sampler's 100 kohm.
+Birefc vdda irefc I = 5u*(temper+273.15)/300.15
+Xconveyor out x z irefc vdda 0 conveyor
+Ipixel x 0 1.5u
+XRload z 0 0 rppd w=2u l=36.45u b=19
+XCY out 0 cparasitic c=5f
 
 * DC SERVO
 * Vshift sets OUT at 1.5 V. The inductor must stay huge, because at 1 Hz its reactance
@@ -36,26 +45,32 @@ echo vout_op = $&v(out)
 echo vsns_op = $&v(sns)
 
 * OPEN-LOOP RESPONSE
-* Every measured figure starts at -1, so a .meas that fails shows up as -1.
+* pm_deg is the amplifier's own margin as a unity-gain follower from SNS to OUT. The column loop's
+* margin, with the conveyor and both lines in it, is the loop bench's. A failed meas keeps the
+* value set before it, so each figure is printed only when its sentinel was overwritten.
 ac dec 20 1 1g
 let h = -v(out)/v(sns)
 let hdb = db(h)
 let hph = cph(h)*180/pi
-let a0_db = -1
+let a0_db = -999
 let ugf = -1
-let phu = -1
+let phu = 999
 meas ac a0_db find hdb at=1
 meas ac ugf when hdb=0
 meas ac phu find hph when hdb=0
-let ugf_mhz = -1
-let pm_deg = -1
-if ugf > 0
+if a0_db > -999
+  echo a0_db = $&a0_db
+else
+  echo "error: no gain at 1 Hz"
+end
+if ugf > 0 & phu < 999
   let ugf_mhz = ugf/1e6
   let pm_deg = 180 + phu
+  echo ugf_mhz = $&ugf_mhz
+  echo pm_deg = $&pm_deg
+else
+  echo "error: no unity-gain crossing up to 1 GHz"
 end
-echo a0_db = $&a0_db
-echo ugf_mhz = $&ugf_mhz
-echo pm_deg = $&pm_deg
 set a0_min = $&a0_db
 
 * NOISE
@@ -68,8 +83,12 @@ echo noise_in_nv = $&noise_in_nv
 tran 10n 3u
 let idd = -1
 meas tran idd avg i(vsense) from=1u to=3u
-let idd_amplifier_ua = idd*1e6
-echo idd_amplifier_ua = $&idd_amplifier_ua
+if idd > 0
+  let idd_amplifier_ua = idd*1e6
+  echo idd_amplifier_ua = $&idd_amplifier_ua
+else
+  echo "error: no supply current"
+end
 
 * GAIN OVER THE OUTPUT RANGE
 foreach vout 1.0 1.2 2.0 2.2
@@ -77,8 +96,11 @@ foreach vout 1.0 1.2 2.0 2.2
   alter vshift dc = $&shift
   ac dec 10 1 10
   let hlow = db(-v(out)/v(sns))
-  let a0_here = -1
+  let a0_here = -999
   meas ac a0_here find hlow at=1
+  if a0_here = -999
+    echo "error: no gain at 1 Hz with OUT at $vout V"
+  end
   if a0_here < $a0_min
     set a0_min = $&a0_here
   end

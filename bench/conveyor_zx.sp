@@ -34,10 +34,15 @@ let zx_3mhz_deg = 180/pi*cph(v(x))
 echo zx_3mhz_kohm = $&zx_3mhz_kohm
 echo zx_3mhz_deg = $&zx_3mhz_deg
 
-* A failed meas leaves no vector, so the echo below then prints no number.
+* A failed meas keeps the value set before it, so the sentinel stands for a failure.
 tran 10n 2u
+let idd_avg = -1
 meas tran idd_avg avg i(Vidd) from=0.5u to=2u
-let idd_conveyor_ua = idd_avg*1e6
-echo idd_conveyor_ua = $&idd_conveyor_ua
+if idd_avg > 0
+  let idd_conveyor_ua = idd_avg*1e6
+  echo idd_conveyor_ua = $&idd_conveyor_ua
+else
+  echo "error: no conveyor supply current"
+end
 .endc
 .end

@@ -26,6 +26,12 @@ let vdda_v = -99
 let vddl_v = -99
 meas tran vdda_v find v(vdda) at=10n
 meas tran vddl_v find v(vddl) at=10n
+if vdda_v < -90
+  let failed = failed + 1
+end
+if vddl_v < -90
+  let failed = failed + 1
+end
 let half_l = vddl_v/2
 let half_h = vdda_v/2
 
@@ -69,11 +75,15 @@ if i_low < -90
 end
 let idle_ua = max(abs(i_high), abs(i_low))*1e6
 
-echo "vdda_v = $&vdda_v"
-echo "vddl_v = $&vddl_v"
 echo "meas_failed = $&failed"
-echo "delay_rise_ns = $&delay_rise_ns"
-echo "delay_fall_ns = $&delay_fall_ns"
-echo "idle_ua = $&idle_ua"
+if failed > 0
+  echo "error: $&failed measures found nothing"
+else
+  echo "vdda_v = $&vdda_v"
+  echo "vddl_v = $&vddl_v"
+  echo "delay_rise_ns = $&delay_rise_ns"
+  echo "delay_fall_ns = $&delay_fall_ns"
+  echo "idle_ua = $&idle_ua"
+end
 .endc
 .end

@@ -68,8 +68,12 @@ end
 echo "switch_states_ok = 1"
 
 * TRACKING NOISE AT THE SIGNAL SAMPLE
-noise v(outs) vpd dec 20 1 1g
+* The sample is the charge on the cap when its bottom plate opens, so the noise is taken across the
+* cap. The last argument lists every device's share in the noise1 plot for the breakdown.
+noise v(outs,xdut.xsamp.bots) vpd dec 20 1 1g 1
 setplot noise1
+set filetype=binary
+write noise_devices.raw all
 let psd = onoise_spectrum^2
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 set gain = "$&gain"
@@ -90,14 +94,14 @@ wrdata noise_window.txt psd
 
 * CDS TIMING
 * Samples 2.8 us apart, and the held window of one 50 ns clock between a bottom plate opening and its
-* top gate opening. share is C_load / (C_sample + C_load) for the 198 fF load and the 1.02 pF sample
+* top gate opening. share is C_load / (C_sample + C_load) for the 198 fF load and the 1.73 pF sample
 * cap, the part of a step in that window that stays on the held plate.
 setplot new
 let index = vector(1)
 let gain = $gain
 let dt = 2.8e-6
 let tw = 50e-9
-let share = 0.163
+let share = 0.1025
 wrdata noise_params.txt gain dt tw share
 .endc
 .end

@@ -92,6 +92,12 @@ let v0 = -99
 let v1 = -99
 meas tran v0 find v(z) at=15.19u
 meas tran v1 find v(z) at=17.19u
+if v0 < -90
+  let failed = failed + 1
+end
+if v1 < -90
+  let failed = failed + 1
+end
 let v20 = v0 + 0.2*(v1 - v0)
 let v80 = v0 + 0.8*(v1 - v0)
 let t20 = -99
@@ -116,11 +122,15 @@ let inl_r = vecmax(abs(hr - slope_r*zr - offset_r))
 let inl_s = vecmax(abs(hs - slope_s*zs - offset_s))
 let inl_sampler_pct = 100*max(inl_r, inl_s)/1.3
 
-echo "gain_r = $&slope_r"
-echo "gain_s = $&slope_s"
 echo "meas_failed = $&failed"
-echo "tau_ns = $&tau_ns"
-echo "held_error_mv = $&held_error_mv"
-echo "inl_sampler_pct = $&inl_sampler_pct"
+if failed > 0
+  echo "error: $&failed measures found nothing"
+else
+  echo "gain_r = $&slope_r"
+  echo "gain_s = $&slope_s"
+  echo "tau_ns = $&tau_ns"
+  echo "held_error_mv = $&held_error_mv"
+  echo "inl_sampler_pct = $&inl_sampler_pct"
+end
 .endc
 .end

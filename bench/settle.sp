@@ -51,7 +51,8 @@ Rshrb shigh_src shrb 1k
 Rshrt logic_low shrt 1k
 
 * PIXEL GATES
-Vpdlow pdlow 0 {vt_mrd + 0.47}
+* low moves row 0 below the window. At -1.2 its gate sits near 0 V, as a saturated pixel's does.
+Vpdlow pdlow 0 {vt_mrd + 0.47 + low}
 Vpdhigh pdhigh 0 {vt_mrd + 1.47}
 Vpdmid pdmid 0 {vt_mrd + 0.97}
 
@@ -62,6 +63,8 @@ XDUT vdda vddl 0 vref vrst vcm irefc irefa
 + fb shrb shrt shsb shst
 + pdlow pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdmid pdhigh
 + outr outs column
+
+.param low=0
 
 .include bench/lib/threshold.spice
 

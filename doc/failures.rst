@@ -70,6 +70,54 @@ Read noise, first attempt
    What is left at gate 1 is mostly the white floor: the mirror devices, MRD, the sampler's bottom
    switch with the bench's 1 kohm VCM source, and the load.
 
+Noise bench read the sampler's bottom plate as signal
+   The tracking noise was taken at the top plate alone. With bottom-plate sampling the held value
+   is the charge on the cap when the bottom plate opens, so the bottom switch's and the VCM source's
+   noise, which the top plate follows above the sampler's pole, is not sampled. The bench now takes
+   the noise across the cap (``v(outs,xdut.xsamp.bots)``). On the first attempt's circuit this moved
+   gate 1 from 535 to 502 uV at tt and from 644 to 586 uV at ss_hot (``noise`` bench, one corner
+   each). The device breakdown (``noise_<group>_uv``) then showed, at ss_hot gate 1, the follower
+   278 uV, the mirror's two devices 244 and 192 uV, the follower's current source and its
+   reference 164 and 121 uV, MRD 161 uV, the load 137 uV and the X sink 128 uV.
+
+Read noise, second attempt
+   The follower carried 2.1 uA at 20 uS, so its own noise and its current source's noise both
+   reached X as large voltages. A 16u/3u follower at the same current sits near weak inversion with
+   about 60 uS. The X sink went to 3.1 uA at the same time (see the saturated pixel below), which
+   adds its own noise. Figures (``noise`` bench at each corner, gates 0, 0.5 and 1): tt 337, 354 and
+   459 uV, ss_hot 426, 434 and 555 uV, ff_cold 288, 303 and 385 uV, ss_cold 251, 264 and 354 uV.
+   Gate 1 still missed at tt and ss_hot. A 32u follower gave only 4% more at ss_hot, because the
+   follower is already near weak inversion, and the follower's current cannot rise without the
+   sink's and the current source's noise rising with it.
+
+Read noise, third attempt
+   What was left at ss_hot gate 1 was mostly white noise of the mirror, MRD and the load, whose
+   sum is about 380 uV over the sampler's bandwidth, and the gain there is 0.58 V/V against 0.74 at
+   tt. The mirror cannot be degenerated, because the low-voltage cascode's fixed bias leaves no room
+   for a drop that grows with the signal. We bought bandwidth from the settling margin instead:
+   sample caps of 34u (1.73 pF) put the time constant at Z at 217 ns at tt and 265 ns at ss_hot. The
+   ``noise`` bench gave 269, 280 and 363 uV at tt and 343, 346 and 442 uV at ss_hot, and the
+   ``settle`` bench 1.86 us at ss_hot (1.91 us from a saturated row). With 33u caps ss_hot gate 1
+   read 454 uV and settling 1.74 us, with 36u caps 420 uV and 2.08 us. The held share is now
+   0.1025 for the larger cap. The README's table gives the figures of the final run.
+
+Follower loop margin with the column line on X
+   With the line on X the flipped follower's own loop had 38 to 52 degrees of margin at the
+   corners, crossing at 11 to 46 MHz, because the line's capacitance put a pole below the crossing
+   (``follower`` bench, loop opened at the shunt gate). A 20 fF cap on the loop node alone brought
+   the margin up but took the X impedance at 3 MHz to 2.0 kohm, and 0.5 pF took it to 7.6 kohm. A
+   750 ohm rppd between the follower and the port X now isolates the line above a few MHz, and 20 fF
+   on the loop node keeps the crossing below 42 MHz. The margin is 46.5 to 62 degrees at gates 0
+   and 1, and the X impedance at 3 MHz at most 1.43 kohm (schematic, each corner). With the pixel
+   off the margin is 43 degrees at tt and 41 degrees at ff_cold on row 0, below the row's 45 degrees
+   over the window (``follower`` bench at ``gate=-1.2``).
+
+Saturated pixel starved the shunt
+   With MRD off the shunt carried only the 10 to 60 nA by which the X sink exceeded the follower
+   current, and the drain loop's margin fell to 31 degrees at ff_cold on row 0. The sink now takes
+   about 1 uA more than the follower, so the shunt stays on. The loop bench at ``gate=-1.2`` gave
+   75.6 degrees at ff_cold on row 15 and 84.4 on row 0.
+
 Amplifier
 ---------
 
@@ -100,13 +148,25 @@ Sampler time constant too high
    capacitance at Z was underestimated. 26.1 um caps give 142.2 ns.
 
 Sampler time constant at ss_hot
-   It reads 173.5 ns at ss_hot against 168.8 ns at ss_cold, because the rppd rises about 1.1% at
-   85 C. The 170 ns planning value was set at ss_cold. The settling row covers the effect at every
-   corner.
+   It read 173.5 ns at ss_hot against 168.8 ns at ss_cold with the 26.1 um caps, because the rppd
+   rises about 1.1% at 85 C, and missed the 170 ns planning value there. The third noise attempt
+   then moved the settling budget's split. The caps are 34 um, and the sampler's row holds the time
+   constant to 270 ns at every corner, with the settling rows judging the result.
 
 Level shifter did not switch at ss_cold
    With VDDL at 1.08 V into VDDA at 3.6 V, 0.6 um pull-downs lost to the cross-coupled PMOS at
    0.23 V of overdrive. 2 um pull-downs flip in 3.5 ns there.
+
+Layout
+------
+
+Compensation cap over the MIM area rule
+   One 122u x 122u cap_cmim breaks the PDK's limit of 5625 um2 for one MIM (rule MIM.g). The
+   amplifier's compensation cap is drawn as four 61u units in parallel, which LVS merges.
+
+Estimated wire loads refused by LVS
+   The amplifier's schematic still held its cparasitic wire loads, which LVS refuses as ideal
+   elements. They were removed once the amplifier's layout replaced them in the column's benches.
 
 Column and benches
 ------------------

@@ -1,6 +1,25 @@
+import re
+from pathlib import Path
+
 import numpy as np
 
 from measure.table import MeasureError, emit, need_increasing, need_points, read_table, run, run_folder
+
+# NOISE GROUPS
+# First match wins. Device paths are lower case, as ngspice names them in the noise1 plot. An
+# extracted conveyor renumbers its devices, and they then fall into the conveyor group.
+GROUPS = [
+    ("mrd", re.compile(r"\.xmrd\.")),
+    ("mirror", re.compile(r"\.xconv\.x(minput|moutput|mreplica|mnbias|cfilter|rmirror)")),
+    ("follower", re.compile(r"\.xconv\.x(mfollower|mshunt|mpsource|mnsource|msink|mref|rdamp|cdamp)")),
+    ("conveyor", re.compile(r"\.xconv\.")),
+    ("amplifier", re.compile(r"\.xamp\.")),
+    ("load", re.compile(r"\.xsamp\.xrz\.")),
+    ("sampler", re.compile(r"\.xsamp\.")),
+    ("column", re.compile(r"\.xdut\.")),
+    ("bench", re.compile(r".")),
+]
+GROUP_NAMES = [name for name, _ in GROUPS]
 
 
 def sampling_weight(f, spacing):
@@ -51,22 +70,114 @@ def total_noise(cds, held):
     return float(np.hypot(cds, held))
 
 
+def read_raw(path):
+    """Names and a points-by-vectors array from an ngspice binary rawfile of real vectors."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file missing")
+    blob = path.read_bytes()
+    marker = blob.find(b"Binary:\n")
+    if marker < 0:
+        raise MeasureError(f"{path.name}: no binary section")
+    header = blob[:marker].decode("ascii", errors="replace").splitlines()
+    fields = {}
+    names = []
+    in_variables = False
+    for line in header:
+        if in_variables:
+            parts = line.split()
+            if len(parts) < 3 or not parts[0].isdigit() or int(parts[0]) != len(names):
+                raise MeasureError(f"{path.name}: bad variable line '{line}'")
+            names.append(parts[1])
+        elif line.startswith("Variables:"):
+            in_variables = True
+        elif ":" in line:
+            key, value = line.split(":", 1)
+            fields[key.strip()] = value.strip()
+    try:
+        count = int(fields["No. Variables"])
+        points = int(fields["No. Points"])
+    except (KeyError, ValueError):
+        raise MeasureError(f"{path.name}: header lacks the variable or point count") from None
+    if "complex" in fields.get("Flags", ""):
+        raise MeasureError(f"{path.name}: complex vectors, real noise spectra expected")
+    if count != len(names) or count < 2 or points < 2:
+        raise MeasureError(f"{path.name}: {len(names)} variables listed, {count} declared, {points} points")
+    body = blob[marker + len(b"Binary:\n"):]
+    if len(body) != 8 * count * points:
+        raise MeasureError(f"{path.name}: {len(body)} bytes of values, {8 * count * points} expected")
+    data = np.frombuffer(body, dtype="<f8")
+    data = data.reshape(points, count)
+    if not np.all(np.isfinite(data)):
+        raise MeasureError(f"{path.name}: a value is not finite")
+    return names, data
+
+
+def device_totals(names):
+    """Positions of each device's total noise. ngspice also lists the parts as TOTAL_PART."""
+    devices = {name for name in names if name.startswith("onoise_") and name != "onoise_spectrum"}
+    totals = []
+    seen = set()
+    for position, name in enumerate(names):
+        if name not in devices or name in seen:
+            continue
+        seen.add(name)
+        stem, _, _ = name.rpartition("_")
+        while stem and stem not in devices:
+            stem, _, _ = stem.rpartition("_")
+        if stem in ("", "onoise"):
+            totals.append(position)
+    if not totals:
+        raise MeasureError("device noise: no device totals in the noise plot")
+    return totals
+
+
+def group_of(device):
+    path = device.removeprefix("onoise_")
+    for name, pattern in GROUPS:
+        if pattern.search("." + path + "."):
+            return name
+    raise MeasureError(f"device noise: {device} has no group")
+
+
+def noise_breakdown(names, data, gain, spacing):
+    """Gate-referred CDS noise of each group. The groups' squares add up to the total."""
+    try:
+        frequency = data[:, names.index("frequency")]
+        spectrum = data[:, names.index("onoise_spectrum")]
+    except ValueError:
+        raise MeasureError("device noise: no frequency or onoise_spectrum vector") from None
+    power = {group: np.zeros_like(frequency) for group in GROUP_NAMES}
+    for position in device_totals(names):
+        power[group_of(names[position])] += data[:, position] ** 2
+    summed = sum(power.values())
+    if not np.allclose(summed, spectrum ** 2, rtol=0.01, atol=0):
+        worst = np.max(np.abs(summed / spectrum ** 2 - 1))
+        raise MeasureError(f"device noise: device totals differ from the output noise by {100 * worst:.3g}%")
+    return {group: sampled_noise(frequency, density, gain, spacing) for group, density in power.items()}
+
+
 def main():
     folder = run_folder()
     track = read_table(folder / "noise_track.txt", min_rows=2)
     window = read_table(folder / "noise_window.txt", min_rows=2)
     params = read_table(folder / "noise_params.txt")
+    names, data = read_raw(folder / "noise_devices.raw")
     if len(params) != 1:
         raise MeasureError(f"noise_params.txt: {len(params)} rows, exactly one expected")
     gain = params.column("gain")[0]
+    spacing = params.column("dt")[0]
 
-    cds = cds_noise(track.column("frequency"), track.column("psd"), gain, params.column("dt")[0])
+    cds = cds_noise(track.column("frequency"), track.column("psd"), gain, spacing)
     held = held_noise(window.column("frequency"), window.column("psd"), gain,
                       params.column("tw")[0], params.column("share")[0])
+    groups = noise_breakdown(names, data, gain, spacing)
 
     emit("noise_uv", total_noise(cds, held) * 1e6)
     emit("noise_cds_uv", cds * 1e6)
     emit("noise_held_uv", held * 1e6)
+    for group, value in groups.items():
+        emit(f"noise_{group}_uv", value * 1e6)
 
 
 if __name__ == "__main__":

@@ -28,9 +28,10 @@ module sequencer (
     localparam int unsigned RST_TOP    = 101;
     localparam int unsigned DESELECT   = 102;  // 5.1 us
 
-    // RESET-ONLY TIMELINE
-    localparam int unsigned ONLY_RST_OFF = 10; // 0.5 us pulse
-    localparam int unsigned ONLY_END     = 11;
+    // RESET-COMMAND TIMELINE
+    // The read's own steps up to the end of RST, so that PD is left with its drain where a read
+    // leaves it. A reset with the row unselected would put the select kick into the next read.
+    localparam int unsigned ONLY_DESELECT = 57;  // 2.85 us, one clock after RST
 
     logic [6:0] count;
     logic [3:0] row_held;
@@ -53,7 +54,7 @@ module sequencer (
                 op_held  <= op;
                 fb_held  <= fb_mode;
             end
-        end else if ((op_held && count == 7'(ONLY_END)) || (!op_held && count == 7'(DESELECT))) begin
+        end else if ((op_held && count == 7'(ONLY_DESELECT)) || (!op_held && count == 7'(DESELECT))) begin
             busy  <= 1'b0;
             count <= '0;
         end else begin
@@ -79,7 +80,9 @@ module sequencer (
         shrb_next = 1'b1;
         shrt_next = 1'b0;
         if (busy && op_held) begin
-            rst_next = count < 7'(ONLY_RST_OFF);
+            sel_next = count < 7'(ONLY_DESELECT);
+            fb_next  = fb_held && count >= 7'(FB_ON) && count < 7'(ONLY_DESELECT);
+            rst_next = count >= 7'(RST_ON) && count < 7'(RST_OFF);
         end else if (busy) begin
             sel_next  = count < 7'(DESELECT);
             fb_next   = fb_held && count >= 7'(FB_ON) && count < 7'(DESELECT);

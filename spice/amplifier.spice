@@ -36,18 +36,4 @@ XMP2 SRCM MIR VDDA VDDA sg13_hv_pmos w=6u l=4u ng=1   ; matches XMP1
 * COMPENSATION
 XCC OUT VSS cap_cmim w=122u l=122u                    ; 22 pF sets 1.0 MHz unity gain
 
-* WIRE LOAD
-XW1 FOLDP VSS cparasitic c=5f
-XW2 FOLDM VSS cparasitic c=5f
-XW3 MIR VSS cparasitic c=3f
-XW4 SRCP VSS cparasitic c=2f
-XW5 SRCM VSS cparasitic c=2f
-XW6 TAIL VSS cparasitic c=5f
-XW7 INM VSS cparasitic c=5f
-XW8 OUT VSS cparasitic c=5f
-XW9 VBP VSS cparasitic c=3f
-XW10 VBPC VSS cparasitic c=3f
-XW11 VBNC VSS cparasitic c=3f
-XW12 IREF VSS cparasitic c=3f
-
 .ends amplifier

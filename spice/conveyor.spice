@@ -2,14 +2,15 @@
 
 * REFERENCE
 XMref IREF IREF VSS VSS sg13_hv_nmos w=20u l=12u ng=1 ; 5 uA at Vov about 0.25 V, the most the X sink can take at X = 0.4 V
-XMsink X IREF VSS VSS sg13_hv_nmos w=8.8u l=12u ng=1 ; X bias sink, 2.2 uA, 106 um2, 25 Mohm
+XMsink xf IREF VSS VSS sg13_hv_nmos w=12.8u l=12u ng=1 ; X bias sink, 3.1 uA, 154 um2
 XMnsource source_gate IREF VSS VSS sg13_hv_nmos w=20u l=12u ng=1 ; full 5 uA, scaled down in PMOS to cut its noise share
 XMnbias cascode IREF VSS VSS sg13_hv_nmos w=8.4u l=12u ng=1 ; 2.1 uA for the cascode bias, 101 um2
 XMpsource_ref source_gate source_gate VDDA VDDA sg13_hv_pmos w=12u l=25u ng=1 ; Vov about 0.85 V for low gm
-XMpsource drive source_gate VDDA VDDA sg13_hv_pmos w=5u l=25u ng=1 ; follower current 2.08 uA, 125 um2
+XMpsource drive source_gate VDDA VDDA sg13_hv_pmos w=5u l=25u ng=1 ; follower current 2.1 uA, 125 um2
 
-* The follower current is set about 5% below the X sink so that the shunt always conducts,
-* even with no pixel selected. The difference is a constant offset at Z of 10 to 60 nA.
+* The X sink takes about 1 uA more than the follower carries, so the shunt keeps conducting and X
+* keeps its local feedback with the pixel off or no row selected. The excess is a constant offset
+* at Z that CDS removes.
 
 * CASCODE BIAS
 * Diode replicas of the mirror device and of the cascode near the bottom of the window, so the
@@ -19,8 +20,14 @@ XMreplica stack stack VDDA VDDA sg13_hv_pmos w=20u l=6u ng=1 ; same L as the mir
 XMreplica_cascode cascode cascode stack stack sg13_hv_pmos w=50u l=2u ng=1 ; same W and L as the cascodes
 
 * FLIPPED FOLLOWER
-XMfollower drive Y X VSS sg13_hv_nmos w=4u l=3u ng=1 ; twice the gm of a 2/3 at the same current, Y 1.23 V at ff_cold, L for gain
-XMshunt X drive mirror mirror sg13_hv_pmos w=10u l=0.4u ng=1 ; small gate on the loop node, bulk on source for headroom
+XMfollower drive Y xf VSS sg13_hv_nmos w=16u l=3u ng=1 ; near weak inversion, 60 uS at 2.1 uA, L for gain
+XMshunt xf drive mirror mirror sg13_hv_pmos w=10u l=0.4u ng=1 ; small gate on the loop node, bulk on source for headroom
+XCloop drive VSS cap_cmim w=3.7u l=3.7u ; 20 fF, follower loop margin against X impedance at 3 MHz
+
+* LINE ISOLATION
+* The follower loop crosses at 10 to 40 MHz, where the column line's capacitance on X would take its
+* margin. The resistor moves that load out of the loop and adds under 1 ns to the loop path.
+XRiso xf X VSS rppd w=2u l=5.5u b=0 ; about 750 ohm
 
 * MAIN MIRROR
 XMinput_cascode mirror cascode tap_in VDDA sg13_hv_pmos w=50u l=2u ng=1 ; weak inversion, small Vgs spread over the window
@@ -38,18 +45,6 @@ XCfilter mirror VDDA cap_cmim w=40u l=40u ; 2.4 pF
 * DAMPING
 * With only a current source on X the follower loop rings near 150 MHz. The snubber adds
 * about 100 uS there and under 10 uS at 3 MHz.
-XRdamp X damp VSS rppd w=2u l=76u b=0 ; about 10 kohm
+XRdamp xf damp VSS rppd w=2u l=76u b=0 ; about 10 kohm
 XCdamp damp VSS cap_cmim w=18u l=18u ; about 0.5 pF
-
-* WIRING
-XCx X VSS cparasitic c=10f
-XCz Z VSS cparasitic c=5f
-XCdrive drive VSS cparasitic c=3f
-XCmirror mirror VSS cparasitic c=5f
-XCcascode cascode VSS cparasitic c=5f
-XCtap_in tap_in VSS cparasitic c=3f
-XCtap_out tap_out VSS cparasitic c=3f
-XCsource_gate source_gate VSS cparasitic c=3f
-XCstack stack VSS cparasitic c=2f
-XCiref IREF VSS cparasitic c=3f
 .ends conveyor

@@ -9,13 +9,13 @@ XRZ Z VSS VSS rppd w=2u l=36.45u b=19
 * RESET SAMPLE
 XTNR Z SHRT OUTR VSS sg13_hv_nmos w=1u l=0.45u ; top gate, same W and L as the PMOS so injection cancels
 XTPR Z SHRTB OUTR VDDA sg13_hv_pmos w=1u l=0.45u
-XCR OUTR BOTR cap_cmim w=26.1u l=26.1u ; 1.02p, tau at Z 142 ns at tt keeps ff_cold at 115 ns and ss_cold under 170 ns
+XCR OUTR BOTR cap_cmim w=34u l=34u ; 1.73p, tau at Z 217 ns at tt and 265 ns at ss_hot, noise bandwidth bought with settling margin
 XBR BOTR SHRB VCM VSS sg13_hv_nmos w=2u l=0.45u ; wide for a short RC with the sample cap, its injection sees only VCM
 
 * SIGNAL SAMPLE
 XTNS Z SHST OUTS VSS sg13_hv_nmos w=1u l=0.45u
 XTPS Z SHSTB OUTS VDDA sg13_hv_pmos w=1u l=0.45u
-XCS OUTS BOTS cap_cmim w=26.1u l=26.1u
+XCS OUTS BOTS cap_cmim w=34u l=34u
 XBS BOTS SHSB VCM VSS sg13_hv_nmos w=2u l=0.45u
 
 * WIRE LOAD

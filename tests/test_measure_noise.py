@@ -93,3 +93,51 @@ def test_script_fails_without_params(run_script):
     result = run_script("noise", "noise/no_params")
     assert result.returncode != 0
     assert "noise_params.txt: file missing" in result.stderr
+
+
+# DEVICE BREAKDOWN
+
+def breakdown_answer(level):
+    return np.sqrt(2 * level ** 2 * BANDWIDTH) / 0.8 * 1e6
+
+
+def test_breakdown_on_good_case(run_main):
+    figures, _ = run_main(noise.main, "noise/good")
+    level = 1e-8
+    assert figures["noise_mrd_uv"] == pytest.approx(breakdown_answer(level), rel=1e-2)
+    assert figures["noise_mirror_uv"] == pytest.approx(breakdown_answer(2 * level), rel=1e-2)
+    assert figures["noise_follower_uv"] == pytest.approx(breakdown_answer(3 * level), rel=1e-2)
+    assert figures["noise_conveyor_uv"] == pytest.approx(breakdown_answer(0.5 * level), rel=1e-2)
+    assert figures["noise_load_uv"] == pytest.approx(breakdown_answer(0.25 * level), rel=1e-2)
+    assert figures["noise_bench_uv"] == pytest.approx(breakdown_answer(0.1 * level), rel=1e-2)
+    assert figures["noise_amplifier_uv"] == 0
+
+
+def test_device_totals_skip_parts():
+    names = ["frequency", "onoise_spectrum", "onoise_r1", "onoise_r1_thermal", "onoise_r1_thermal",
+             "onoise_n.x.xm_a.nsg13_hv_nmos", "onoise_n.x.xm_a.nsg13_hv_nmos_flicker", "onoise_rvcm"]
+    assert [names[k] for k in noise.device_totals(names)] == [
+        "onoise_r1", "onoise_n.x.xm_a.nsg13_hv_nmos", "onoise_rvcm"]
+
+
+@pytest.mark.parametrize("device, group", [
+    ("onoise_n.xdut.xconv.xmoutput_cascode.nsg13_hv_pmos", "mirror"),
+    ("onoise_n.xdut.xconv.xmsink.nsg13_hv_nmos", "follower"),
+    ("onoise_n.xdut.xsamp.xrz.nr1", "load"),
+    ("onoise_n.xdut.xsamp.xbs.nsg13_hv_nmos", "sampler"),
+    ("onoise_r.xdut.xarray.xrc3.r1", "column"),
+    ("onoise_rvref", "bench"),
+])
+def test_groups(device, group):
+    assert noise.group_of(device) == group
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise/sum_mismatch", "differ from the output noise"),
+    ("noise/truncated", "values"),
+    ("noise/no_devices", "noise_devices.raw: file missing"),
+])
+def test_breakdown_bad_inputs_fail(run_script, case, message):
+    result = run_script("noise", case)
+    assert result.returncode != 0
+    assert message in result.stderr

@@ -1,8 +1,13 @@
+import math
+
+import numpy as np
 import pytest
 
 from measure import readout
-from measure.readout import row_fault, row_match_pct
+from measure.readout import ready_time, row_fault, row_match_pct
 from measure.table import MeasureError
+
+SETTLED = 0.5e-6 * math.log(0.5 / 0.010)  # X from 0.5 V off its idle value, 0.5 us time constant
 
 
 def test_row_match_known_answer():
@@ -25,7 +30,8 @@ def test_main_on_good_case(run_main):
         "cds_row0_mv": 500.0,
         "cds_row15_mv": 501.0,
         "row_match_pct": 100 * 0.001 / 0.5005,
-    }, rel=1e-4)
+        "ready_us": SETTLED * 1e6,
+    }, rel=1e-3)
     assert error == ""
 
 
@@ -48,3 +54,51 @@ def test_script_fails_on_three_rows(run_script):
     result = run_script("readout", "readout/three_rows")
     assert result.returncode != 0
     assert "exactly two" in result.stderr
+
+
+# POWER-UP READY TIME
+
+def settling(sign=1, bump=0.0):
+    time = np.arange(0, 9e-6, 10e-9)
+    x = 0.4 + sign * 0.5 * np.exp(-np.clip(time - 1e-6, 0, None) / 0.5e-6)
+    x = np.where(time < 1e-6, 0.0, x)
+    x = np.where((time >= 5e-6) & (time <= 5.5e-6), x + bump, x)
+    return time, x
+
+
+def test_ready_known_answer_both_signs():
+    assert ready_time(*settling(+1), 1e-6, 8e-6) == pytest.approx(SETTLED, rel=1e-3)
+    assert ready_time(*settling(-1), 1e-6, 8e-6) == pytest.approx(SETTLED, rel=1e-3)
+
+
+def test_ready_takes_the_last_excursion():
+    assert ready_time(*settling(bump=0.020), 1e-6, 8e-6) == pytest.approx(4.5e-6, abs=0.02e-6)
+    assert ready_time(*settling(bump=-0.020), 1e-6, 8e-6) == pytest.approx(4.5e-6, abs=0.02e-6)
+    assert ready_time(*settling(bump=0.008), 1e-6, 8e-6) == pytest.approx(SETTLED, rel=1e-3)
+
+
+def test_ready_counts_from_supply_up():
+    time, x = settling()
+    assert ready_time(time + 2e-6, x, 3e-6, 10e-6) == pytest.approx(SETTLED, rel=1e-3)
+
+
+def test_ready_of_a_quiet_record_is_zero():
+    time = np.arange(0, 9e-6, 10e-9)
+    assert ready_time(time, np.full_like(time, 0.4), 1e-6, 8e-6) == 0.0
+
+
+@pytest.mark.parametrize("supply_up, first_command", [(1e-6, 10e-6), (8e-6, 1e-6)])
+def test_ready_rejects_a_short_record_or_swapped_times(supply_up, first_command):
+    with pytest.raises(MeasureError):
+        ready_time(*settling(), supply_up, first_command)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("readout/no_record", "readout_x.txt: file missing"),
+    ("readout/garbled_record", "is not a number"),
+])
+def test_script_fails_without_a_good_record(run_script, case, reason):
+    result = run_script("readout", case)
+    assert result.returncode != 0
+    assert reason in result.stderr
+    assert "ready_us" not in result.stdout

@@ -11,6 +11,19 @@ def write(path, names, columns, fmt=None):
         lines.append("".join(f"{v: .8e} " for v in row))
     path.write_text("\n".join(lines) + "\n")
 
+
+def write_raw(path, names, columns):
+    """An ngspice binary rawfile of real vectors, as `write` leaves it."""
+    path = ROOT / path
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = ["Title: case", "Date: none", "Plotname: Noise Spectral Density Curves", "Flags: real",
+             f"No. Variables: {len(names)}", f"No. Points: {len(columns[0])}", "Variables:"]
+    lines += [f"\t{k}\t{name}\tvoltage" for k, name in enumerate(names)]
+    data = np.column_stack([np.asarray(column, dtype="<f8") for column in columns])
+    path.write_bytes(("\n".join(lines) + "\nBinary:\n").encode() + data.astype("<f8").tobytes())
+    return path
+
+
 # table
 write("table/good.txt", ["vpd", "vpd", "z0", "z15"],
       [np.arange(3.0), np.arange(3.0), 2 * np.arange(3.0), -np.arange(3.0)])
@@ -77,6 +90,33 @@ write("noise/good/noise_params.txt", ["index", "gain", "dt", "tw", "share"], [[0
 write("noise/no_params/noise_track.txt", ["frequency", "psd"], [f, white])
 write("noise/no_params/noise_window.txt", ["frequency", "psd"], [f, lorentz])
 
+# Device spectra in V/rtHz. The MRD's part repeats its total, so counting parts would break the sum.
+level = 1e-8
+devices = {
+    "onoise_n.xdut.xarray.xp15.xmrd.nsg13_hv_nmos": level,
+    "onoise_n.xdut.xarray.xp15.xmrd.nsg13_hv_nmos_idid": level,
+    "onoise_n.xdut.xconv.xmoutput.nsg13_hv_pmos": 2 * level,
+    "onoise_n.xdut.xconv.xminput_cascode.nsg13_hv_pmos": 0.0,
+    "onoise_n.xdut.xconv.xmfollower.nsg13_hv_nmos": 3 * level,
+    "onoise_n.xdut.xconv.xm7.nsg13_hv_pmos": 0.5 * level,
+    "onoise_n.xdut.xsamp.xrz.nr1": 0.25 * level,
+    "onoise_rvcm": 0.1 * level,
+}
+totals = [value for name, value in devices.items() if not name.endswith("_idid")]
+spectrum = np.full_like(f, np.sqrt(sum(value ** 2 for value in totals)))
+names = ["frequency", "inoise_spectrum", "onoise_spectrum"] + list(devices)
+columns = [f, spectrum / 0.8, spectrum] + [np.full_like(f, value) for value in devices.values()]
+for folder in ["good", "no_params"]:
+    write_raw(f"noise/{folder}/noise_devices.raw", names, columns)
+write_raw("noise/sum_mismatch/noise_devices.raw", names, [f, spectrum / 0.8, 1.5 * spectrum] + columns[3:])
+good = (ROOT / "noise/good/noise_devices.raw").read_bytes()
+(ROOT / "noise/truncated/noise_devices.raw").parent.mkdir(parents=True, exist_ok=True)
+(ROOT / "noise/truncated/noise_devices.raw").write_bytes(good[:-100])
+(ROOT / "noise/no_devices").mkdir(parents=True, exist_ok=True)
+for name in ["noise_track.txt", "noise_window.txt", "noise_params.txt"]:
+    for folder in ["sum_mismatch", "truncated", "no_devices"]:
+        (ROOT / f"noise/{folder}/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
+
 # supply
 t = np.arange(0, 5e-6 + 1e-12, 0.1e-6)
 settle = np.exp(-t / 0.3e-6)
@@ -102,3 +142,106 @@ write("settle/fast_first/settle_edges.txt", ["index", "edge", "end"], [[0.0, 1.0
 names = ["index", "row", "cds", "planned"]
 write("readout/low_first/readout.txt", names, [[0.0, 1.0], [0.0, 15.0], [0.2, 0.5], [0.5, 0.5]])
 write("readout/negative/readout.txt", names, [[0.0, 1.0], [0.0, 15.0], [-0.01, 0.5], [0.5, 0.5]])
+
+# readout power-up record, X settling from 0.9 V with a 0.5 us time constant
+t = np.arange(0, 9e-6 + 1e-12, 20e-9)
+x = np.where(t < 1e-6, 0.4 * t / 1e-6, 0.4 + 0.5 * np.exp(-(t - 1e-6) / 0.5e-6))
+for case in ["good", "low_row", "three_rows", "low_first", "negative", "no_record", "garbled_record"]:
+    write(f"readout/{case}/readout_power.txt", ["index", "supply", "command"], [[0.0], [1e-6], [8e-6]])
+    if case != "no_record":
+        write(f"readout/{case}/readout_x.txt", ["time", "x"], [t, x])
+write("readout/no_record/readout.txt", names, [[0.0, 1.0], [0.0, 15.0], [0.5, 0.501], [0.5, 0.5]])
+write("readout/garbled_record/readout.txt", names, [[0.0, 1.0], [0.0, 15.0], [0.5, 0.501], [0.5, 0.5]])
+text = (ROOT / "readout/garbled_record/readout_x.txt").read_text().splitlines()
+text[100] = text[100].replace("e-0", "e-O", 1)
+(ROOT / "readout/garbled_record/readout_x.txt").write_text("\n".join(text) + "\n")
+
+# first read, the read after a reset command 100 mV low, then the other way round
+names = ["index", "read", "cds", "planned", "full_scale"]
+write("first_read/good/first_read.txt", names, [[0.0, 1.0], [1.0, 2.0], [0.4, 0.5], [0.5, 0.5], [0.8, 0.8]])
+write("first_read/second_low/first_read.txt", names, [[0.0, 1.0], [1.0, 2.0], [0.5, 0.4], [0.5, 0.5], [0.8, 0.8]])
+write("first_read/failed_read/first_read.txt", names, [[0.0, 1.0], [1.0, 2.0], [0.5, 0.01], [0.5, 0.5], [0.8, 0.8]])
+write("first_read/swapped/first_read.txt", names, [[0.0, 1.0], [2.0, 1.0], [0.4, 0.5], [0.5, 0.5], [0.8, 0.8]])
+write("first_read/no_full_scale/first_read.txt", names[:4], [[0.0, 1.0], [1.0, 2.0], [0.4, 0.5], [0.5, 0.5]])
+write("first_read/zero_full_scale/first_read.txt", names, [[0.0, 1.0], [1.0, 2.0], [0.4, 0.5], [0.5, 0.5], [0.0, 0.0]])
+text = (ROOT / "first_read/good/first_read.txt").read_text().splitlines()
+text[2] = text[2].replace("e-01", "e-0l", 1)
+(ROOT / "first_read/garbled").mkdir(exist_ok=True)
+(ROOT / "first_read/garbled/first_read.txt").write_text("\n".join(text) + "\n")
+write("first_read/missing/readout.txt", ["index", "row", "cds", "planned"],
+      [[0.0, 1.0], [0.0, 15.0], [0.5, 0.501], [0.5, 0.5]])
+
+# follower, Middlebrook's two runs on a driver of gain A behind 1 Mohm into a 1 pF gate, ngspice's signs
+f = np.logspace(3, 10, 7 * 20 + 1)
+s = 2j * np.pi * f
+gain = 1000 / (1 + s / (2 * np.pi * 1e3))
+zo, zi = 1e6, 1 / (s * 1e-12)
+gate = 1 / (1 + gain + zo / zi)
+drive = gate - 1
+into_gate = 1 / (1 / zi + (1 + gain) / zo) / zi
+voltage_names = ["frequency", "drive_re", "drive_im", "loop_re", "loop_im"]
+voltage_columns = [f, drive.real, drive.imag, gate.real, gate.imag]
+current_names = ["frequency", "source_re", "source_im"]
+current_columns = [f, -into_gate.real, -into_gate.imag]
+write("follower/good/follower_voltage.txt", voltage_names, voltage_columns)
+write("follower/good/follower_current.txt", current_names, current_columns)
+write("follower/no_current/follower_voltage.txt", voltage_names, voltage_columns)
+write("follower/garbled/follower_voltage.txt", voltage_names, voltage_columns)
+write("follower/garbled/follower_current.txt", current_names, current_columns)
+text = (ROOT / "follower/garbled/follower_current.txt").read_text().splitlines()
+text[40] = text[40].replace("e-", "e_", 1)
+(ROOT / "follower/garbled/follower_current.txt").write_text("\n".join(text) + "\n")
+write("follower/other_axis/follower_voltage.txt", voltage_names, voltage_columns)
+write("follower/other_axis/follower_current.txt", current_names, [2 * f] + current_columns[1:])
+
+# follower netlists: schematic with comments and a continuation, extracted with two shunt fingers
+netlists = {
+    "schematic": """* The cells of bench follower
+.subckt conveyor Y X Z IREF VDDA VSS
+XMsink X IREF VSS VSS sg13_hv_nmos w=8u l=12u ; X bias sink
+XMpsource drive source_gate VDDA VDDA sg13_hv_pmos w=5u l=25u
+XMfollower drive Y X VSS sg13_hv_nmos w=4u l=3u ng=1
+XMshunt X drive mirror mirror sg13_hv_pmos
++ w=10u l=0.4u ng=1
+XMinput mirror mirror VDDA VDDA sg13_hv_pmos w=18u l=6u
+XCdrive drive VSS cparasitic c=3f
+.ends conveyor
+
+.subckt amplifier INP OUT drive VSS
+XMspare OUT drive VSS VSS sg13_hv_nmos w=1u l=1u
+.ends amplifier
+""",
+    "extracted": """.subckt conveyor Y X Z IREF VDDA VSS
+X0 X IREF VSS VSS sg13_hv_nmos w=8u l=12u
+X1 drive Y X VSS sg13_hv_nmos w=4u l=3u
+X2 X drive mirror mirror sg13_hv_pmos w=5u l=0.4u
+X3 drive source_gate VDDA VDDA sg13_hv_pmos w=5u l=25u
+X4 mirror drive X mirror sg13_hv_pmos w=5u l=0.4u
+C0 drive VSS 1.2f
+C1 x_1 drive 0.3f
+.ends
+""",
+    "no_gate": """.subckt conveyor Y X Z IREF VDDA VSS
+XMfollower drive Y X VSS sg13_hv_nmos w=4u l=3u
+XMshunt X bias mirror mirror sg13_hv_pmos w=10u l=0.4u
+.ends conveyor
+""",
+    "short_mos": """.subckt conveyor Y X Z IREF VDDA VSS
+XMfollower drive Y X VSS sg13_hv_nmos w=4u l=3u
+XMshunt X drive mirror sg13_hv_pmos w=10u l=0.4u
+.ends conveyor
+""",
+    "no_ends": """.subckt conveyor Y X Z IREF VDDA VSS
+XMfollower drive Y X VSS sg13_hv_nmos w=4u l=3u
+XMshunt X drive mirror mirror sg13_hv_pmos w=10u l=0.4u
+.subckt amplifier INP OUT VSS
+.ends amplifier
+""",
+    "no_conveyor": """.subckt amplifier INP OUT drive VSS
+XMspare OUT drive VSS VSS sg13_hv_nmos w=1u l=1u
+.ends amplifier
+""",
+}
+(ROOT / "follower/netlists").mkdir(parents=True, exist_ok=True)
+for name, text in netlists.items():
+    (ROOT / f"follower/netlists/{name}.spice").write_text(text)
