@@ -32,8 +32,8 @@ bench, check or test in this project that covers the finding.
      - serious
      - Local feedback at X (a flipped voltage follower whose shunt carries the pixel current into
        the mirror), 0.55 kohm at 3 MHz at tt. A plain follower would need about 20 uA through X.
-     - ``conveyor_zx`` (``zx_3mhz_kohm``, planned at most 1.5 kohm, run at every corner by
-       ``make blocks``), and both margins at gate 0.
+     - The row ``conveyor_x_impedance`` (``conveyor_zx``, at most 1.5 kohm at every corner), and
+       both margins at gate 0.
    * - 3
      - A fixed reference, the MIM spread and the change of mode move the unity-gain frequency by
        about 1.9 times.
@@ -73,8 +73,9 @@ bench, check or test in this project that covers the finding.
      - An rhigh load and a wcs MIM take a 150 ns sampler time constant to 230 ns at ss_cold, and
        settling to 2.16 us.
      - moderate
-     - The load is an rppd of 100 kohm and the time constant is 142 ns at tt and 169 ns at ss_cold.
-     - ``sampler_cds`` (``tau_ns``) and ``settle`` at every corner.
+     - The load is an rppd of 100 kohm. The sample caps were later enlarged for read noise, and the
+       time constant is now 217 ns at tt and 265 ns at ss_hot, with settling judged directly.
+     - ``sampler_time_constant`` (``sampler_cds``) and ``settling`` at every corner.
    * - 9
      - A final value taken from the held SHS plate reports 1.94 us for a 300 ns pole whose true
        settling is 2.07 us.
@@ -105,3 +106,130 @@ bench, check or test in this project that covers the finding.
        below 27 C, and the segment capacitance is divided by the kit's cap factor where it is
        below 1.
      - ``rowgain``, which prints the line resistance it used (``line_kohm``).
+
+Later reviews
+-------------
+
+The first column was reviewed again by reading its plan, netlists and waveforms, and a reviewer's
+case was run for the saturated pixel. The findings below are on the column as built. Items 17 to
+19 concern parts that are not built yet, and each stands in ``signoff/pending`` until it is.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 13
+     - A reset command pulsed RST with the row unselected, so PD was reset with its drain at 0 V.
+       The next select raised PD by about 0.11 V, and a read after a reset command gave 431 mV
+       against 528 mV after a read at tt, 15.1% of full scale.
+     - serious
+     - A reset command takes the read's own steps up to the end of RST (SEL, FB_EN at 0.1 us in
+       fb_mode, RST from 2.3 to 2.8 us) and deselects at 2.85 us.
+     - ``first_read`` (row 15 read after a reset command and after a read with equal exposure,
+       at most 0.5% at every corner).
+   * - 14
+     - A saturated pixel starves the conveyor's shunt. With MRD off the shunt carried only 10 to
+       60 nA and the drain loop's margin fell to 31 degrees at ff_cold on row 0.
+     - serious
+     - The X sink takes about 1 uA more than the follower, so the shunt always conducts.
+     - ``phase_margin_dark`` and ``phase_margin_plain_dark`` (rows 0 and 15, gate near 0 V, every
+       corner), ``settling_dark`` (saturated row 0 to the top of the window), and the same three
+       over the five fpn seeds.
+   * - 15
+     - After power-up X overshoots above 1 V and settles about 4.5 us after the supplies are up,
+       while the first command came at 2.05 us.
+     - moderate
+     - The readout bench prints the ready time (supplies up to X within 10 mV of its idle value),
+       and the first command comes at 9 us.
+     - ``power_up_ready`` (``readout.ready_us``, at most 8 us at every corner).
+   * - 16
+     - The conveyor's flipped follower is a local loop. With the column line on X it had 36 to 52
+       degrees of margin, crossing at 10 to 45 MHz.
+     - moderate
+     - A 750 ohm rppd isolates the port X from the follower's node and 20 fF sits on the loop
+       node. With the pixel off the margin on row 0 is still 41 to 43 degrees, which no row
+       holds.
+     - ``follower_margin`` (loop opened at the shunt gate in an edited netlist, rows 0 and 15,
+       gates 0 and 1, at least 45 degrees at every corner), and ``conveyor_x_impedance``.
+   * - 17
+     - A change of fb_mode between frames leaves the select kick partly uncancelled on the first
+       read of each row, about 1.2% of full scale on row 15 at tt.
+     - moderate
+     - To be stated in the datasheet and marked by the sequencer's self-checking bench.
+     - Not built yet (``signoff/pending``).
+   * - 18
+     - Back to back, OUTS tracks the next row 0.2 us after the reset sample, so a CDS pair is valid
+       for about 200 ns and the next stage is not told when.
+     - minor
+     - An output-valid strobe from the sequencer.
+     - Not built yet (``signoff/pending``).
+   * - 19
+     - rst_n is released asynchronously.
+     - minor
+     - A release synchroniser in the sequencer.
+     - Not built yet (``signoff/pending``).
+   * - 20
+     - The block benches ran over the corners from a Makefile loop, outside the sign-off's rows.
+     - minor
+     - Each block bench's main figure is a row of the project's own in the column configuration.
+     - ``conveyor_x_impedance``, ``amplifier_margin``, ``amplifier_unity_gain``,
+       ``sampler_time_constant``, ``level_shifter_rise``, ``level_shifter_fall``,
+       ``drain_junction_area``.
+
+Review of the changed conveyor and sampler
+------------------------------------------
+
+The wider follower, the larger X sink, the isolation resistor with the loop cap, and the larger
+sample caps were given to a reviewer with the specification and the changed plan. The change had
+been tried at block level and at one corner in the column benches, not yet in the column's full
+run. The reviewer worked the cases by hand and ran each failing case in a copy of the project
+(schematic).
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 21
+     - With 265 ns at Z the linearity staircase's first level, which started tracking from the
+       operating point 1.0 us before its sample, read 16 to 25 mV off. Linearity came to 3.24%
+       at ss_hot and 3.26% at ss_cold on row 0.
+     - serious
+     - The bench's signal sample tracks from time zero, and each level settles for 2.1 us as
+       after a select (2.3 us a level). Row 0 then gave 1.05% at ss_hot and 1.24% at ss_cold,
+       drawn blocks extracted.
+     - ``linearity``.
+   * - 22
+     - With the pixel off the follower loop's margin on row 0 is 41.8 degrees at ff_cold, below
+       the 45 degrees held over the window.
+     - moderate
+     - A larger sink excess raises it, but costs read noise beyond the binding limit (2 uA gives
+       46.4 degrees and 465 uV at ss_hot). The excess stays at 1 uA and the row stands unmet.
+     - ``follower_margin_dark``, listed in ``signoff/pending``.
+   * - 23
+     - Z reaches 1.44 V at ss_cold at the top of the window, above the plan's 1.4 V, and the
+       mirror carries 15.3 uA at ff_cold.
+     - minor
+     - None needed. The output cascode keeps 0.85 V and XMoutput 0.11 V to spare.
+     - The reviewer's operating-point run, not a row.
+   * - 24
+     - The wider follower lowered Y by 0.14 V, to 1.13 V at ff_cold and 1.17 V at ss_hot, below
+       the plan's 1.2 V. The amplifier's output cascode keeps 0.13 V at ss_hot and the loop's DC
+       gain falls from 83 to 79 dB there.
+     - minor
+     - None needed. Row gain needs 54 dB.
+     - ``row_gain`` and ``phase_margin`` at every corner.
+
+The reviewer found the sink excess, the isolation resistor's drop in both modes, the offset at Z,
+the X impedance, the sampler's held share and the whole-column readout sound. The drain loop's
+unity-gain frequency at ss_hot is 0.64 to 0.71 MHz, below the plan's 0.8 MHz, as it was before
+the change. Settling, which that lower end protects, is judged directly by the settling rows.

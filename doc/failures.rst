@@ -164,12 +164,37 @@ Compensation cap over the MIM area rule
    One 122u x 122u cap_cmim breaks the PDK's limit of 5625 um2 for one MIM (rule MIM.g). The
    amplifier's compensation cap is drawn as four 61u units in parallel, which LVS merges.
 
+Resistor heads too close in the conveyor
+   The facing heads of the two rppd bars were 0.28 um apart and broke pSD.b and EXTB.b. The bars
+   were moved apart to 0.68 um.
+
+Via pads under the minimum area
+   Single 0.3 um via pads on the middle metals broke M2.d and M3.d. They are 0.4 um squares.
+
 Estimated wire loads refused by LVS
-   The amplifier's schematic still held its cparasitic wire loads, which LVS refuses as ideal
-   elements. They were removed once the amplifier's layout replaced them in the column's benches.
+   The amplifier's and the conveyor's schematics still held their cparasitic wire loads, which
+   LVS refuses as ideal elements. They were removed once the layouts replaced them in the
+   column's benches.
 
 Column and benches
 ------------------
+
+Read after a reset command 15% of full scale low
+   The reset command pulsed RST with the row unselected, so PD was reset with its drain at 0 V and
+   the next select raised it by about 0.11 V. At tt a read after a reset command gave 431 mV
+   against 528 mV after a read (``first_read`` bench, 15.1%). The reset command now selects the
+   row, closes the loop and ends RST with the read's own timing. The difference is at most 0.26%
+   at the four corners.
+
+First command before the column was ready
+   After power-up X settled up to 6.5 us after the supplies were up (ss_cold), and the first
+   command came at 2.05 us. The readout bench prints the ready time, and the first command now
+   comes at 9 us.
+
+Linearity staircase too fast for the slower sampler
+   With 265 ns at Z the first level of the staircase, which tracked from the operating point for
+   only 1.0 us, read 16 to 25 mV off, and linearity came to 3.24% at ss_hot. The signal sample now
+   tracks from time zero and every level settles for 2.1 us, as after a select.
 
 Operating point failed with a held sample
    A held top plate has no DC path, so every operating point fell back to a transient one, which can
