@@ -23,9 +23,7 @@ Itest 0 xpixel.a dc 0 ac 1
 .control
 op
 let mrd_ad_um2 = @n.xpixel.xmrd.nsg13_hv_nmos[ad]*1e12
-let msl_as_um2 = @n.xpixel.xsw.xmsl.nsg13_hv_nmos[as]*1e12
 echo "mrd_ad_um2 = $&mrd_ad_um2"
-echo "msl_as_um2 = $&msl_as_um2"
 ac lin 1 1meg 1meg
 let drain_node_ff = 1e15*imag(1/v(xpixel.a))/(2*pi*1e6)
 echo "drain_node_ff = $&drain_node_ff"

@@ -204,9 +204,9 @@ run. The reviewer worked the cases by hand and ran each failing case in a copy o
        operating point 1.0 us before its sample, read 16 to 25 mV off. Linearity came to 3.24%
        at ss_hot and 3.26% at ss_cold on row 0.
      - serious
-     - The bench's signal sample tracks from time zero, and each level settles for 2.1 us as
-       after a select (2.3 us a level). Row 0 then gave 1.05% at ss_hot and 1.24% at ss_cold,
-       drawn blocks extracted.
+     - The bench's signal sample tracks from time zero, and each level settles for 1.5 us, over
+       5.5 time constants at ss_hot. Row 0 then gave 1.06% at ss_hot and 1.25% at ss_cold, drawn
+       blocks extracted.
      - ``linearity``.
    * - 22
      - With the pixel off the follower loop's margin on row 0 is 41.8 degrees at ff_cold, below

@@ -194,7 +194,9 @@ First command before the column was ready
 Linearity staircase too fast for the slower sampler
    With 265 ns at Z the first level of the staircase, which tracked from the operating point for
    only 1.0 us, read 16 to 25 mV off, and linearity came to 3.24% at ss_hot. The signal sample now
-   tracks from time zero and every level settles for 2.1 us, as after a select.
+   tracks from time zero and every level settles for 1.5 us, over 5.5 time constants at ss_hot.
+   Row 0 gave 1.06% at ss_hot and 1.25% at ss_cold. A 2.1 us settle gave 1.05% and 1.24% at twice
+   the run time.
 
 Operating point failed with a held sample
    A held top plate has no DC path, so every operating point fell back to a transient one, which can

@@ -6,16 +6,19 @@ from collections import defaultdict
 from pathlib import Path
 
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
-LIMITS = Path(__file__).resolve().parents[1] / "signoff" / "column.limits.toml"
+SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
+LIMITS = SIGNOFF / "column.limits.toml"
+OWN = SIGNOFF / "column.toml"
 USAGE = "usage: python3 doc/results_table.py build/signoff/column/spec/values.csv"
 
 
 def worst(values, row):
+    if "min" in row and "max" in row:
+        return min(values) if min(values) < row["min"] else max(values)
     return min(values) if "min" in row else max(values)
 
 
 def main(path):
-    rows = tomllib.loads(LIMITS.read_text())["spec"]
     found = defaultdict(lambda: defaultdict(list))
     netlists = defaultdict(set)
     with open(path, newline="") as handle:
@@ -24,11 +27,24 @@ def main(path):
             found[entry["row"]][corner].append(float(entry["value"]))
             netlists[entry["row"]].add(entry["netlist"])
 
+    for title, source in [("Rows of the specification", LIMITS), ("Rows of the project's own", OWN)]:
+        print(f"{title}:")
+        print()
+        table(tomllib.loads(source.read_text()).get("spec", []), found, netlists)
+        print()
+
+
+def table(rows, found, netlists):
     print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From | Status |")
     print("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
     for row in rows:
         name = row["name"]
-        limit = f"at least {row['min']:g}" if "min" in row else f"at most {row['max']:g}"
+        if "min" in row and "max" in row:
+            limit = f"{row['min']:g} to {row['max']:g}"
+        elif "min" in row:
+            limit = f"at least {row['min']:g}"
+        else:
+            limit = f"at most {row['max']:g}"
         if row.get("stretch"):
             limit += " (stretch)"
         cells = []
@@ -44,10 +60,10 @@ def main(path):
         every = [value for values in found[name].values() for value in values]
         if not every:
             status = "open"
-        elif "min" in row:
-            status = "met" if min(every) >= row["min"] else "missed"
         else:
-            status = "met" if max(every) <= row["max"] else "missed"
+            low = min(every) >= row["min"] if "min" in row else True
+            high = max(every) <= row["max"] if "max" in row else True
+            status = "met" if low and high else "missed"
         print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} | {status} |")
 
 
