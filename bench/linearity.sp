@@ -109,6 +109,7 @@ set wr_singlescale
 set wr_vecnames
 
 * STAIRCASE
+save v(pd_src) v(outr) v(outs)
 tran 2n 37.9u 0 10n
 let level = 0
 let vpd = vector(21)

@@ -73,6 +73,7 @@ set wr_singlescale
 set wr_vecnames
 
 * STEPS
+save v(vddl) v(sel0) v(sel15) v(outs)
 tran 2n 21u 0 10n
 let half = v(vddl)[0]/2
 meas tran edge_up when v(sel15)=$&half rise=1

@@ -11,7 +11,7 @@ from measure.table import MeasureError, emit, need_increasing, need_points, read
 GROUPS = [
     ("mrd", re.compile(r"\.xmrd\.")),
     ("mirror", re.compile(r"\.xconv\.x(minput|moutput|mreplica|mnbias|cfilter|rmirror)")),
-    ("follower", re.compile(r"\.xconv\.x(mfollower|mshunt|mpsource|mnsource|msink|mref|rdamp|cdamp)")),
+    ("follower", re.compile(r"\.xconv\.x(mfollower|mshunt|mpsource|mnsource|msink|mref|rdamp|cdamp|riso|cloop)")),
     ("conveyor", re.compile(r"\.xconv\.")),
     ("amplifier", re.compile(r"\.xamp\.")),
     ("load", re.compile(r"\.xsamp\.xrz\.")),

@@ -123,6 +123,7 @@ def test_device_totals_skip_parts():
 @pytest.mark.parametrize("device, group", [
     ("onoise_n.xdut.xconv.xmoutput_cascode.nsg13_hv_pmos", "mirror"),
     ("onoise_n.xdut.xconv.xmsink.nsg13_hv_nmos", "follower"),
+    ("onoise_n.xdut.xconv.xriso.nr1", "follower"),
     ("onoise_n.xdut.xsamp.xrz.nr1", "load"),
     ("onoise_n.xdut.xsamp.xbs.nsg13_hv_nmos", "sampler"),
     ("onoise_r.xdut.xarray.xrc3.r1", "column"),

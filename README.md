@@ -153,7 +153,98 @@ devices are silent in transient. It leaves out the photodiode's reset noise (kT/
 gate node, about 260 uV rms at 300 K), which CDS does not cancel when the signal is sampled before
 the reset.
 
-RESULTS_PLACEHOLDER
+## Results
+
+These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
+clone of commit 4d80626 with 8 cores). The column's rows simulate the conveyor, the amplifier and
+the pixel switches as extracted from their layouts (capacitance only), and the sampler, the level
+shifters, the pixel's MRD and MRS and the lines as schematics. The sign-off labels such a mixed run
+"schematic", and a block bench with a bench-only netlist "configured". Each cell is the worst value
+at that corner over the row's rows, gates or mismatch samples. The tables were written from that
+run's `values.csv` by `doc/results_table.py`. Blank cells are corners at which a row is not judged.
+The stretch rows gate nothing.
+
+Rows of the specification (`signoff/column.limits.toml`):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| linearity | at most 2 | 1.002 | 1.064 | 1.252 | 1.011 | % | schematic | met |
+| row_gain | at most 0.5 | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | schematic | met |
+| gain_fpn | at most 2 | 0.3728 |  |  |  | % | schematic | met |
+| settling | at most 2 | 1.496 | 1.85 | 1.834 | 1.169 | us | schematic | met |
+| phase_margin | at least 60 | 75.42 | 73.83 | 76.07 | 74.25 | deg | schematic | met |
+| phase_margin_plain | at least 60 | 85.16 | 85.3 | 85.38 | 84.77 | deg | schematic | met |
+| read_noise | at most 450 | 363.4 | 443.4 | 279.5 | 302.9 | uV | schematic | met |
+| supply_current | at most 250 | 71.59 |  |  |  | uA | schematic | met |
+| readout_typical | at most 0.5 | 0.05539 |  |  |  | % | schematic | met |
+| readout | at most 0.5 | 0.05539 | 0.02514 | 0.01411 | 0.06438 | % | schematic | met |
+| model | at most 1 | not run | not run | not run | not run | % | no bench yet | open |
+| sequencer_bench | at most 0 | not run |  |  |  |  | no bench yet | open |
+| sequencer_reset | at most 0 | not run |  |  |  |  | no bench yet | open |
+| flow_violations | at most 0 | not run |  |  |  |  | no bench yet | open |
+| flow_setup_slack | at least 0 | not run |  |  |  | ns | no bench yet | open |
+| flow_hold_slack | at least 0 | not run |  |  |  | ns | no bench yet | open |
+| read_noise_stretch | at most 300 (stretch) | 363.4 | 443.4 | 279.5 | 302.9 | uV | schematic | missed |
+| row_gain_stretch | at most 0.2 (stretch) | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | schematic | met |
+
+Rows of the project's own (`signoff/column.toml`):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| conveyor_x_impedance | at most 1.5 | 1.189 | 1.297 | 1.286 | 1.098 | kohm | configured | met |
+| amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | configured | met |
+| amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9144 | 0.9156 | 1.161 | MHz | configured | met |
+| sampler_time_constant | at most 270 | 216.8 | 265.2 | 257.8 | 175.2 | ns | schematic | met |
+| level_shifter_rise | at most 20 | 0.5148 | 0.8989 | 0.7881 | 0.3348 | ns | schematic | met |
+| level_shifter_fall | at most 20 | 1.112 | 1.82 | 1.425 | 0.7602 | ns | schematic | met |
+| drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | configured | met |
+| follower_margin | at least 45 | 49.05 | 51.28 | 50.58 | 45.76 | deg | schematic | met |
+| follower_margin_dark | at least 45 | 44.04 | 49.4 | 44.87 | 41.85 | deg | schematic | missed |
+| first_read | at most 0.5 | 0.1629 | 0.2508 | 0.06242 | 0.1292 | % | schematic | met |
+| power_up_ready | at most 8 | 4.049 | 3.22 | 5.392 | 4.869 | us | schematic | met |
+| phase_margin_dark | at least 60 | 75.03 | 73.55 | 75.58 | 73.63 | deg | schematic | met |
+| phase_margin_plain_dark | at least 60 | 84.87 | 85.09 | 85.01 | 84.31 | deg | schematic | met |
+| phase_margin_dark_mismatch | at least 60 | 74.76 |  |  |  | deg | schematic | met |
+| phase_margin_plain_dark_mismatch | at least 60 | 84.74 |  |  |  | deg | schematic | met |
+| settling_dark | at most 2 | 1.534 | 1.9 | 1.856 | 1.406 | us | schematic | met |
+| settling_dark_mismatch | at most 2 | 1.539 |  |  |  | us | schematic | met |
+
+The drawn cells' own configurations each ended in `SIGNOFF PASS` in the same run: zero DRC errors,
+an LVS match and the extracted row met at tt, ss_hot and ff_cold. Their rows gave an X impedance at
+3 MHz of 1.19, 1.30 and 1.10 kohm, an amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees,
+and an MSL on-resistance of 0.80, 1.15 and 0.60 kohm. The readout's CDS results at tt were 531 mV on
+rows 0 and 15, and 532 mV on row 15's second read.
+
+At ss_hot gate 1 the read noise splits into the conveyor 370 uV, MRD 142 uV, the load 111 uV, the
+amplifier 95 uV, the lines and pixel switches 91 uV, the sampler 42 uV and the bench's sources
+36 uV (CDS part 436 uV, held share 82 uV). The extracted conveyor's devices are renumbered, so its
+follower and mirror are not told apart there. One `noise` run of the third attempt at ss_hot, on the
+schematic with estimated wire loads, split the conveyor into the mirror 274 uV and the follower
+branch (with its current source, the X sink and the isolation resistor) 247 uV.
+
+### Run times
+
+Wall time of each ngspice run in that CI run, with up to eight runs at once on a loaded machine.
+The column's rows took 2102 s, its planted fault 63 s, and the whole of `.ci/run` 38 minutes. That
+is over the 30 minutes aimed at. The readout deck, which now carries the first-read case and waits
+9 us for power-up, is the longest run.
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| linearity | 8 | 583 s | 4469 s |
+| readout | 4 | 1117 s | 4357 s |
+| settle | 13 | 137 s | 1645 s |
+| fpn | 5 | 263 s | 1289 s |
+| loop | 42 | 31 s | 1020 s |
+| noise | 12 | 80 s | 878 s |
+| follower | 24 | 24 s | 479 s |
+| rowgain | 4 | 72 s | 269 s |
+| supply | 1 | 54 s | 54 s |
+| amplifier_ol, conveyor_zx, sampler_cds, level_shifter_edge, junctions | 20 | 21 s | 108 s |
+
+After that run the linearity and settle decks were made to save only the nodes that they measure,
+which leaves their figures unchanged (settle at tt gave 1.496 us both ways), and the noise
+breakdown counts the conveyor's isolation resistor and loop cap in the follower branch.
 
 ## Planted faults
 
