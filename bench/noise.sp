@@ -73,7 +73,7 @@ echo "switch_states_ok = 1"
 noise v(outs,xdut.xsamp.bots) vpd dec 20 1 1g 1
 setplot noise1
 set filetype=binary
-write noise_devices.raw all
+write noise_spectra.bin all
 let psd = onoise_spectrum^2
 let gain = onoise_spectrum[0]/inoise_spectrum[0]
 set gain = "$&gain"

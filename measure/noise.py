@@ -162,7 +162,7 @@ def main():
     track = read_table(folder / "noise_track.txt", min_rows=2)
     window = read_table(folder / "noise_window.txt", min_rows=2)
     params = read_table(folder / "noise_params.txt")
-    names, data = read_raw(folder / "noise_devices.raw")
+    names, data = read_raw(folder / "noise_spectra.bin")
     if len(params) != 1:
         raise MeasureError(f"noise_params.txt: {len(params)} rows, exactly one expected")
     gain = params.column("gain")[0]

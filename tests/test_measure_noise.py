@@ -136,7 +136,7 @@ def test_groups(device, group):
 @pytest.mark.parametrize("case, message", [
     ("noise/sum_mismatch", "differ from the output noise"),
     ("noise/truncated", "values"),
-    ("noise/no_devices", "noise_devices.raw: file missing"),
+    ("noise/no_devices", "noise_spectra.bin: file missing"),
 ])
 def test_breakdown_bad_inputs_fail(run_script, case, message):
     result = run_script("noise", case)

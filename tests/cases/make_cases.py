@@ -107,11 +107,11 @@ spectrum = np.full_like(f, np.sqrt(sum(value ** 2 for value in totals)))
 names = ["frequency", "inoise_spectrum", "onoise_spectrum"] + list(devices)
 columns = [f, spectrum / 0.8, spectrum] + [np.full_like(f, value) for value in devices.values()]
 for folder in ["good", "no_params"]:
-    write_raw(f"noise/{folder}/noise_devices.raw", names, columns)
-write_raw("noise/sum_mismatch/noise_devices.raw", names, [f, spectrum / 0.8, 1.5 * spectrum] + columns[3:])
-good = (ROOT / "noise/good/noise_devices.raw").read_bytes()
-(ROOT / "noise/truncated/noise_devices.raw").parent.mkdir(parents=True, exist_ok=True)
-(ROOT / "noise/truncated/noise_devices.raw").write_bytes(good[:-100])
+    write_raw(f"noise/{folder}/noise_spectra.bin", names, columns)
+write_raw("noise/sum_mismatch/noise_spectra.bin", names, [f, spectrum / 0.8, 1.5 * spectrum] + columns[3:])
+good = (ROOT / "noise/good/noise_spectra.bin").read_bytes()
+(ROOT / "noise/truncated/noise_spectra.bin").parent.mkdir(parents=True, exist_ok=True)
+(ROOT / "noise/truncated/noise_spectra.bin").write_bytes(good[:-100])
 (ROOT / "noise/no_devices").mkdir(parents=True, exist_ok=True)
 for name in ["noise_track.txt", "noise_window.txt", "noise_params.txt"]:
     for folder in ["sum_mismatch", "truncated", "no_devices"]:
