@@ -224,27 +224,24 @@ branch (with its current source, the X sink and the isolation resistor) 247 uV.
 
 ### Run times
 
-Wall time of each ngspice run in that CI run, with up to eight runs at once on a loaded machine.
-The column's rows took 2102 s, its planted fault 63 s, and the whole of `.ci/run` 38 minutes. That
-is over the 30 minutes aimed at. The readout deck, which now carries the first-read case and waits
-9 us for power-up, is the longest run.
+A second CI run, on commit b12f465, gave the same tables. Its benches save only the nodes that they
+measure, and its noise breakdown counts the conveyor's isolation resistor and loop cap in the
+follower branch, which changes no figure above. The times below are from that run, with up to eight
+runs at once on 8 cores. The column's rows took 1387 s, its planted fault 64 s, and the whole of
+`.ci/run` 26 minutes. The first run, on 4d80626, took 38 minutes on the same machine under more
+load (readout 1117 s, linearity 583 s at the longest).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| linearity | 8 | 583 s | 4469 s |
-| readout | 4 | 1117 s | 4357 s |
-| settle | 13 | 137 s | 1645 s |
-| fpn | 5 | 263 s | 1289 s |
-| loop | 42 | 31 s | 1020 s |
-| noise | 12 | 80 s | 878 s |
-| follower | 24 | 24 s | 479 s |
-| rowgain | 4 | 72 s | 269 s |
-| supply | 1 | 54 s | 54 s |
-| amplifier_ol, conveyor_zx, sampler_cds, level_shifter_edge, junctions | 20 | 21 s | 108 s |
-
-After that run the linearity and settle decks were made to save only the nodes that they measure,
-which leaves their figures unchanged (settle at tt gave 1.496 us both ways), and the noise
-breakdown counts the conveyor's isolation resistor and loop cap in the follower branch.
+| readout | 4 | 844 s | 3272 s |
+| linearity | 8 | 333 s | 2520 s |
+| settle | 13 | 111 s | 1050 s |
+| fpn | 5 | 138 s | 676 s |
+| loop | 42 | 19 s | 518 s |
+| noise | 12 | 46 s | 457 s |
+| follower | 24 | 19 s | 276 s |
+| rowgain | 4 | 51 s | 158 s |
+| supply | 1 | 27 s | 27 s |
 
 ## Planted faults
 
