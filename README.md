@@ -228,8 +228,8 @@ A second CI run, on commit b12f465, gave the same tables. Its benches save only 
 measure, and its noise breakdown counts the conveyor's isolation resistor and loop cap in the
 follower branch, which changes no figure above. The times below are from that run, with up to eight
 runs at once on 8 cores. The column's rows took 1387 s, its planted fault 64 s, and the whole of
-`.ci/run` 26 minutes. The first run, on 4d80626, took 38 minutes on the same machine under more
-load (readout 1117 s, linearity 583 s at the longest).
+`.ci/run` 26 minutes. The first run, on 4d80626, before the change to the saved nodes, took 38
+minutes on the same machine (readout 1117 s, linearity 583 s at the longest).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
