@@ -5,6 +5,7 @@ CONFIG := signoff/column.toml
 RTL := rtl/sequencer.sv bench/cosim/sequencer_cosim.sv
 COSIM := build/rtl/sequencer_cosim.vvp
 SETUP := build/.python-packages
+comma := ,
 
 .PHONY: all readout check test signoff crossings layout rtl setup clean
 
@@ -23,6 +24,11 @@ rtl: $(COSIM)
 $(COSIM): $(RTL)
 	mkdir -p $(dir $@)
 	iverilog -g2012 -o $@ $(RTL)
+
+# SEQUENCER LINT
+.PHONY: lint
+lint:
+	verilator --lint-only -Wall rtl/sequencer.sv
 
 # MAIN JOB
 # Rows 0 and 15 read under the sequencer at the typical corner.
@@ -59,6 +65,40 @@ crossings: $(SETUP)
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) \
 	    > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
+
+# DESIGN NOTE
+# MRD's curves at the four corners into runs/mrd_region, then the note's pictures from those tables.
+# The deck has no supply, so signoff refuses a list of corners for it and gets one a call.
+DEVICE_CONFIG := bench/device.toml
+DEVICE_CORNERS := tt ss_hot ss_cold ff_cold
+DEVICE_RUNS := build/signoff/device.sim.mrd_region/spec/mrd_region
+
+.PHONY: design-note
+design-note: $(SETUP)
+	mkdir -p runs/mrd_region
+	for corner in $(DEVICE_CORNERS); do \
+	    $(SIGNOFF) sim $(DEVICE_CONFIG) mrd_region --corner $$corner || exit 1; \
+	    $(PYTHON) -m measure.mrd record $(DEVICE_RUNS)/$$corner runs/mrd_region $$corner || exit 1; \
+	done
+	$(PYTHON) doc/design_note_plot.py
+
+# SEQUENCER THROUGH THE OPENROAD FLOW
+# Routed into build/flow, printing the figures of the flow bench.
+.PHONY: flow
+flow: $(SETUP)
+	$(PYTHON) -m flow.run
+
+# MODEL RECORDS
+# The model bench at the four corners gives each corner's parameters. The model then reads a fine
+# transfer curve of rows 0 and 15 and full frames in both modes. Tables and a summary go to
+# runs/model, misses too. A missed model row does not stop the record.
+MODEL_CORNERS := tt,ss_hot,ss_cold,ff_cold
+MODEL_RUNS := build/signoff/column.sim.model/spec/model
+
+.PHONY: records
+records: $(SETUP) layout
+	-$(SIGNOFF) sim $(CONFIG) model --corner $(MODEL_CORNERS) -j 4
+	$(PYTHON) -m measure.records $(MODEL_RUNS) runs/model $(subst $(comma), ,$(MODEL_CORNERS))
 
 # LAYOUT
 # Every drawn cell into build/gds, in one KLayout process because the kit's PCells run one at a time.

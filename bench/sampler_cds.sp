@@ -121,6 +121,9 @@ let offset_s = mean(hs) - slope_s*mean(zs)
 let inl_r = vecmax(abs(hr - slope_r*zr - offset_r))
 let inl_s = vecmax(abs(hs - slope_s*zs - offset_s))
 let inl_sampler_pct = 100*max(inl_r, inl_s)/1.3
+let iz = 1.5u + 2.6u*vector(6)
+let r_load = (mean(iz*zr) - mean(iz)*mean(zr))/(mean(iz*iz) - mean(iz)^2)
+let r_load_kohm = r_load/1k
 
 echo "meas_failed = $&failed"
 if failed > 0
@@ -128,6 +131,9 @@ if failed > 0
 else
   echo "gain_r = $&slope_r"
   echo "gain_s = $&slope_s"
+  echo "offset_r = $&offset_r"
+  echo "offset_s = $&offset_s"
+  echo "r_load_kohm = $&r_load_kohm"
   echo "tau_ns = $&tau_ns"
   echo "held_error_mv = $&held_error_mv"
   echo "inl_sampler_pct = $&inl_sampler_pct"

@@ -1,21 +1,17 @@
 import os
 import re
-import subprocess
-from pathlib import Path
 
 import numpy as np
 
 from measure.loop import loop_figures
+from measure.spice import ROOT, compose, environment_file, simulate
 from measure.table import MeasureError, emit, read_table, run, run_folder
 
-ROOT = Path(__file__).resolve().parents[1]
 DECK = ROOT / "bench" / "follower.sp"
 CELL = "conveyor"
 NET = "drive"
 LOOP_NET = "drive_loop"
 MOS_MODEL = re.compile(r"(?i)sg13_(lv|hv)_(nmos|pmos)")
-NGSPICE_ERROR = re.compile(r"(?i)^\s*(error|fatal)\b|timestep too small|simulation\(s\) aborted|"
-                           r"no such vector|undefined parameter|unable to open|could not find|warning from checkvalid")
 
 
 # NETLIST EDIT
@@ -83,35 +79,6 @@ def open_loop(text, cell=CELL, net=NET, loop_net=LOOP_NET):
     return "\n".join([header, *body, f".ends {cell}_open"]) + "\n", moved
 
 
-# DECK
-
-def compose(deck, header, cells, row, gate):
-    """The bench deck with the corner's header, the edited cells and the row's parameters after its title."""
-    lines = deck.splitlines()
-    if not lines or lines[0].startswith("."):
-        raise MeasureError(f"{DECK.name}: no title line")
-
-    def absolute(match):
-        path = ROOT / match[2]
-        return f'{match[1]}"{path}"' if not Path(match[2]).is_absolute() and path.is_file() else match[0]
-
-    body = [re.sub(r"(?i)^(\.include\s+)['\"]?([^'\"\s]+)['\"]?", absolute, line) for line in lines[1:]]
-    return "\n".join([lines[0], f'.include "{header}"', f'.include "{cells}"', f".param row={row:g} gate={gate:g}", *body]) + "\n"
-
-
-def simulate(deck):
-    log = deck.with_suffix(".log")
-    try:
-        done = subprocess.run(["ngspice", "-b", deck.name], cwd=deck.parent, capture_output=True, text=True)
-    except OSError as error:
-        raise MeasureError(f"ngspice did not start: {error}") from None
-    log.write_text(done.stdout + done.stderr)
-    errors = [line.strip() for line in (done.stdout + done.stderr).splitlines() if NGSPICE_ERROR.search(line)]
-    if done.returncode != 0 or errors:
-        raise MeasureError(f"ngspice failed on {deck.name} (exit {done.returncode}): {'; '.join(errors[:2])}; see {log}")
-    return done.stdout
-
-
 # LOOP GAIN
 
 def double_injection(voltage_gain, current_gain):
@@ -148,13 +115,6 @@ def report(folder):
 
 # COMMAND
 
-def environment_file(name):
-    value = os.environ.get(name)
-    if not value or not Path(value).is_file():
-        raise MeasureError(f"{name} does not name a file")
-    return Path(value)
-
-
 def environment_number(name):
     try:
         return float(os.environ[name])
@@ -176,7 +136,7 @@ def main():
     cells = folder / "follower_cells.spice"
     cells.write_text(text + "\n" + opened)
     deck = folder / "follower.sp"
-    deck.write_text(compose(DECK.read_text(), header, cells, row, gate))
+    deck.write_text(compose(DECK.read_text(), header, cells, row=row, gate=gate))
     for line in simulate(deck).splitlines():
         if re.fullmatch(r"follower_\w+_v = \S+", line.strip()):
             print(line.strip())

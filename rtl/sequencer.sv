@@ -1,4 +1,5 @@
 // Row sequencer of the pixel column readout, one command at a time at 20 MHz.
+`timescale 1ns/1ps
 module sequencer (
     input  logic        clk,
     input  logic        rst_n,
@@ -13,11 +14,15 @@ module sequencer (
     output logic        shst,
     output logic        shrb,
     output logic        shrt,
-    output logic        busy
+    output logic        busy,
+    output logic        out_valid,    // OUTR and OUTS hold the CDS pair of a read
+    output logic [3:0]  out_row,      // row of that pair
+    output logic [3:0]  busy_starts   // starts ignored while busy, saturates at 15
 );
 
     // READ TIMELINE (clock cycles from SEL)
     localparam int unsigned FB_ON      = 2;    // 0.1 us
+    localparam int unsigned SIG_TRACK  = 2;    // SHS tracks
     localparam int unsigned SIG_BOTTOM = 44;   // 2.2 us
     localparam int unsigned SIG_TOP    = 45;
     localparam int unsigned SIG_HOLD   = 46;
@@ -38,9 +43,24 @@ module sequencer (
     logic       op_held;
     logic       fb_held;
 
-    // COMMAND COUNTER
+    // RESET RELEASE
+    // rst_n resets every flip-flop at once, but its release reaches them through two flip-flops on
+    // clk, so none of them leaves reset during a clock edge. Starts in those two clocks are dropped.
+    logic [1:0] release_sync;
+    logic       reset_n;
+
     always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+        if (!rst_n)
+            release_sync <= 2'b00;
+        else
+            release_sync <= {release_sync[0], 1'b1};
+    end
+
+    assign reset_n = release_sync[1];
+
+    // COMMAND COUNTER
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             busy     <= 1'b0;
             count    <= '0;
             row_held <= '0;
@@ -86,7 +106,7 @@ module sequencer (
         end else if (busy) begin
             sel_next  = count < 7'(DESELECT);
             fb_next   = fb_held && count >= 7'(FB_ON) && count < 7'(DESELECT);
-            shst_next = count >= 7'(FB_ON) && count < 7'(SIG_TOP);
+            shst_next = count >= 7'(SIG_TRACK) && count < 7'(SIG_TOP);
             shsb_next = !(count >= 7'(SIG_BOTTOM) && count < 7'(SIG_HOLD));
             rst_next  = count >= 7'(RST_ON) && count < 7'(RST_OFF);
             shrt_next = count >= 7'(RST_TRACK) && count < 7'(RST_TOP);
@@ -96,8 +116,8 @@ module sequencer (
 
     // REGISTERED OUTPUTS
     // The decode is registered so that every switch drive leaves a flip-flop and never glitches.
-    always_ff @(posedge clk or negedge rst_n) begin
-        if (!rst_n) begin
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
             sel   <= '0;
             rst   <= '0;
             fb_en <= 1'b0;
@@ -114,6 +134,29 @@ module sequencer (
             shrb  <= shrb_next;
             shrt  <= shrt_next;
         end
+    end
+
+    // OUTPUT VALID
+    // The pair is complete once SHRB is back on VCM and stays so until the next read's SHS starts
+    // tracking. A reset command leaves the sampler holding, so it leaves the flag as it is.
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n) begin
+            out_valid <= 1'b0;
+            out_row   <= '0;
+        end else if (busy && !op_held && count == 7'(DESELECT)) begin
+            out_valid <= 1'b1;
+            out_row   <= row_held;
+        end else if (busy && !op_held && count == 7'(SIG_TRACK)) begin
+            out_valid <= 1'b0;
+        end
+    end
+
+    // IGNORED STARTS
+    always_ff @(posedge clk or negedge reset_n) begin
+        if (!reset_n)
+            busy_starts <= '0;
+        else if (busy && start && busy_starts != 4'hf)
+            busy_starts <= busy_starts + 4'd1;
     end
 
 endmodule

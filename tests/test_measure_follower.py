@@ -5,7 +5,7 @@ import sys
 import numpy as np
 import pytest
 
-from measure.follower import ROOT, compose, double_injection, loop_gain, open_loop, report, simulate
+from measure.follower import ROOT, double_injection, loop_gain, open_loop, report
 from measure.loop import loop_figures
 from measure.table import MeasureError
 
@@ -59,28 +59,6 @@ def test_extracted_fingers_moved(cases):
 def test_bad_netlist_fails(cases, name, message):
     with pytest.raises(MeasureError, match=message):
         open_loop(netlist(cases, name))
-
-
-def test_compose_puts_header_first_and_makes_includes_absolute():
-    deck = "Title\n.include spice/pixel.spice\n.include bench/none.spice\n.end\n"
-    lines = compose(deck, "/run/header.spice", "/run/cells.spice", 15, -1.2).splitlines()
-    assert lines[:4] == ["Title", '.include "/run/header.spice"', '.include "/run/cells.spice"', ".param row=15 gate=-1.2"]
-    assert lines[4] == f'.include "{ROOT / "spice" / "pixel.spice"}"'
-    assert lines[5] == ".include bench/none.spice"
-
-
-def test_simulate_fails_on_ngspice_error(tmp_path):
-    deck = tmp_path / "broken.sp"
-    deck.write_text("broken\nV1 a 0 1\nR1 a 0 1k\n.include /nonexistent/cells.spice\n.control\nop\n.endc\n.end\n")
-    with pytest.raises(MeasureError, match="ngspice failed on broken.sp"):
-        simulate(deck)
-    assert (tmp_path / "broken.log").is_file()
-
-
-def test_simulate_returns_output(tmp_path):
-    deck = tmp_path / "divider.sp"
-    deck.write_text("divider\nV1 a 0 1\nR1 a b 1k\nR2 b 0 3k\n.control\nop\necho follower_b_v = $&v(b)\n.endc\n.end\n")
-    assert "follower_b_v = 0.75" in simulate(deck)
 
 
 # LOOP GAIN

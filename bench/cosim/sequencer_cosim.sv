@@ -13,20 +13,23 @@ module sequencer_cosim (
     logic        fb_en, shsb, shst, shrb, shrt, busy;
 
     sequencer core (
-        .clk     (inputs[0]),
-        .rst_n   (inputs[1]),
-        .start   (inputs[2]),
-        .row     (inputs[6:3]),
-        .op      (inputs[7]),
-        .fb_mode (inputs[8]),
-        .sel     (sel),
-        .rst     (rst),
-        .fb_en   (fb_en),
-        .shsb    (shsb),
-        .shst    (shst),
-        .shrb    (shrb),
-        .shrt    (shrt),
-        .busy    (busy)
+        .clk         (inputs[0]),
+        .rst_n       (inputs[1]),
+        .start       (inputs[2]),
+        .row         (inputs[6:3]),
+        .op          (inputs[7]),
+        .fb_mode     (inputs[8]),
+        .sel         (sel),
+        .rst         (rst),
+        .fb_en       (fb_en),
+        .shsb        (shsb),
+        .shst        (shst),
+        .shrb        (shrb),
+        .shrt        (shrt),
+        .busy        (busy),
+        .out_valid   (),
+        .out_row     (),
+        .busy_starts ()
     );
 
     assign rows    = {rst, sel};

@@ -1,3 +1,4 @@
+import difflib
 import numpy as np
 from pathlib import Path
 
@@ -245,3 +246,121 @@ XMspare OUT drive VSS VSS sg13_hv_nmos w=1u l=1u
 (ROOT / "follower/netlists").mkdir(parents=True, exist_ok=True)
 for name, text in netlists.items():
     (ROOT / f"follower/netlists/{name}.spice").write_text(text)
+
+# mrd, curves of the device equation from known parameters, the window placed from a V_T of 0.68 V
+mrd_params = dict(VT=0.6, BETA=16e-6, N=1.36, THETA=-0.28, THETA2=0.11, M=4.0)
+mrd_vt = 0.68
+
+
+def mrd_current(gate, drain):
+    overdrive = gate - mrd_params["VT"]
+    saturation = overdrive / mrd_params["N"]
+    effective = drain / (1 + (drain / saturation) ** mrd_params["M"]) ** (1 / mrd_params["M"])
+    mobility = 1 + mrd_params["THETA"] * overdrive + mrd_params["THETA2"] * overdrive ** 2
+    return mrd_params["BETA"] * (overdrive - mrd_params["N"] * effective / 2) * effective / mobility
+
+
+gate, drain = [grid.ravel() for grid in np.meshgrid(mrd_vt + 0.42 + 0.01 * np.arange(111),
+                                                    [0.30, 0.35, 0.40, 0.45, 1.30])]
+current = mrd_current(gate, drain)
+names = ["v-sweep", "gate", "drain", "current", "vt"]
+columns = [gate, gate, drain, current, np.full_like(gate, mrd_vt)]
+output_drain, output_gate = [grid.ravel() for grid in np.meshgrid(0.1 * np.arange(16),
+                                                                  mrd_vt + np.array([0.47, 0.72, 0.97, 1.22, 1.47]))]
+output_names = ["v-sweep", "gate", "drain", "current"]
+output_columns = [output_drain, output_gate, output_drain, mrd_current(output_gate, output_drain)]
+for case in ["good", "garbled", "no_saturated"]:
+    write(f"mrd/{case}/mrd_output.txt", output_names, output_columns)
+write("mrd/good/mrd.txt", names, columns)
+write("mrd/no_output/mrd.txt", names, columns)
+saturated = drain > 1
+write("mrd/no_saturated/mrd.txt", names, [column[~saturated] for column in columns])
+text = (ROOT / "mrd/good/mrd.txt").read_text().splitlines()
+text[200] = text[200].replace("e-0", "e-O", 1)
+(ROOT / "mrd/garbled/mrd.txt").write_text("\n".join(text) + "\n")
+
+# mrd, one corner's recorded tables, then the same with no command line and with a garbled value
+command = "# make design-note: signoff sim bench/device.toml mrd_region --corner tt (test case)"
+record = [command, "gate drain current vt"]
+record += [f"{g:.5f} {d:.3f} {i:.6e} {mrd_vt:.5f}" for g, d, i in zip(gate, drain, current)]
+(ROOT / "mrd/record").mkdir(parents=True, exist_ok=True)
+(ROOT / "mrd/record/tt_transfer.txt").write_text("\n".join(record) + "\n")
+output_record = [command, "gate drain current"]
+output_record += [f"{g:.5f} {d:.3f} {i:.6e}" for g, d, i in zip(output_gate, output_drain, output_columns[3])]
+(ROOT / "mrd/record/tt_output.txt").write_text("\n".join(output_record) + "\n")
+(ROOT / "mrd/record/no_command.txt").write_text("\n".join(record[1:]) + "\n")
+(ROOT / "mrd/record/garbled.txt").write_text("\n".join(record[:9] + [record[9].replace("e-0", "e-O")] + record[10:]) + "\n")
+
+
+# flow, the files that flow/run.py reads from a finished run
+def write_flow(case, slack=None, antenna=0, routing=0, markers=0, check_setup="", lines=None):
+    folder = ROOT / "flow" / case
+    (folder / "timing").mkdir(parents=True, exist_ok=True)
+    if lines is None:
+        lines = [f"{check} {corner} {value}" for (check, corner), value in slack.items()]
+        lines.append(f"antenna_nets {antenna}")
+    (folder / "timing/figures.txt").write_text("\n".join(lines) + "\n")
+    (folder / "timing/check_setup.txt").write_text(check_setup)
+    route = folder / "logs/ihp-sg13g2/sequencer/base/5_2_route.json"
+    route.parent.mkdir(parents=True, exist_ok=True)
+    route.write_text('{\n  "detailedroute__route__drc_errors__iter:0": 40,\n'
+                     f'  "detailedroute__route__drc_errors": {routing}\n}}\n')
+    item = ("  <item><tags/><category>'M1.b'</category><cell>sequencer</cell><visited>false</visited>"
+            "<multiplicity>1</multiplicity><values><value>box: (1,1;1.2,1.4)</value></values></item>\n")
+    (folder / "drc.lyrdb").write_text(
+        '<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <top-cell>sequencer</top-cell>\n'
+        f" <items>\n{item * markers} </items>\n</report-database>\n")
+
+
+clean = {("setup", "slow"): 27.15, ("hold", "slow"): 0.37, ("setup", "fast"): 28.68, ("hold", "fast"): 0.13}
+swapped = {("setup", "slow"): 30.5, ("hold", "slow"): -0.05, ("setup", "fast"): 12.25, ("hold", "fast"): 0.2}
+write_flow("clean", clean)
+write_flow("violations", swapped, antenna=2, routing=3, markers=5)
+write_flow("no_corner", {key: value for key, value in clean.items() if key != ("hold", "fast")})
+write_flow("no_path", {**clean, ("setup", "fast"): 1e30})
+write_flow("garbled", lines=["setup slow 27.15", "hold slow 0.37", "setup fast 28.6B", "hold fast 0.13",
+                             "antenna_nets 0"])
+write_flow("unconstrained", clean, check_setup="Warning: There are 47 unconstrained endpoints.\n")
+write_flow("no_route_count", clean)
+(ROOT / "flow/no_route_count/logs/ihp-sg13g2/sequencer/base/5_2_route.json").write_text('{"flow__errors__count": 0}\n')
+write_flow("cut_drc", clean)
+(ROOT / "flow/cut_drc/drc.lyrdb").write_text('<?xml version="1.0" encoding="utf-8"?>\n<report-database>\n <items>\n')
+write_flow("repeated", lines=["setup slow 1.0", "hold slow 0.1", "setup fast 2.0", "hold fast 0.2", "setup slow 3.0",
+                              "antenna_nets 0"])
+write_flow("unknown_corner", lines=["setup slow 1.0", "hold slow 0.1", "setup typical 2.0", "hold fast 0.2",
+                                    "antenna_nets 0"])
+write_flow("no_antenna", lines=["setup slow 1.0", "hold slow 0.1", "setup fast 2.0", "hold fast 0.2"])
+write_flow("other_cell", clean)
+(ROOT / "flow/other_cell/drc.lyrdb").write_text(
+    (ROOT / "flow/clean/drc.lyrdb").read_text().replace(">sequencer<", ">gcd<"))
+write_flow("route_text", clean)
+(ROOT / "flow/route_text/logs/ihp-sg13g2/sequencer/base/5_2_route.json").write_text(
+    '{"detailedroute__route__drc_errors": "0"}\n')
+(ROOT / "flow/failing_flow").mkdir(parents=True, exist_ok=True)
+(ROOT / "flow/failing_flow/Makefile").write_text("all:\n\t@echo global routing overflow; exit 2\n")
+
+
+# logic
+def write_bench(case, body):
+    path = ROOT / "logic" / case / "bench.sv"
+    path.parent.mkdir(parents=True, exist_ok=True)
+    lines = "".join(f"        {line}\n" for line in body)
+    path.write_text(f"module bench;\n    initial begin\n{lines}        $finish;\n    end\nendmodule\n")
+
+
+write_bench("good", ['$display("read of row 3 passed");', '$display("failures = 2");', '$display("reads = 40");'])
+write_bench("garbled", ['$display("failures = 2O");', '$display("reads = 40");'])
+write_bench("twice", ['$display("failures = 2");', '$display("reads = 40");', '$display("failures = 0");'])
+write_bench("no_figure", ['$display("reads = 40");'])
+write_bench("fatal", ['$display("failures = 0");', '$display("reads = 40");', '$fatal(1, "bench ran past its clock count");'])
+(ROOT / "logic/syntax").mkdir(parents=True, exist_ok=True)
+(ROOT / "logic/syntax/bench.sv").write_text('module bench;\n    initial $display("failures = 0")\nendmodule\n')
+
+# The reset test must find out_row unknown when its reset is left out
+source = (ROOT.parents[1] / "rtl/sequencer.sv").read_text().splitlines(keepends=True)
+broken = [line for line in source if line.strip() != "out_row   <= '0;"]
+assert len(broken) == len(source) - 1
+(ROOT / "logic/uninitialised.patch").write_text(
+    "Deliberate test bug: a test applies it to a copy of the sequencer, never to the product.\n"
+    "out_row is left out of the reset, so the reset test must find its four bits unknown.\n\n"
+    + "".join(difflib.unified_diff(source, broken, "a/rtl/sequencer.sv", "b/rtl/sequencer.sv")))

@@ -1,0 +1,180 @@
+import math
+import subprocess
+from pathlib import Path
+
+import numpy as np
+
+from measure import mrd
+from measure.linearity import line_fit
+from measure.spice import ROOT, compose, environment_file, printed, simulate
+from measure.table import MeasureError, emit, need_points, read_table, run, run_folder
+
+BLOCK_DECKS = {
+    "mrd": ROOT / "bench" / "mrd_region.sp",
+    "path": ROOT / "bench" / "model" / "path.sp",
+    "conveyor": ROOT / "bench" / "model" / "conveyor.sp",
+    "sampler": ROOT / "bench" / "sampler_cds.sp",
+    "amplifier": ROOT / "bench" / "amplifier_ol.sp",
+}
+TRANSFER_DECK = ROOT / "bench" / "model_transfer.sp"
+MODEL_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "transfer_tb.sv"]
+ROWS = (0, 15)
+WINDOW_TOP = 1.47           # reset level above V_T, as the benches place it
+COPY_WINDOW = (1.5e-6, 11e-6)
+GATE_MATCH = 1e-3           # V, model and transistor levels must be the same gates
+
+
+# BLOCK FITS
+
+def copy_fit(pixel, z):
+    """Z current against X current over the pixel's range: the copy ratio and the X sink's excess."""
+    pixel = np.asarray(pixel, dtype=float)
+    z = np.asarray(z, dtype=float)
+    inside = (pixel >= COPY_WINDOW[0]) & (pixel <= COPY_WINDOW[1])
+    need_points(pixel[inside], 5, "conveyor copy")
+    ratio, offset = line_fit(pixel[inside], z[inside])
+    if not 0.5 < ratio < 2:
+        raise MeasureError(f"conveyor copy: ratio {ratio:.3g} is no mirror's")
+    return ratio, offset / ratio
+
+
+def mirror_pole(tau_low, tau_high, excess, low=1.5e-6, high=10e-6):
+    """The mirror pole as TAU_MIRROR at the top shunt current and its power of the current."""
+    if min(tau_low, tau_high) <= 0:
+        raise MeasureError("mirror pole: a time constant is not positive")
+    shunt_low, shunt_high = low + excess, high + excess
+    if shunt_low <= 0:
+        raise MeasureError("mirror pole: the shunt current at the bottom of the window is not positive")
+    power = math.log(tau_low / tau_high) / math.log(shunt_high / shunt_low)
+    return tau_high, shunt_high, power
+
+
+def parameters(figures, mrd_fit, copy, mirror):
+    """The model's parameters from the block figures, in the units that the model takes."""
+    ratio, excess = copy
+    tau_mirror, shunt, power = mirror
+    load = figures["r_load_kohm"] * 1e3
+    return {
+        "VT": mrd_fit["VT"],
+        "BETA": mrd_fit["BETA"],
+        "N": mrd_fit["N"],
+        "THETA": mrd_fit["THETA"],
+        "THETA2": mrd_fit["THETA2"],
+        "M": mrd_fit["M"],
+        "V_RESET": figures["vt_mrd_v"] + WINDOW_TOP,
+        "KICK": figures["kick"],
+        "R_LINE": figures["r_line_kohm"] * 1e3,
+        "R_SELECT": figures["r_select_kohm"] * 1e3,
+        "TAU_LOOP": 1 / (2 * math.pi * figures["ugf_mhz"] * 1e6),
+        "K_COPY": ratio,
+        "I_EXCESS": excess,
+        "TAU_MIRROR": tau_mirror,
+        "I_MIRROR": shunt,
+        "P_MIRROR": power,
+        "R_LOAD": load,
+        "C_TRACK": figures["tau_ns"] * 1e-9 / load,
+        "GAIN_R": figures["gain_r"],
+        "GAIN_S": figures["gain_s"],
+        "OFFSET_R": figures["offset_r"],
+        "OFFSET_S": figures["offset_s"],
+    }
+
+
+def parameter_header(values):
+    """The model's parameters as the macro that the transfer testbench puts on its instance."""
+    for name, value in values.items():
+        if not math.isfinite(value):
+            raise MeasureError(f"model parameter {name} is {value}")
+    pairs = ", ".join(f".{name}({value:.9g})" for name, value in values.items())
+    return f"`define MODEL_PARAMETERS {pairs}\n"
+
+
+# COMPARISON
+
+def error_pct(transistor_gate, transistor_cds, model_gate, model_cds):
+    """Largest model error over the window in % of the transistors' full scale (slope times 1 V)."""
+    transistor_gate = np.asarray(transistor_gate, dtype=float)
+    transistor_cds = np.asarray(transistor_cds, dtype=float)
+    model_gate = np.asarray(model_gate, dtype=float)
+    model_cds = np.asarray(model_cds, dtype=float)
+    need_points(transistor_gate, 3, "model comparison")
+    if len(model_gate) != len(transistor_gate) or len(transistor_cds) != len(transistor_gate) \
+            or len(model_cds) != len(model_gate):
+        raise MeasureError("model comparison: the two curves have different lengths")
+    if np.max(np.abs(model_gate - transistor_gate)) > GATE_MATCH:
+        raise MeasureError("model comparison: the model's gate levels are not the transistors'")
+    gain, _ = line_fit(transistor_gate, transistor_cds)
+    full_scale = abs(gain) * 1.0
+    if full_scale <= 0:
+        raise MeasureError("model comparison: the transistors' curve is flat")
+    return 100 * float(np.max(np.abs(model_cds - transistor_cds))) / full_scale
+
+
+# RUNS
+
+def block_figures(folder, header, cells):
+    """Every block deck at this corner, with the figures that the model needs."""
+    outputs = {}
+    for name, deck in BLOCK_DECKS.items():
+        path = folder / f"model_{name}.sp"
+        path.write_text(compose(deck.read_text(), header, cells))
+        outputs[name] = simulate(path)
+    figures = {}
+    for name, deck in [("vt_mrd_v", "path"), ("kick", "path"), ("r_line_kohm", "path"),
+                       ("r_select_kohm", "path"), ("ugf_mhz", "amplifier"), ("r_load_kohm", "sampler"),
+                       ("tau_ns", "sampler"), ("gain_r", "sampler"), ("gain_s", "sampler"),
+                       ("offset_r", "sampler"), ("offset_s", "sampler"),
+                       ("mirror_tau_ns_1.5u", "conveyor"), ("mirror_tau_ns_10u", "conveyor")]:
+        figures[name] = printed(outputs[deck], name)
+    return figures
+
+
+def run_model(folder, values, row):
+    """The model's transfer curve on one row, from Icarus."""
+    work = folder / f"model_row{row}"
+    work.mkdir(exist_ok=True)
+    (work / "model_parameters.svh").write_text(parameter_header(values))
+    command = ["iverilog", "-g2012", "-I", str(work), f"-Ptransfer_tb.ROW={row}", "-o", str(work / "transfer.vvp"),
+               *map(str, MODEL_SOURCES)]
+    for step in (command, ["vvp", "-n", "transfer.vvp"]):
+        try:
+            done = subprocess.run(step, cwd=work, capture_output=True, text=True)
+        except OSError as error:
+            raise MeasureError(f"{step[0]} did not start: {error}") from None
+        if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
+            raise MeasureError(f"{step[0]} failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[:300]}")
+    return read_table(work / "transfer_model.txt", min_rows=3)
+
+
+def main():
+    folder = run_folder()
+    header = environment_file("SIGNOFF_HEADER")
+    cells = environment_file("SIGNOFF_NETLIST")
+
+    figures = block_figures(folder, header, cells)
+    device = read_table(folder / "mrd.txt", min_rows=20)
+    mrd_fit = mrd.fit_table(device)
+    copy_table = read_table(folder / "conveyor_copy.txt", min_rows=10)
+    copy = copy_fit(copy_table.scale, copy_table.column("z"))
+    mirror = mirror_pole(figures["mirror_tau_ns_1.5u"] * 1e-9, figures["mirror_tau_ns_10u"] * 1e-9, copy[1])
+    values = parameters(figures, mrd_fit, copy, mirror)
+    (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
+
+    errors = []
+    for row in ROWS:
+        deck = folder / f"model_transfer_row{row}.sp"
+        deck.write_text(compose(TRANSFER_DECK.read_text(), header, cells, row=row))
+        simulate(deck)
+        transistors = read_table(folder / "transfer.txt", min_rows=3)
+        (folder / "transfer.txt").rename(folder / f"transfer_row{row}.txt")
+        model = run_model(folder, values, row)
+        error = error_pct(transistors.column("vpd"), transistors.column("cds"),
+                          model.column("gate"), model.column("cds"))
+        emit(f"error_row{row}_pct", error)
+        errors.append(error)
+
+    emit("error_pct", max(errors))
+
+
+if __name__ == "__main__":
+    raise SystemExit(run(main))

@@ -1,0 +1,2 @@
+all:
+	@echo global routing overflow; exit 2
