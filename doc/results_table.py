@@ -1,15 +1,33 @@
 #!/usr/bin/env python3
 import csv
+import re
 import sys
 import tomllib
 from collections import defaultdict
 from pathlib import Path
 
+import numpy as np
+
 CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold"]
 SIGNOFF = Path(__file__).resolve().parents[1] / "signoff"
 LIMITS = SIGNOFF / "column.limits.toml"
 OWN = SIGNOFF / "column.toml"
-USAGE = "usage: python3 doc/results_table.py build/signoff/column/spec/values.csv"
+USAGE = "usage: python3 doc/results_table.py build/signoff/column [--rst]"
+
+# Where each bench's figure comes from. Column benches simulate the drawn core's extracted netlists
+# with the rest of the column as schematic.
+SOURCES = {
+    "model": "model",
+    "sequencer": "RTL with model",
+    "reset": "RTL",
+    "flow": "routed layout",
+    "conveyor_zx": "extracted conveyor",
+    "amplifier_ol": "extracted amplifier",
+    "sampler_cds": "schematic",
+    "level_shifter_edge": "schematic",
+    "junctions": "schematic pixel",
+}
+EXTRACTED = "extracted core"
 
 
 def worst(values, row):
@@ -18,35 +36,20 @@ def worst(values, row):
     return min(values) if "min" in row else max(values)
 
 
-def main(path):
-    found = defaultdict(lambda: defaultdict(list))
-    netlists = defaultdict(set)
-    with open(path, newline="") as handle:
-        for entry in csv.DictReader(handle):
-            corner = entry["where"].split()[0]
-            found[entry["row"]][corner].append(float(entry["value"]))
-            netlists[entry["row"]].add(entry["netlist"])
-
-    for title, source in [("Rows of the specification", LIMITS), ("Rows of the project's own", OWN)]:
-        print(f"{title}:")
-        print()
-        table(tomllib.loads(source.read_text()).get("spec", []), found, netlists)
-        print()
+def limit_text(row):
+    if "min" in row and "max" in row:
+        text = f"{row['min']:g} to {row['max']:g}"
+    elif "min" in row:
+        text = f"at least {row['min']:g}"
+    else:
+        text = f"at most {row['max']:g}"
+    return text + (" (stretch)" if row.get("stretch") else "")
 
 
-def table(rows, found, netlists):
-    print("| Row | Limit | " + " | ".join(CORNERS) + " | Unit | From | Status |")
-    print("|---|---|" + "---|" * len(CORNERS) + "---|---|---|")
+def lines(rows, found):
+    """Each row as cells: name, limit, one per corner, unit, source, status."""
     for row in rows:
         name = row["name"]
-        if "min" in row and "max" in row:
-            limit = f"{row['min']:g} to {row['max']:g}"
-        elif "min" in row:
-            limit = f"at least {row['min']:g}"
-        else:
-            limit = f"at most {row['max']:g}"
-        if row.get("stretch"):
-            limit += " (stretch)"
         cells = []
         for corner in CORNERS:
             values = found[name].get(corner)
@@ -56,7 +59,6 @@ def table(rows, found, netlists):
                 cells.append("")
             else:
                 cells.append("not run")
-        source = ", ".join(sorted(netlists[name])) or "no bench yet"
         every = [value for values in found[name].values() for value in values]
         if not every:
             status = "open"
@@ -64,10 +66,63 @@ def table(rows, found, netlists):
             low = min(every) >= row["min"] if "min" in row else True
             high = max(every) <= row["max"] if "max" in row else True
             status = "met" if low and high else "missed"
-        print(f"| {name} | {limit} | " + " | ".join(cells) + f" | {row.get('unit', '')} | {source} | {status} |")
+        source = SOURCES.get(row["figure"].split(".")[0], EXTRACTED)
+        yield [name, limit_text(row), *cells, row.get("unit", ""), source, status]
+
+
+def markdown(table):
+    header = ["Row", "Limit", *CORNERS, "Unit", "From", "Status"]
+    print("| " + " | ".join(header) + " |")
+    print("|" + "---|" * len(header))
+    for cells in table:
+        print("| " + " | ".join(cells) + " |")
+
+
+def restructured(table):
+    header = ["Row", "Limit", *CORNERS, "Unit", "From", "Status"]
+    print(".. list-table::")
+    print("   :header-rows: 1")
+    print()
+    for cells in [header, *table]:
+        print(f"   * - {cells[0]}")
+        for cell in cells[1:]:
+            print(f"     - {cell}".rstrip())
+
+
+def gain_spread(spec):
+    """Sigma over mean of the column's mean gain over the fixed-seed mismatch samples, in %."""
+    means = []
+    for log in sorted(spec.glob("fpn/*_sample_*/post.log")):
+        found = re.search(r"(?m)^gain_mean_v_per_v = (\S+)$", log.read_text())
+        if not found:
+            sys.exit(f"{log}: no gain_mean_v_per_v")
+        means.append(float(found[1]))
+    if len(means) < 2:
+        sys.exit(f"{spec}: fewer than two fpn samples")
+    return len(means), float(np.mean(means)), 100 * float(np.std(means, ddof=1) / np.mean(means))
+
+
+def main(run, rst):
+    spec = Path(run) / "spec"
+    found = defaultdict(lambda: defaultdict(list))
+    with open(spec / "values.csv", newline="") as handle:
+        for entry in csv.DictReader(handle):
+            corner = entry["where"].split()[0]
+            found[entry["row"]][corner].append(float(entry["value"]))
+
+    for title, source in [("Rows of the specification", LIMITS), ("Rows of the project's own", OWN)]:
+        print(f"{title}:")
+        print()
+        table = list(lines(tomllib.loads(source.read_text()).get("spec", []), found))
+        restructured(table) if rst else markdown(table)
+        print()
+
+    count, mean, spread = gain_spread(spec)
+    print(f"Mean gain over the {count} fpn samples at tt: {mean:.4f} V/V, sigma {spread:.3f}% of the mean.")
 
 
 if __name__ == "__main__":
-    if len(sys.argv) != 2:
+    arguments = [argument for argument in sys.argv[1:] if argument != "--rst"]
+    if len(arguments) != 1:
         sys.exit(USAGE)
-    main(sys.argv[1])
+    main(arguments[0], "--rst" in sys.argv[1:])

@@ -106,7 +106,7 @@ def record_corner(parameters_file, folder, out):
         keep(folder / "transfer_model.txt", out / f"transfer_row{row}.txt")
         gate, cds = table.column("gate"), table.column("cds")
         inl = inl_pct(gate, cds)
-        lines.append(f"transfer row {row}: {FINE_LEVELS} levels, gain {line_fit(gate, cds)[0]:.4f} V/V, "
+        lines.append(f"transfer row {row}: {FINE_LEVELS} levels, slope {line_fit(gate, cds)[0]:.4f} V/V against the gate, "
                      f"deviation {inl:.3f}% of full scale, {verdict(inl, LINEARITY_LIMIT_PCT)} "
                      f"(limit {LINEARITY_LIMIT_PCT}%)")
 
