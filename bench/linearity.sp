@@ -65,7 +65,7 @@ Vpd pd_src 0 pwl(
 + )
 .include bench/lib/staircase.spice
 
-.param row=0
+.param row=0 feedback=1
 
 .include bench/lib/threshold.spice
 

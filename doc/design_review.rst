@@ -233,3 +233,98 @@ The reviewer found the sink excess, the isolation resistor's drop in both modes,
 the X impedance, the sampler's held share and the whole-column readout sound. The drain loop's
 unity-gain frequency at ss_hot is 0.64 to 0.71 MHz, below the plan's 0.8 MHz, as it was before
 the change. Settling, which that lower end protects, is judged directly by the settling rows.
+
+Review of the model and the logic
+---------------------------------
+
+The real-number model, the whole sequencer, their benches, the model records and the OpenROAD
+flow script were given to a reviewer with the specification and the plan. The reviewer read them,
+worked the select kick by hand from the channel charge, and ran each logic case in Icarus in a
+scratch copy. The kick and the flow findings were then run here on the transistors and the flow.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 25
+     - The flow's own final report listed a max-fanout violation (the clock root drove 16 leaf
+       buffers against a limit of 8), and ``flow.violations`` did not count it.
+     - moderate
+     - The flow's max-slew, max-capacitance and max-fanout counts are added to
+       ``flow.violations``. A buffer distance of 40 um buffers the H-tree's branch points, and the
+       root now meets the limit.
+     - ``flow_violations``, and a flow test case with one fanout violation.
+   * - 26
+     - The select kick was taken as one ratio, measured at the top of the window. The charge that
+       a drain step moves falls with the gate, so after an exposure the select kick no longer
+       cancels the deselect kick. The path deck at tt gives 0.303 at the top of the window, 0.283
+       in the middle and 0.218 at the bottom, which leaves about -34 mV on the gate after a
+       full-scale exposure. The gate-referred benches drive the photodiode and never see it.
+     - moderate
+     - No circuit change in this release. The model holds the kick at three gates, fitted at each
+       corner, and the datasheet gives the exposure-referred transfer from the model. The
+       linearity row stays referred to the gate, as the plan defines it.
+     - ``model`` (parameters), ``make records`` (exposure-referred deviation). No transistor run
+       exposes a floating photodiode over the window, so the model's kick is not compared with
+       the transistors directly.
+   * - 27
+     - The model was compared with the transistors with FB_EN high only, so its plain-mode drain
+       (VREF less the line's drop) was unchecked, though the marked reads and the records use it.
+     - moderate
+     - A second model bench compares row 15 in plain mode, with a project row of 1% like the
+       model's.
+     - ``model_plain``.
+   * - 28
+     - The frame record's row-gain verdict in feedback mode could not fail, because the model
+       holds every drain at VREF.
+     - minor
+     - The verdict is dropped. Row gain is judged on the transistors.
+     - ``row_gain``.
+   * - 29
+     - The frame record's exposures ran from 0.1 to 0.9 V and missed both ends of the window.
+     - minor
+     - Six exposures from 0 to 1 V.
+     - ``make records``.
+   * - 30
+     - out_valid rises on the clock edge at which SHRB returns to VCM, so a pair read 1 ns later
+       is about 1 mV short.
+     - minor
+     - The next stage takes the pair on the clock edge after out_valid rises, as synchronous logic
+       does, and the frame record reads it there. The datasheet states it.
+     - ``make records``, the datasheet's operation section.
+   * - 31
+     - busy was low in the two clocks of the reset release, in which a start was dropped without
+       a trace.
+     - minor
+     - busy is high while reset is asserted and until its release has passed the synchroniser.
+     - ``sequencer_bench`` (busy checked on every clock, also during reset).
+   * - 32
+     - The marked reads were held only below the model's kick plus 0.1%, so a model or sequencer
+       with no kick at all passed.
+     - minor
+     - A marked read must now match the model's kick within 0.1% of full scale. With the kick
+       removed from the model's time step the bench counts 108 failures.
+     - ``sequencer_bench``.
+   * - 33
+     - The bench's clock edges fell on the model's time steps, against the comments in both files.
+     - minor
+     - The clock starts at 25 ns, so its edges are on the 5 ns grid and the model's steps half a
+       step off it.
+     - ``sequencer_bench``.
+   * - 34
+     - The sampler's time constant already holds all of Z's capacitance, and the model added its
+       0.1 pF for Z again, so one tracking cap gave 227 ns against the 217 ns measured.
+     - minor
+     - The fitted tracking cap is the time constant over the load less Z's own 0.1 pF.
+     - ``model``.
+
+The reviewer found the edge times in both modes, command latching, back-to-back commands, a reset
+in mid-command, glitch-free registered outputs, the release synchroniser's timing, the reset test's
+coverage of all 47 output bits, the model's units and its device equation, the plain-mode
+iteration, the line and switch fit, the mirror pole's exponent, a saturated pixel, and the SDC's
+derate and false path sound.

@@ -219,3 +219,24 @@ Rows read at different times differed by 5.5%
    model, which stands in for the photodiode, leaks about 0.15 nA at 1.8 V. The later row lost
    14 mV more, and the match was 5.45% at tt. The bench now resets and reads row 15 exactly 5.4 us
    after row 0, so both rows integrate the same dark current.
+
+Model and logic
+---------------
+
+MRD equation could not follow the kit with one mobility term
+   The five-parameter equation (VT, BETA, N, THETA, M) left 0.66 to 0.83% of the current's span
+   over the window at drains of 0.30 to 0.45 V, because the kit's mobility first rises and then
+   falls over the window. A second-order term, THETA2, brought the residual to 0.22 to 0.29%
+   (``make design-note``, kit device models).
+
+Model frame reads 0.5% low
+   The model's first frames read about 0.5% of their own settled result low. Its time steps fell on
+   the bench's 5 ns edges, so a light pulse of 1 us covered 200 or 201 steps, depending on the
+   simulator's event order. The model's steps now fall half a step off the 5 ns grid.
+
+Clock root over its fanout limit
+   The stock flow's final report listed the clock root driving 16 leaf buffers against the
+   Liberty limit of 8, which the flow bench did not count. The H-tree's branches on the 151 um die
+   are shorter than the 100 um buffer distance, so only the root and the leaves were buffered. A
+   buffer distance of 40 um buffers the branch points, and the flow's electrical violations are now
+   part of ``flow.violations``.

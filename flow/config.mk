@@ -21,9 +21,11 @@ export HOLD_SLACK_MARGIN = 0.1
 export SETUP_SLACK_MARGIN = 0.1
 
 # CLOCK TREE
-# The Liberty fanout limit of 8 binds the tree too, and the root needs buffers along its wire.
+# The Liberty fanout limit of 8 binds every buffer of the tree. Clusters of at most 8 sinks keep the
+# leaves within it. The H-tree's branches on this small die are shorter than 100 um, so a buffer
+# distance of 100 um left the root driving all 16 leaves. At 40 um the branch points are buffered.
 export CTS_CLUSTER_SIZE = 8
-export CTS_BUF_DISTANCE = 100
+export CTS_BUF_DISTANCE = 40
 
 # ROUTING
 export MAKE_TRACKS = $(SEQUENCER_FLOW)/tracks.tcl

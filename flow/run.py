@@ -38,6 +38,24 @@ def route_violations(path):
     return value
 
 
+def electrical_violations(path):
+    """Max-slew, max-capacitance and max-fanout violations in the flow's final report."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file missing")
+    try:
+        metrics = json.loads(path.read_text())
+    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
+        raise MeasureError(f"{path.name}: unreadable ({error})") from None
+    counts = {}
+    for kind in ("max_slew", "max_cap", "max_fanout"):
+        value = metrics.get(f"finish__timing__drv__{kind}") if isinstance(metrics, dict) else None
+        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
+            raise MeasureError(f"{path.name}: no count of {kind} violations")
+        counts[kind] = value
+    return counts
+
+
 def drc_markers(path, top="sequencer"):
     """Markers in a KLayout report database of the cell top."""
     path = Path(path)
@@ -112,12 +130,14 @@ def collect(work):
     slack, antenna = timing_figures(work / "timing" / "figures.txt")
     routing = route_violations(work / "logs" / STAGES / "5_2_route.json")
     drc = drc_markers(work / "drc.lyrdb")
+    electrical = electrical_violations(work / "logs" / STAGES / "6_report.json")
 
     figures = {
-        "violations": routing + antenna + drc,
+        "violations": routing + antenna + drc + sum(electrical.values()),
         "route_violations": routing,
         "antenna_violations": antenna,
         "drc_violations": drc,
+        **{f"{kind}_violations": count for kind, count in electrical.items()},
         "setup_slack_ns": min(slack["setup"].values()),
         "hold_slack_ns": min(slack["hold"].values()),
     }

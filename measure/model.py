@@ -1,5 +1,6 @@
 import math
 import subprocess
+import sys
 from pathlib import Path
 
 import numpy as np
@@ -18,10 +19,12 @@ BLOCK_DECKS = {
 }
 TRANSFER_DECK = ROOT / "bench" / "model_transfer.sp"
 MODEL_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "transfer_tb.sv"]
-ROWS = (0, 15)
+# Rows compared in each mode. Row 15 in plain mode carries the largest drain drop.
+CURVES = {"feedback": ((0, 1), (15, 1)), "plain": ((15, 0),)}
 WINDOW_TOP = 1.47           # reset level above V_T, as the benches place it
 COPY_WINDOW = (1.5e-6, 11e-6)
 GATE_MATCH = 1e-3           # V, model and transistor levels must be the same gates
+C_Z = 0.1e-12               # Z with no sample tracking, an estimate of the conveyor output and wire
 
 
 # BLOCK FITS
@@ -62,7 +65,9 @@ def parameters(figures, mrd_fit, copy, mirror):
         "THETA2": mrd_fit["THETA2"],
         "M": mrd_fit["M"],
         "V_RESET": figures["vt_mrd_v"] + WINDOW_TOP,
-        "KICK": figures["kick"],
+        "KICK_TOP": figures["kick_1.47"],
+        "KICK_MIDDLE": figures["kick_0.97"],
+        "KICK_BOTTOM": figures["kick_0.47"],
         "R_LINE": figures["r_line_kohm"] * 1e3,
         "R_SELECT": figures["r_select_kohm"] * 1e3,
         "TAU_LOOP": 1 / (2 * math.pi * figures["ugf_mhz"] * 1e6),
@@ -72,7 +77,8 @@ def parameters(figures, mrd_fit, copy, mirror):
         "I_MIRROR": shunt,
         "P_MIRROR": power,
         "R_LOAD": load,
-        "C_TRACK": figures["tau_ns"] * 1e-9 / load,
+        "C_TRACK": figures["tau_ns"] * 1e-9 / load - C_Z,
+        "C_Z": C_Z,
         "GAIN_R": figures["gain_r"],
         "GAIN_S": figures["gain_s"],
         "OFFSET_R": figures["offset_r"],
@@ -120,7 +126,8 @@ def block_figures(folder, header, cells):
         path.write_text(compose(deck.read_text(), header, cells))
         outputs[name] = simulate(path)
     figures = {}
-    for name, deck in [("vt_mrd_v", "path"), ("kick", "path"), ("r_line_kohm", "path"),
+    for name, deck in [("vt_mrd_v", "path"), ("kick_1.47", "path"), ("kick_0.97", "path"),
+                       ("kick_0.47", "path"), ("r_line_kohm", "path"),
                        ("r_select_kohm", "path"), ("ugf_mhz", "amplifier"), ("r_load_kohm", "sampler"),
                        ("tau_ns", "sampler"), ("gain_r", "sampler"), ("gain_s", "sampler"),
                        ("offset_r", "sampler"), ("offset_s", "sampler"),
@@ -129,13 +136,16 @@ def block_figures(folder, header, cells):
     return figures
 
 
-def run_model(folder, values, row):
-    """The model's transfer curve on one row, from Icarus."""
-    work = folder / f"model_row{row}"
+def run_model(folder, values, row, feedback):
+    """The model's transfer curve on one row in one mode, from Icarus."""
+    work = folder / f"model_row{row}_feedback{feedback}"
     work.mkdir(exist_ok=True)
-    (work / "model_parameters.svh").write_text(parameter_header(values))
-    command = ["iverilog", "-g2012", "-I", str(work), f"-Ptransfer_tb.ROW={row}", "-o", str(work / "transfer.vvp"),
-               *map(str, MODEL_SOURCES)]
+
+    # The transistor deck drives every photodiode from a source, so no drain step reaches it.
+    driven = dict(values, KICK_TOP=0.0, KICK_MIDDLE=0.0, KICK_BOTTOM=0.0)
+    (work / "model_parameters.svh").write_text(parameter_header(driven))
+    command = ["iverilog", "-g2012", "-I", str(work), f"-Ptransfer_tb.ROW={row}", f"-Ptransfer_tb.FEEDBACK={feedback}",
+               "-o", str(work / "transfer.vvp"), *map(str, MODEL_SOURCES)]
     for step in (command, ["vvp", "-n", "transfer.vvp"]):
         try:
             done = subprocess.run(step, cwd=work, capture_output=True, text=True)
@@ -147,6 +157,9 @@ def run_model(folder, values, row):
 
 
 def main():
+    mode = sys.argv[1] if len(sys.argv) > 1 else "feedback"
+    if mode not in CURVES or len(sys.argv) > 2:
+        raise MeasureError(f"usage: python3 -m measure.model [{' | '.join(CURVES)}]")
     folder = run_folder()
     header = environment_file("SIGNOFF_HEADER")
     cells = environment_file("SIGNOFF_NETLIST")
@@ -161,16 +174,17 @@ def main():
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
 
     errors = []
-    for row in ROWS:
-        deck = folder / f"model_transfer_row{row}.sp"
-        deck.write_text(compose(TRANSFER_DECK.read_text(), header, cells, row=row))
+    for row, feedback in CURVES[mode]:
+        name = f"row{row}" + ("" if feedback else "_plain")
+        deck = folder / f"model_transfer_{name}.sp"
+        deck.write_text(compose(TRANSFER_DECK.read_text(), header, cells, row=row, feedback=feedback))
         simulate(deck)
         transistors = read_table(folder / "transfer.txt", min_rows=3)
-        (folder / "transfer.txt").rename(folder / f"transfer_row{row}.txt")
-        model = run_model(folder, values, row)
+        (folder / "transfer.txt").rename(folder / f"transfer_{name}.txt")
+        model = run_model(folder, values, row, feedback)
         error = error_pct(transistors.column("vpd"), transistors.column("cds"),
                           model.column("gate"), model.column("cds"))
-        emit(f"error_row{row}_pct", error)
+        emit(f"error_{name}_pct", error)
         errors.append(error)
 
     emit("error_pct", max(errors))

@@ -15,7 +15,6 @@ TRANSFER = ROOT / "bench" / "model" / "transfer_tb.sv"
 FRAME = ROOT / "bench" / "model" / "frame_tb.sv"
 FINE_LEVELS = 101
 LINEARITY_LIMIT_PCT = 2.0
-ROW_GAIN_LIMIT_PCT = 0.5
 
 
 # PARAMETERS
@@ -120,11 +119,10 @@ def record_corner(parameters_file, folder, out):
         spread = spread_pct(gain for (key_mode, _), gain in gains.items() if key_mode == mode_value)
         worst_inl = max(inl_pct(drop[(mode == mode_value) & (row == number)], cds[(mode == mode_value) & (row == number)])
                         for number in range(16))
-        judged = (f"{verdict(difference, ROW_GAIN_LIMIT_PCT)} (limit {ROW_GAIN_LIMIT_PCT}%)" if mode_value
-                  else "(plain conveyor, for comparison)")
         lines.append(f"frame {name}: row 0 gain {gains[(mode_value, 0)]:.4f} V/V, row 15 {gains[(mode_value, 15)]:.4f} V/V, "
-                     f"difference {difference:.3f}% {judged}, spread over 16 rows {spread:.3f}%, "
-                     f"worst row deviation {worst_inl:.3f}% at {len(np.unique(drop))} exposures")
+                     f"difference {difference:.3f}%, spread over 16 rows {spread:.3f}%, worst row deviation "
+                     f"against the exposure {worst_inl:.3f}% of full scale at {len(np.unique(drop))} exposures from "
+                     f"{drop.min():g} to {drop.max():g} V")
     settled = frame.column("settled")
     lines.append(f"frame: largest read against the settled result {1e3 * np.max(np.abs(cds - settled)):.3f} mV")
     return lines

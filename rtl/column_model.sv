@@ -13,7 +13,9 @@ module column_model #(
 
     // PIXEL
     parameter real V_RESET    = 2.153,      // photodiode reset level, top of the gate window, V
-    parameter real KICK       = 0.3034,     // share of a drain step that reaches a floating photodiode
+    parameter real KICK_TOP    = 0.3034,    // share of a drain step that reaches a floating photodiode, at V_RESET
+    parameter real KICK_MIDDLE = 0.2826,    // the same 0.5 V below V_RESET
+    parameter real KICK_BOTTOM = 0.2182,    // the same 1 V below V_RESET
 
     // LINES AND LOOP
     parameter real VREF       = 0.4,        // held drain voltage, V
@@ -30,7 +32,7 @@ module column_model #(
 
     // SAMPLER
     parameter real R_LOAD     = 100.0e3,    // load resistor, ohm
-    parameter real C_TRACK    = 2.168e-12,  // Z with one sample tracking, F
+    parameter real C_TRACK    = 2.068e-12,  // one tracking sample cap, F
     parameter real C_Z        = 0.1e-12,    // Z with no sample tracking, F, estimated
     parameter real GAIN_R     = 1.00059,    // held reset sample over Z
     parameter real GAIN_S     = 1.00065,    // held signal sample over Z
@@ -80,21 +82,44 @@ module column_model #(
         return vd;
     endfunction
 
+    // SELECT KICK
+    // The channel's charge, and with it the share of a drain step that reaches the floating
+    // photodiode, falls with the gate. Linear between the three points, flat beyond them.
+    function automatic real kick(input real vg);
+        real below;
+        below = V_RESET - vg;
+        if (below <= 0.0)
+            return KICK_TOP;
+        if (below <= 0.5)
+            return KICK_TOP + (KICK_MIDDLE - KICK_TOP) * below / 0.5;
+        if (below <= 1.0)
+            return KICK_MIDDLE + (KICK_BOTTOM - KICK_MIDDLE) * (below - 0.5) / 0.5;
+        return KICK_BOTTOM;
+    endfunction
+
     // SETTLED CDS RESULT
-    // A signal gate `drop` below the reset level, read in one mode after a reset in the same mode.
-    // The photodiode follows the drain's change since its reset, times KICK.
+    // A row reset with its drain held in one mode (reset_feedback), deselected, exposed to a gate drop
+    // `drop` and read in another (feedback). The photodiode follows the drain down at the deselect
+    // and up at the select, by the share that its gate voltage gives at each.
+    function automatic real mode_change_cds(input int row, input real drop, input bit feedback,
+                                            input bit reset_feedback);
+        real reset_drain, exposed, signal_drain, signal_gate;
+        reset_drain = drain_voltage(row, V_RESET, reset_feedback);
+        exposed = V_RESET - kick(V_RESET) * reset_drain - drop;
+        signal_drain = drain_voltage(row, V_RESET - drop, feedback);
+        repeat (6) begin
+            signal_gate = exposed + kick(exposed + kick(exposed) * signal_drain / 2.0) * signal_drain;
+            signal_drain = drain_voltage(row, signal_gate, feedback);
+        end
+        return GAIN_R * R_LOAD * K_COPY * (drain_current(V_RESET, drain_voltage(row, V_RESET, feedback)) + I_EXCESS)
+               + OFFSET_R - GAIN_S * R_LOAD * K_COPY * (drain_current(signal_gate, signal_drain) + I_EXCESS) - OFFSET_S;
+    endfunction
+
     function automatic real settled_cds(input int row, input real drop, input bit feedback);
-        real reset_drain, signal_gate;
-        reset_drain = drain_voltage(row, V_RESET, feedback);
-        signal_gate = V_RESET - drop;
-        repeat (6) signal_gate = V_RESET - drop + KICK * (drain_voltage(row, signal_gate, feedback) - reset_drain);
-        return GAIN_R * R_LOAD * K_COPY * (drain_current(V_RESET, reset_drain) + I_EXCESS) + OFFSET_R
-               - GAIN_S * R_LOAD * K_COPY * (drain_current(signal_gate, drain_voltage(row, signal_gate, feedback)) + I_EXCESS)
-               - OFFSET_S;
+        return mode_change_cds(row, drop, feedback, feedback);
     endfunction
 
     // STATE
-    real stored [16];    // photodiode charge as a voltage with the drain at 0 V
     real drain [16];     // after the loop's pole
     real z_current;      // after the mirror's pole
     real vz;
@@ -106,8 +131,7 @@ module column_model #(
     endfunction
 
     initial begin
-        foreach (stored[row]) begin
-            stored[row] = V_RESET;
+        foreach (drain[row]) begin
             drain[row] = 0.0;
             gate[row] = V_RESET;
         end
@@ -121,27 +145,29 @@ module column_model #(
     end
 
     // TIME STEPS
-    // Steps fall half a step off the 5 ns grid, so they never coincide with a clock or bench edge.
+    // Steps fall half a step off the 5 ns grid, so they never coincide with an edge on that grid.
     initial #(STEP_NS / 2.0) forever begin : step
-        real pixel_current, target, tracking, mirror_tau, z_tau;
+        real pixel_current, previous, target, tracking, mirror_tau, z_tau;
 
         // PIXELS
         // A selected drain moves to its held value with the loop's pole. A deselected one is
         // emptied by its own MRD within a few ns. The current follows gate and drain at once,
         // because the column line's own time constant is a few ns.
         pixel_current = 0.0;
-        foreach (stored[row]) begin
+        foreach (drain[row]) begin
+            previous = drain[row];
             if (sel[row]) begin
                 target = drain_voltage(row, gate[row], fb_en);
                 drain[row] = started ? approach(drain[row], target, TAU_LOOP) : target;
             end else begin
                 drain[row] = 0.0;
             end
+            if (!started)
+                previous = drain[row];
             if (rst[row])
-                stored[row] = V_RESET - KICK * drain[row];
+                gate[row] = V_RESET;
             else
-                stored[row] = stored[row] - light[row] * STEP_NS * 1.0e-3;
-            gate[row] = stored[row] + KICK * drain[row];
+                gate[row] = gate[row] + kick(gate[row]) * (drain[row] - previous) - light[row] * STEP_NS * 1.0e-3;
             if (gate[row] < 0.0)
                 gate[row] = 0.0;
             if (sel[row])

@@ -14,7 +14,7 @@ module sequencer (
     output logic        shst,
     output logic        shrb,
     output logic        shrt,
-    output logic        busy,
+    output logic        busy,         // a command runs, or reset is not yet released
     output logic        out_valid,    // OUTR and OUTS hold the CDS pair of a read
     output logic [3:0]  out_row,      // row of that pair
     output logic [3:0]  busy_starts   // starts ignored while busy, saturates at 15
@@ -38,6 +38,7 @@ module sequencer (
     // leaves it. A reset with the row unselected would put the select kick into the next read.
     localparam int unsigned ONLY_DESELECT = 57;  // 2.85 us, one clock after RST
 
+    logic       running;
     logic [6:0] count;
     logic [3:0] row_held;
     logic       op_held;
@@ -58,25 +59,28 @@ module sequencer (
 
     assign reset_n = release_sync[1];
 
+    // A start is taken only once reset is released, so busy covers the two clocks of the release.
+    assign busy = running || !reset_n;
+
     // COMMAND COUNTER
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            busy     <= 1'b0;
+            running  <= 1'b0;
             count    <= '0;
             row_held <= '0;
             op_held  <= 1'b0;
             fb_held  <= 1'b0;
-        end else if (!busy) begin
+        end else if (!running) begin
             if (start) begin
-                busy     <= 1'b1;
+                running  <= 1'b1;
                 count    <= '0;
                 row_held <= row;
                 op_held  <= op;
                 fb_held  <= fb_mode;
             end
         end else if ((op_held && count == 7'(ONLY_DESELECT)) || (!op_held && count == 7'(DESELECT))) begin
-            busy  <= 1'b0;
-            count <= '0;
+            running  <= 1'b0;
+            count    <= '0;
         end else begin
             count <= count + 7'd1;
         end
@@ -99,11 +103,11 @@ module sequencer (
         shst_next = 1'b0;
         shrb_next = 1'b1;
         shrt_next = 1'b0;
-        if (busy && op_held) begin
+        if (running && op_held) begin
             sel_next = count < 7'(ONLY_DESELECT);
             fb_next  = fb_held && count >= 7'(FB_ON) && count < 7'(ONLY_DESELECT);
             rst_next = count >= 7'(RST_ON) && count < 7'(RST_OFF);
-        end else if (busy) begin
+        end else if (running) begin
             sel_next  = count < 7'(DESELECT);
             fb_next   = fb_held && count >= 7'(FB_ON) && count < 7'(DESELECT);
             shst_next = count >= 7'(SIG_TRACK) && count < 7'(SIG_TOP);
@@ -143,10 +147,10 @@ module sequencer (
         if (!reset_n) begin
             out_valid <= 1'b0;
             out_row   <= '0;
-        end else if (busy && !op_held && count == 7'(DESELECT)) begin
+        end else if (running && !op_held && count == 7'(DESELECT)) begin
             out_valid <= 1'b1;
             out_row   <= row_held;
-        end else if (busy && !op_held && count == 7'(SIG_TRACK)) begin
+        end else if (running && !op_held && count == 7'(SIG_TRACK)) begin
             out_valid <= 1'b0;
         end
     end
@@ -155,7 +159,7 @@ module sequencer (
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n)
             busy_starts <= '0;
-        else if (busy && start && busy_starts != 4'hf)
+        else if (running && start && busy_starts != 4'hf)
             busy_starts <= busy_starts + 4'd1;
     end
 

@@ -17,7 +17,8 @@ def test_clean_run(cases):
 def test_counts_add_and_worst_corner_swaps(cases):
     figures = collect(cases / "flow/violations")
     assert (figures["route_violations"], figures["antenna_violations"], figures["drc_violations"]) == (3, 2, 5)
-    assert figures["violations"] == 10
+    assert figures["max_fanout_violations"] == 1
+    assert figures["violations"] == 11
     assert figures["setup_slack_ns"] == pytest.approx(12.25)
     assert figures["hold_slack_ns"] == pytest.approx(-0.05)
 
@@ -41,6 +42,7 @@ def test_slack_of_each_corner(cases):
     ("route_text", "no count of detailed-route violations"),
     ("cut_drc", "drc.lyrdb: unreadable"),
     ("other_cell", "checked cell 'gcd'"),
+    ("no_fanout_count", "no count of max_fanout violations"),
 ])
 def test_bad_run_fails(cases, case, message):
     with pytest.raises(MeasureError, match=message):

@@ -1,6 +1,6 @@
 * STAIRCASE DRIVE
-* Every pixel gate follows pd_src through 1 kohm, only the selected row counts. The loop is closed
-* throughout.
+* Every pixel gate follows pd_src through 1 kohm, only the selected row counts. The deck's feedback
+* parameter holds FB_EN high (1) or low (0) throughout.
 Rpd0 pd_src pd0 1k
 Rpd1 pd_src pd1 1k
 Rpd2 pd_src pd2 1k
@@ -18,7 +18,7 @@ Rpd13 pd_src pd13 1k
 Rpd14 pd_src pd14 1k
 Rpd15 pd_src pd15 1k
 
-Vfb fb_src 0 {vddl}
+Vfb fb_src 0 {vddl*feedback}
 Rfb fb_src fb 1k
 
 * SAMPLER SEQUENCE

@@ -28,10 +28,10 @@ module sequencer_tb;
     localparam real TOLERANCE = 0.001;
 
     // CLOCK
-    // Edges sit 2.5 ns off the model's 5 ns grid, so that no model step shares a time step with an edge.
+    // Edges sit on the 5 ns grid, half a step from the model's steps, so that no step shares a time with an edge.
     logic clk = 1'b0;
     initial begin
-        #27.5;
+        #25.0;
         forever begin
             clk = 1'b1;
             #(PERIOD / 2) clk = 1'b0;
@@ -229,11 +229,11 @@ module sequencer_tb;
     end
 
     // ASYNCHRONOUS RESET
-    // Every output must be idle at once, before any clock edge.
+    // Every switch must be idle at once, before any clock edge, and busy high until the release.
     always @(negedge rst_n) begin
         #1;
         if (sel !== '0 || rst !== '0 || fb_en !== 1'b0 || shsb !== 1'b1 || shst !== 1'b0 ||
-            shrb !== 1'b1 || shrt !== 1'b0 || busy !== 1'b0 || out_valid !== 1'b0 ||
+            shrb !== 1'b1 || shrt !== 1'b0 || busy !== 1'b1 || out_valid !== 1'b0 ||
             out_row !== '0 || busy_starts !== '0)
             fail("outputs not idle 1 ns after rst_n fell");
     end
@@ -314,7 +314,7 @@ module sequencer_tb;
     // The reset sample is taken after the read's own RST while the photodiode discharges again,
     // so the held pair loses what the model gives for that second drop.
     function automatic void expect_pair(Pair pair, real own_rst_end);
-        real signal_drop, reset_drop, reset_loss, reset_drain, read_drain;
+        real signal_drop, reset_drop, reset_loss;
         signal_drop = drop_between(pair.row, pair.exposure_start, signal_time);
         least_drop = signal_drop < least_drop ? signal_drop : least_drop;
         most_drop = signal_drop > most_drop ? signal_drop : most_drop;
@@ -323,16 +323,13 @@ module sequencer_tb;
         pair.full_scale = model.settled_cds(pair.row, 1.0, pair.feedback);
         pair.expected = model.settled_cds(pair.row, signal_drop, pair.feedback) - reset_loss;
         pair.kick = 0.0;
-        if (pair.marked) begin
-            reset_drain = model.drain_voltage(pair.row, model.V_RESET, !pair.feedback);
-            read_drain = model.drain_voltage(pair.row, model.V_RESET, pair.feedback);
-            pair.kick = model.settled_cds(pair.row, signal_drop + model.KICK * (reset_drain - read_drain), pair.feedback)
-                        - reset_loss - pair.expected;
-        end
+        if (pair.marked)
+            pair.kick = model.mode_change_cds(pair.row, signal_drop, pair.feedback, !pair.feedback)
+                        - model.settled_cds(pair.row, signal_drop, pair.feedback);
     endfunction
 
     task automatic judge_pair(Pair pair);
-        real error, bound;
+        real error, miss;
         if (!pair.seen) begin
             fail($sformatf("read of row %0d: its pair was never valid", pair.row));
             return;
@@ -348,17 +345,18 @@ module sequencer_tb;
             return;
         end
 
-        // The first read after a change of fb_mode keeps the kick that the model predicts
+        // The first read after a change of fb_mode keeps the kick that the model predicts, so the
+        // error must match that kick, not merely stay below it.
         marked_reads++;
-        bound = magnitude(pair.kick) / pair.full_scale + TOLERANCE;
+        miss = error - pair.kick / pair.full_scale;
         if (magnitude(error) > magnitude(worst_marked))
             worst_marked = error;
-        $display("marked read at %0.2f us: row %0d in %s mode after its reset in %s mode, CDS error %0.3f%% of full scale, model's uncancelled kick %0.3f%%, bound %0.3f%%",
+        $display("marked read at %0.2f us: row %0d in %s mode after its reset in %s mode, CDS error %0.3f%% of full scale, model's uncancelled kick %0.3f%%",
                  pair.first_seen * 1.0e-3, pair.row, mode_name(pair.feedback), mode_name(!pair.feedback),
-                 100.0 * error, 100.0 * pair.kick / pair.full_scale, 100.0 * bound);
-        if (magnitude(error) > bound)
-            fail($sformatf("marked read of row %0d: CDS error %0.3f%% beyond %0.3f%% of full scale",
-                           pair.row, 100.0 * error, 100.0 * bound));
+                 100.0 * error, 100.0 * pair.kick / pair.full_scale);
+        if (magnitude(miss) > TOLERANCE)
+            fail($sformatf("marked read of row %0d: CDS error %0.3f%% differs from the kick by %0.3f%% of full scale",
+                           pair.row, 100.0 * error, 100.0 * miss));
     endtask
 
     // CHECKS AFTER EACH EDGE
@@ -400,8 +398,8 @@ module sequencer_tb;
             fail("out_valid high while a sample cap is connected");
 
         // Handshake and status
-        if (busy !== ref_busy)
-            fail($sformatf("busy %b, expected %b", busy, ref_busy));
+        if (busy !== (ref_busy || released < RELEASE_EDGES))
+            fail($sformatf("busy %b, expected %b", busy, ref_busy || released < RELEASE_EDGES));
         if (out_valid !== ref_valid)
             fail($sformatf("out_valid %b, expected %b", out_valid, ref_valid));
         if (ref_valid && out_row !== 4'(ref_out_row))

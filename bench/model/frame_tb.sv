@@ -3,7 +3,7 @@
 `include "model_parameters.svh"
 module frame_tb;
 
-    parameter int EXPOSURES = 5;
+    parameter int EXPOSURES = 6;
     parameter real FLASH_NS = 1000.0;   // exposure of every row at once, after the frame's resets
 
     logic        clk = 1'b0;
@@ -32,7 +32,7 @@ module frame_tb;
         .light(light), .outr(outr), .outs(outs), .gate(gate)
     );
 
-    always #25 clk = ~clk;
+    always #25 clk = ~clk;  // edges on the 5 ns grid, half a step from the model's
 
     task automatic command(input logic [3:0] target, input logic reset_only);
         @(negedge clk);
@@ -45,10 +45,12 @@ module frame_tb;
     endtask
 
     // READ RESULTS
-    // Each pair is taken when out_valid rises, with the model's own settled result beside it.
+    // Each pair is taken on the clock after out_valid rises, as a next stage on clk would take it,
+    // with the model's own settled result beside it.
     always @(posedge out_valid) begin
-        #1 $fdisplay(table_file, "%0d %0d %.6f %.9f %.9f", fb_mode, out_row, drop, outr - outs,
-                     model.settled_cds(out_row, drop, fb_mode));
+        @(posedge clk);
+        $fdisplay(table_file, "%0d %0d %.6f %.9f %.9f", fb_mode, out_row, drop, outr - outs,
+                  model.settled_cds(out_row, drop, fb_mode));
     end
 
     // FRAMES
@@ -62,7 +64,7 @@ module frame_tb;
         for (int mode = 1; mode >= 0; mode--) begin
             fb_mode = mode[0];
             for (int exposure = 0; exposure < EXPOSURES; exposure++) begin
-                drop = (exposure + 0.5) / EXPOSURES;
+                drop = real'(exposure) / (EXPOSURES - 1);
                 for (int target = 0; target < 16; target++)
                     command(4'(target), 1'b1);
                 foreach (light[index]) light[index] = drop / (FLASH_NS * 1.0e-3);

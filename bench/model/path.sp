@@ -67,14 +67,18 @@ echo r_select_kohm = $&r_select_kohm
 
 * SELECT KICK
 * Row 15 is deselected at 2 us with its photodiode floating. The drain falls from its held
-* value to 0 V, and the photodiode follows by the coupling ratio.
-tran 1n 2.2u
-meas tran pd_before find v(pd15) at=1.99u
-meas tran pd_after find v(pd15) at=2.15u
-meas tran drain_before find v(xarray.xp15.a) at=1.99u
-meas tran drain_after find v(xarray.xp15.a) at=2.15u
-let kick = (pd_before - pd_after)/(drain_before - drain_after)
-echo kick = $&kick
-echo kick_drain_step_v = $&drain_before
+* value to 0 V, and the photodiode follows by the coupling ratio. The ratio depends on the
+* channel's charge, so it is taken at the top, the middle and the bottom of the window.
+foreach offset 1.47 0.97 0.47
+  let level = $vt + $offset
+  alter vvrst dc = $&level
+  tran 1n 2.2u
+  meas tran pd_before find v(pd15) at=1.99u
+  meas tran pd_after find v(pd15) at=2.15u
+  meas tran drain_before find v(xarray.xp15.a) at=1.99u
+  meas tran drain_after find v(xarray.xp15.a) at=2.15u
+  let kick = (pd_before - pd_after)/(drain_before - drain_after)
+  echo kick_$offset = $&kick
+end
 .endc
 .end

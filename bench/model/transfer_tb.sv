@@ -4,6 +4,7 @@
 module transfer_tb;
 
     parameter int ROW = 0;
+    parameter bit FEEDBACK = 1'b1;
     parameter int LEVELS = 6;
     parameter real LEVEL_STEP = 0.2;  // V of gate between levels
 
@@ -24,11 +25,11 @@ module transfer_tb;
     );
 
     // RESET SAMPLE
-    // Row selected and loop closed throughout, photodiode held at the reset level for 1 us.
+    // Row selected and FB_EN held throughout, photodiode held at the reset level for 1 us.
     initial begin
         foreach (light[row]) light[row] = 0.0;
         sel = 16'(1) << ROW;
-        fb_en = 1'b1;
+        fb_en = FEEDBACK;
         rst = 16'(1) << ROW;
         shrt = 1'b1;
         shrb = 1'b1;

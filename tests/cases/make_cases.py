@@ -293,7 +293,7 @@ output_record += [f"{g:.5f} {d:.3f} {i:.6e}" for g, d, i in zip(output_gate, out
 
 
 # flow, the files that flow/run.py reads from a finished run
-def write_flow(case, slack=None, antenna=0, routing=0, markers=0, check_setup="", lines=None):
+def write_flow(case, slack=None, antenna=0, routing=0, markers=0, check_setup="", lines=None, electrical=(0, 0, 0)):
     folder = ROOT / "flow" / case
     (folder / "timing").mkdir(parents=True, exist_ok=True)
     if lines is None:
@@ -305,6 +305,11 @@ def write_flow(case, slack=None, antenna=0, routing=0, markers=0, check_setup=""
     route.parent.mkdir(parents=True, exist_ok=True)
     route.write_text('{\n  "detailedroute__route__drc_errors__iter:0": 40,\n'
                      f'  "detailedroute__route__drc_errors": {routing}\n}}\n')
+    slew, cap, fanout = electrical
+    (route.parent / "6_report.json").write_text(
+        '{\n  "finish__timing__drv__max_slew_limit": 0.78,\n'
+        f'  "finish__timing__drv__max_slew": {slew},\n  "finish__timing__drv__max_cap": {cap},\n'
+        f'  "finish__timing__drv__max_fanout_limit": 8,\n  "finish__timing__drv__max_fanout": {fanout}\n}}\n')
     item = ("  <item><tags/><category>'M1.b'</category><cell>sequencer</cell><visited>false</visited>"
             "<multiplicity>1</multiplicity><values><value>box: (1,1;1.2,1.4)</value></values></item>\n")
     (folder / "drc.lyrdb").write_text(
@@ -315,7 +320,7 @@ def write_flow(case, slack=None, antenna=0, routing=0, markers=0, check_setup=""
 clean = {("setup", "slow"): 27.15, ("hold", "slow"): 0.37, ("setup", "fast"): 28.68, ("hold", "fast"): 0.13}
 swapped = {("setup", "slow"): 30.5, ("hold", "slow"): -0.05, ("setup", "fast"): 12.25, ("hold", "fast"): 0.2}
 write_flow("clean", clean)
-write_flow("violations", swapped, antenna=2, routing=3, markers=5)
+write_flow("violations", swapped, antenna=2, routing=3, markers=5, electrical=(0, 0, 1))
 write_flow("no_corner", {key: value for key, value in clean.items() if key != ("hold", "fast")})
 write_flow("no_path", {**clean, ("setup", "fast"): 1e30})
 write_flow("garbled", lines=["setup slow 27.15", "hold slow 0.37", "setup fast 28.6B", "hold fast 0.13",
@@ -336,6 +341,9 @@ write_flow("other_cell", clean)
 write_flow("route_text", clean)
 (ROOT / "flow/route_text/logs/ihp-sg13g2/sequencer/base/5_2_route.json").write_text(
     '{"detailedroute__route__drc_errors": "0"}\n')
+write_flow("no_fanout_count", clean)
+(ROOT / "flow/no_fanout_count/logs/ihp-sg13g2/sequencer/base/6_report.json").write_text(
+    '{"finish__timing__drv__max_slew": 0, "finish__timing__drv__max_cap": 0}\n')
 (ROOT / "flow/failing_flow").mkdir(parents=True, exist_ok=True)
 (ROOT / "flow/failing_flow/Makefile").write_text("all:\n\t@echo global routing overflow; exit 2\n")
 

@@ -37,7 +37,8 @@ held drain voltage set the gain directly.
 | Sampler (leaf) | `spice/sampler.spice` | Z OUTR OUTS SHRT SHRTB SHRB SHST SHSTB SHSB VCM VDDA VSS |
 | Level shifter (leaf) | `spice/level_shifter.spice` | IN OUT OUTB VDDL VDDA VSS |
 | Column (top) | `spice/column.spice` | VDDA VDDL VSS VREF VRST VCM IREFC IREFA RST0..15 SEL0..15 FB SHRB SHRT SHSB SHST PD0..15 OUTR OUTS |
-| Sequencer | `rtl/sequencer.sv` | clk rst_n start row[3:0] op fb_mode, sel[15:0] rst[15:0] fb_en shsb shst shrb shrt busy |
+| Sequencer | `rtl/sequencer.sv` | clk rst_n start row[3:0] op fb_mode, sel[15:0] rst[15:0] fb_en shsb shst shrb shrt busy out_valid out_row[3:0] busy_starts[3:0] |
+| Real-number model | `rtl/column_model.sv` | sel[15:0] rst[15:0] fb_en shsb shst shrb shrt light[16], outr outs gate[16] |
 
 Every device is a kit device. The column holds 37 level shifters (RST and SEL of 16 rows, FB, SHRB,
 SHRT, SHSB, SHST). The two reference currents, IREFC for the conveyor and IREFA for the amplifier,
@@ -71,12 +72,21 @@ selected and the drain held at VREF, and a reset command uses the read's own tim
 end of RST, so the step cancels between the deselect that starts an exposure and the select that
 reads it. With fb_mode low, FB_EN never rises and the column is a plain conveyor whose X end, not the
 drain, is held at VREF. A change of fb_mode between frames leaves part of the step in the first read
-of each row (about 1.2% of full scale on row 15 at tt). That case is not yet covered by a bench.
+of each row (about 1.2% of full scale on row 15 at tt). The sequencer bench marks those reads and
+holds each one to the kick that the model predicts, plus 0.1% of full scale, and the datasheet states
+the case.
+
+rst_n is asserted asynchronously and released through two flip-flops on clk, so a start in the two
+clocks after the release is dropped. out_valid rises with SHRB's return to VCM at 5.1 us and falls
+when the next read's SHS starts tracking, 0.1 us after its SEL, which is 200 ns back to back. out_row
+holds the row of that pair, and a reset command leaves both unchanged. busy_starts counts starts seen
+while busy, up to 15, and reset clears it.
 
 ## Running it
 
 Two commands, from a clone on a machine with ngspice 45 (with d_cosim), Icarus Verilog, KLayout, the
-IHP SG13G2 PDK under `$PDK_ROOT` and Python 3 with pip:
+OpenROAD flow scripts under `$FLOW_HOME` (with Yosys and OpenROAD), the IHP SG13G2 PDK under
+`$PDK_ROOT` and Python 3 with pip:
 
 ```
 make readout    # reads rows 0 and 15 at typical under the sequencer, prints both CDS results and their match
@@ -85,6 +95,16 @@ make check      # pytest suite, the drawn cells, `signoff run` on every configur
 
 Both install the Python packages in `requirements.txt`, build the co-simulated sequencer and draw the
 core (`make layout`) first. `.ci/run` calls `make check` after installing `make` with apt.
+
+Longer runs stay outside CI and record their results:
+
+| Target | What it does | Record |
+|---|---|---|
+| `make records` | the model bench at the four corners for each corner's parameters, then from the model a transfer curve of 101 levels on rows 0 and 15 and full frames of 16 rows at five exposures with feedback on and off | `runs/model/` |
+| `make design-note` | MRD alone at the four corners (`bench/device.toml`), the design note's tables and pictures | `runs/mrd_region/`, `doc/design_note.rst` |
+| `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.rst` |
+| `make flow` | the sequencer through the stock OpenROAD flow, as the `flow` bench runs it | `build/flow/` |
+| `make lint` | Verilator lint of the sequencer | |
 
 The project needs the sign-off command `signoff`, installed on the machine. It runs the benches of
 each configuration at its corners and judges each figure. Its last line is the verdict, and only
@@ -100,6 +120,20 @@ each configuration at its corners and judges each figure. Its last line is the v
 
 `make crossings` runs each block's shortest bench once at the crossings of the specification's
 ranges, outside CI (`bench/crossings.toml`). Its record is in `doc/crossings.rst`.
+
+## Model, design note and datasheet
+
+`rtl/column_model.sv` is a real-number SystemVerilog model of the column. It holds MRD's triode
+current at the held drain (VREF with FB_EN high, VREF less the line's drop with FB_EN low), the
+select kick into a floating photodiode at three gate levels, the conveyor's copy with its X sink
+excess and the mirror's pole, the drain loop's pole, the load, and the two samples with their gains
+and offsets. Its parameters are named as in `doc/design_note.rst`. The `model` bench fits them at
+each corner from block decks, runs the model in Icarus and compares it with the transistors. The
+defaults in the file are the tt fit. `make records` uses the model for the runs too long for CI.
+
+`doc/design_note.rst` shows with the kit's models why MRD works in triode at 0.4 V rather than in
+velocity saturation at 1.3 V. `doc/datasheet.rst` is the column's datasheet, with every row at every
+corner and the main curves (`doc/datasheet_plots.py` draws them from a sign-off run's folder).
 
 ## Layout
 
@@ -141,6 +175,11 @@ back to the specification's 4 kohm.
 | `level_shifter_edge` | `delay_rise_ns`, `delay_fall_ns` | level shifter edges from a real logic gate |
 | `junctions` | `mrd_ad_um2` | one pixel's drain node, showing the PDK's computed junction areas |
 | `ron` (`bench/pixel_switches_ron.sp`) | `ron_msl_kohm`, `ron_path_kohm` | MSL and MSN on-resistance at 10 uA |
+| `model` | `error_pct` | command bench: block decks at the corner (`bench/mrd_region.sp` for MRD, `bench/model/path.sp` for the line, the select switch and the select kick at three gates, `bench/model/conveyor.sp` for the copy and the mirror pole, `sampler_cds`, `amplifier_ol`) give the model's parameters, then the transistors (`bench/model_transfer.sp`) and the model (`bench/model/transfer_tb.sv`, Icarus) read rows 0 and 15 at six gate levels with FB_EN high, largest difference in % of full scale |
+| `model_plain` | `error_pct` | command bench: the same fit, then row 15 with FB_EN low, where the model's drain sits below VREF by the line's drop |
+| `sequencer` | `failures` | command bench (Icarus): the sequencer drives the model through frames in both modes, with shuffled rows, back-to-back commands, starts while busy and resets in mid-command. Every switch level is checked against the sequence table on every clock, with busy, out_valid, out_row and busy_starts, and each CDS pair against the model's settled result within 0.1% of full scale |
+| `reset` | `x_outputs` | command bench (Icarus): inputs at X or random under reset, output bits unknown during and after reset |
+| `flow` | `violations`, `setup_slack_ns`, `hold_slack_ns` | command bench: `rtl/sequencer.sv` through the stock OpenROAD flow (ORFS, ihp-sg13g2) into `build/flow` at 20 MHz. Worst slack over the slow and fast Liberty with a 5% derate on the final layout and its RCX parasitics. Violations are detailed-route, antenna and the kit's KLayout minimal deck without its density rules |
 
 The readout deck cannot run the replica sweep before its transient, because d_cosim's simulator
 runs one analysis a load. It holds its replica at the tt threshold current with a bench servo
@@ -249,6 +288,8 @@ minutes on the same machine (readout 1117 s, linearity 583 s at the longest).
 |---|---|---|
 | `tests/faults/sense_from_x.patch`: the amplifier's sense input taken from X, so the loop holds X instead of the drain | column | `row_gain` |
 | `tests/faults/pair_finger_crossed.patch`: one finger of the amplifier's input device XM1 drawn onto the FOLDM track | amplifier | LVS |
+| `tests/faults/mode_drives_swapped.patch`: the amplifier's two mode-switch drives swapped at the top level, so with FB_EN low the loop holds the drain and with FB_EN high it holds X. The model's block fits cannot see this wiring | column | `model_plain` |
+| `tests/faults/reset_sample_late.patch`: the reset sample's bottom plate opens one clock late, with its top gate | column | `sequencer_bench` |
 
 ## Open items
 
@@ -258,5 +299,6 @@ the design reviews' findings with their coverage in `doc/design_review.rst`.
 
 ## Packages
 
-The Python packages are numpy, scipy and pytest, from PyPI. Everything else (ngspice, Icarus
-Verilog, KLayout, the PDK, `signoff`) is part of the machine.
+The Python packages are numpy, scipy, pytest and matplotlib (for the pictures only), from PyPI.
+Everything else (ngspice, Icarus Verilog, Verilator, KLayout, the OpenROAD flow scripts with Yosys
+and OpenROAD, the PDK, `signoff`) is part of the machine.
