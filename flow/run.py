@@ -23,37 +23,37 @@ NO_PATH = 1e20
 
 # READING THE RESULTS
 
-def route_violations(path):
-    """Violations that the detailed router left after its last iteration."""
+def metrics(path):
+    """One of the flow's metrics files as a dictionary."""
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file missing")
     try:
-        metrics = json.loads(path.read_text())
+        values = json.loads(path.read_text())
     except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
         raise MeasureError(f"{path.name}: unreadable ({error})") from None
-    value = metrics.get("detailedroute__route__drc_errors") if isinstance(metrics, dict) else None
+    if not isinstance(values, dict):
+        raise MeasureError(f"{path.name}: not a metrics dictionary")
+    return values
+
+
+def count(values, key, what, path):
+    value = values.get(key)
     if not isinstance(value, int) or isinstance(value, bool) or value < 0:
-        raise MeasureError(f"{path.name}: no count of detailed-route violations")
+        raise MeasureError(f"{Path(path).name}: no count of {what} violations")
     return value
+
+
+def route_violations(path):
+    """Violations that the detailed router left after its last iteration."""
+    return count(metrics(path), "detailedroute__route__drc_errors", "detailed-route", path)
 
 
 def electrical_violations(path):
     """Max-slew, max-capacitance and max-fanout violations in the flow's final report."""
-    path = Path(path)
-    if not path.is_file():
-        raise MeasureError(f"{path}: file missing")
-    try:
-        metrics = json.loads(path.read_text())
-    except (OSError, UnicodeDecodeError, json.JSONDecodeError) as error:
-        raise MeasureError(f"{path.name}: unreadable ({error})") from None
-    counts = {}
-    for kind in ("max_slew", "max_cap", "max_fanout"):
-        value = metrics.get(f"finish__timing__drv__{kind}") if isinstance(metrics, dict) else None
-        if not isinstance(value, int) or isinstance(value, bool) or value < 0:
-            raise MeasureError(f"{path.name}: no count of {kind} violations")
-        counts[kind] = value
-    return counts
+    values = metrics(path)
+    return {kind: count(values, f"finish__timing__drv__{kind}", kind, path)
+            for kind in ("max_slew", "max_cap", "max_fanout")}
 
 
 def drc_markers(path, top="sequencer"):
