@@ -53,8 +53,8 @@ bench, check or test in this project that covers the finding.
        the reset sample, and the reset sample's noise bandwidth doubles.
      - moderate
      - SHR tracks only after the reset pulse (sequencer step ``RST_TRACK``).
-     - ``noise`` asserts the switch states it assumes (``switch_states_ok``). The sequencer's
-       self-checking bench, which will check the order, is not built yet.
+     - ``noise`` asserts the switch states it assumes (``switch_states_ok``), and
+       ``sequencer_bench`` checks the order on every clock.
    * - 6
      - A DC sweep of V(Z) leaves out the sampler's charge injection, about 0.2% of full scale.
      - moderate
@@ -67,8 +67,8 @@ bench, check or test in this project that covers the finding.
      - moderate
      - The window starts at V_T + 0.47 V, with V_T found on a replica of MRD in every bench
        (maximum-gm extrapolation at 50 mV less 25 mV). MRD is exempt from the headroom rule.
-     - ``linearity``. The design note's device bench, which splits MRD's deviation into the edge
-       and mobility parts, is not built yet.
+     - ``linearity``, and the design note's device bench (``make design-note``), which splits
+       MRD's deviation into the edge and mobility parts.
    * - 8
      - An rhigh load and a wcs MIM take a 150 ns sampler time constant to 230 ns at ss_cold, and
        settling to 2.16 us.
@@ -112,7 +112,7 @@ Later reviews
 
 The first column was reviewed again by reading its plan, netlists and waveforms, and a reviewer's
 case was run for the saturated pixel. The findings below are on the column as built. Items 17 to
-19 concern parts that are not built yet, and each stands in ``signoff/pending`` until it is.
+19 concerned parts that were built later, and their coverage is given as it now stands.
 
 .. list-table::
    :header-rows: 1
@@ -160,19 +160,19 @@ case was run for the saturated pixel. The findings below are on the column as bu
      - A change of fb_mode between frames leaves the select kick partly uncancelled on the first
        read of each row, about 1.2% of full scale on row 15 at tt.
      - moderate
-     - To be stated in the datasheet and marked by the sequencer's self-checking bench.
-     - Not built yet (``signoff/pending``).
+     - Stated in the datasheet and marked by the sequencer's self-checking bench.
+     - ``sequencer_bench`` (each marked read must match the model's kick within 0.1%).
    * - 18
      - Back to back, OUTS tracks the next row 0.2 us after the reset sample, so a CDS pair is valid
        for about 200 ns and the next stage is not told when.
      - minor
-     - An output-valid strobe from the sequencer.
-     - Not built yet (``signoff/pending``).
+     - An output-valid strobe from the sequencer (out_valid, with out_row).
+     - ``sequencer_bench``.
    * - 19
      - rst_n is released asynchronously.
      - minor
-     - A release synchroniser in the sequencer.
-     - Not built yet (``signoff/pending``).
+     - A two-flop release synchroniser in the sequencer.
+     - ``sequencer_bench``, ``sequencer_reset``, and the flow's recovery and removal timing.
    * - 20
      - The block benches ran over the corners from a Makefile loop, outside the sign-off's rows.
      - minor

@@ -112,6 +112,24 @@ Follower loop margin with the column line on X
    off the margin is 43 degrees at tt and 41 degrees at ff_cold on row 0, below the row's 45 degrees
    over the window (``follower`` bench at ``gate=-1.2``).
 
+Follower margin with the pixel off, three attempts
+   With MRD off, the shunt carries only the X sink's excess over the follower current, so the
+   follower's local loop loses gain and phase at once. The project holds that loop to 45 degrees
+   over the window, and with the pixel off row 0 misses it at ff_cold. Three attempts were run
+   (schematic, ``follower`` bench at ``gate=-1.2`` and ``noise`` bench at ss_hot gate 1):
+
+   * A 20 fF cap on the loop node with the 750 ohm isolation resistor, 1 uA of excess: 41.8
+     degrees at ff_cold (drawn blocks extracted), read noise 442 uV.
+   * 1.5 uA of excess: 44.1 degrees at ff_cold, read noise 454 uV, over the binding 450 uV.
+   * 2 uA of excess: 46.4 degrees, read noise 465 uV.
+
+   A larger excess needs a stronger sink, and the shunt supplies whatever current the sink draws,
+   so the sink's noise current passes through the mirror to Z. The margin is bought with read
+   noise, which binds. The excess stays at
+   1 uA. The drain loop around the follower keeps 73 degrees or more with the pixel off, and
+   settling from a saturated row is met, so the row stands unmet in ``signoff/pending`` with its
+   best figure.
+
 Saturated pixel starved the shunt
    With MRD off the shunt carried only the 10 to 60 nA by which the X sink exceeded the follower
    current, and the drain loop's margin fell to 31 degrees at ff_cold on row 0. The sink now takes

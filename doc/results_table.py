@@ -18,6 +18,7 @@ USAGE = "usage: python3 doc/results_table.py build/signoff/column [--rst]"
 # with the rest of the column as schematic.
 SOURCES = {
     "model": "model",
+    "model_plain": "model",
     "sequencer": "RTL with model",
     "reset": "RTL",
     "flow": "routed layout",

@@ -1,0 +1,801 @@
+Pixel column readout, IHP SG13G2
+================================
+
+The column reads 16 current-mode pixels on one column line for a 3.3 V imaging chip. Each pixel's
+readout transistor (MRD) works in triode with its drain held at 0.4 V by drain-voltage feedback, so
+its current is linear in the photodiode voltage with a gain that the held drain sets. A current
+conveyor copies the pixel current to a resistor load, and two bottom-plate samples give correlated
+double sampling (CDS). A 20 MHz sequencer orders reset, select, feedback enable and the two samples.
+
+- 16 rows, a 1 V photodiode window and 0.65 to 1.10 V of CDS output for full scale over the corners
+- transfer curve within 1.3% of full scale of its best-fit line, rows within 0.05% of each other in gain
+- read noise at most 445 uV rms referred to the photodiode after CDS, estimated from .noise
+- one row read every 5.2 us back to back, 72 uA from 3.3 V at tt
+- analog supply 3.0 to 3.6 V, logic supply 1.08 to 1.32 V, -20 to 85 C
+
+Block diagram
+-------------
+
+.. code-block:: text
+
+    PD[r]     pixel r of 16 (row 0 nearest the conveyor)
+      |       MRD (triode) -- A --+-- MSL --- column line, 4 kohm / 3 pF ---- X  conveyor  Z --- sampler --- OUTR, OUTS
+    MRS reset to VRST             +-- MSN --- sense line,  4 kohm / 3 pF --+     Y                 (CDS = OUTR - OUTS)
+                                                                       K1 |     |
+                                           VREF --- (+) amplifier (-) ----+     |
+                                                    out --------------------------+
+                                           K2 joins (-) to X instead while FB_EN is low
+
+    sequencer (1.2 V logic) --> 37 level shifters --> RST[15:0], SEL[15:0], FB, SHRB, SHRT, SHSB, SHST
+
+The amplifier closes a loop around the conveyor in both modes. With FB_EN high it holds the selected
+pixel's drain at VREF through the sense switch, and with FB_EN low it holds the conveyor's X end
+there (plain conveyor). The conveyor's offset therefore stays inside the loop, and its accuracy lies
+in the current copy from X to Z.
+
+Pins
+----
+
+Analog block (``spice/column.spice``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Type
+     - Description
+   * - VDDA, VSS
+     - supply
+     - analog supply, 3.0 to 3.6 V
+   * - VDDL
+     - supply
+     - logic supply of the level shifters' inputs, 1.08 to 1.32 V
+   * - VREF
+     - reference
+     - held drain voltage, 0.4 V
+   * - VRST
+     - reference
+     - photodiode reset level, V_T of MRD plus 1.47 V (top of the window)
+   * - VCM
+     - reference
+     - sample caps' bottom-plate level, 0.6 V
+   * - IREFC, IREFA
+     - current input
+     - conveyor and amplifier bias, 5 uA each at 27 C, proportional to absolute temperature, sunk into the block
+   * - RST0..RST15, SEL0..SEL15
+     - logic input
+     - photodiode reset and row select of each row, 1.2 V logic, active high
+   * - FB
+     - logic input
+     - feedback enable (FB_EN), active high
+   * - SHSB, SHST, SHRB, SHRT
+     - logic input
+     - bottom-plate switch (high: on VCM) and top gate (high: tracking) of the signal and reset samples
+   * - PD0..PD15
+     - analog
+     - photodiode of each row, the MRD gate (about 60 fF with the bench's photodiode)
+   * - OUTR, OUTS
+     - analog output
+     - held reset and signal samples, for a next stage of 200 fF each
+
+Sequencer (``rtl/sequencer.sv``):
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Description
+   * - clk
+     - input
+     - 20 MHz clock
+   * - rst_n
+     - input
+     - reset, asserted asynchronously and released through two flip-flops on clk
+   * - start
+     - input
+     - one-clock command strobe, taken while idle
+   * - row[3:0], op, fb_mode
+     - input
+     - command: row, read (op = 0) or reset (op = 1), drain feedback (fb_mode = 1) or plain conveyor
+   * - sel[15:0], rst[15:0], fb_en, shsb, shst, shrb, shrt
+     - output
+     - switch drives, registered, to the level shifters
+   * - busy
+     - output
+     - a command is running, further starts are ignored
+   * - out_valid, out_row[3:0]
+     - output
+     - OUTR and OUTS hold the CDS pair of the read of row out_row
+   * - busy_starts[3:0]
+     - output
+     - starts ignored while busy, saturating at 15, cleared by reset
+
+Operating conditions
+--------------------
+
+.. list-table::
+   :header-rows: 1
+
+   * - Parameter
+     - Min
+     - Typical
+     - Max
+     - Unit
+   * - Analog supply VDDA
+     - 3.0
+     - 3.3
+     - 3.6
+     - V
+   * - Logic supply VDDL
+     - 1.08
+     - 1.2
+     - 1.32
+     - V
+   * - Temperature
+     - -20
+     - 27
+     - 85
+     - C
+   * - Clock
+     -
+     - 20
+     -
+     - MHz
+   * - Photodiode window below VRST
+     - 0
+     -
+     - 1.0
+     - V
+   * - Column line, end to end
+     -
+     - 4 / 3
+     - 5 / 3.75
+     - kohm / pF
+   * - Load on OUTR and OUTS
+     -
+     - 200
+     -
+     - fF
+
+The row-gain figure holds with the column line raised 25%, the maximum in the table. VRST must track
+MRD's threshold, because the window is placed from it. In the benches VRST is a reference at
+V_T + 1.47 V, with V_T found on a replica of MRD at each corner.
+
+Operation
+---------
+
+The sequencer runs one command at a time. Times are from SEL of the row, in 50 ns clocks.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Step
+     - Read (op = 0)
+     - Reset command (op = 1)
+   * - SEL rises
+     - 0
+     - 0
+   * - FB_EN rises (fb_mode high), SHS tracks
+     - 0.1 us
+     - 0.1 us, sampler idle
+   * - Signal sample: SHSB falls, SHST one clock later, SHSB back on VCM
+     - 2.2 us
+     - none
+   * - RST pulse
+     - 2.3 to 2.8 us
+     - 2.3 to 2.8 us
+   * - SHR tracks
+     - 2.8 us
+     - none
+   * - Reset sample: SHRB falls, SHRT one clock later
+     - 5.0 us
+     - none
+   * - SHRB back on VCM, SEL and FB_EN fall, out_valid rises
+     - 5.1 us
+     - 2.85 us, out_valid unchanged
+   * - Next command's SEL, back to back
+     - 5.2 us
+     - 2.95 us
+
+The signal sample is taken before the reset (delta-reset sampling), so the CDS result OUTR - OUTS is
+proportional to the exposure that the photodiode integrated since its last reset. The result is
+positive and grows as the photodiode discharges. out_valid falls when the next read's SHS starts
+tracking, 0.1 us after its SEL, so back to back a CDS pair is valid for 200 ns. The next stage must
+sample OUTR and OUTS while out_valid is high. busy is high while a command runs, while rst_n is
+low and for two clocks after its release. A start while busy is ignored, and busy_starts counts
+those that come while a command runs.
+
+Every reset, in a read and in a reset command, happens with the row selected and its drain held, so
+the charge that MRD's channel couples into PD at select and deselect cancels between the exposure's
+start and its read for a dark pixel. After an exposure a part of it remains (see Application
+notes).
+
+Electrical characteristics
+--------------------------
+
+Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME
+on a clean clone of commit a2e9430, on 8 cores, in 25 minutes. Later commits changed only documents,
+their scripts and the list of open items. Each cell is the worst value at that corner over the
+row's rows, gates or mismatch samples. A blank cell is a corner at which the row is not judged.
+
+The From column gives the netlist behind each figure:
+
+- extracted core: the whole column with the conveyor, the amplifier and the pixel switches
+  extracted from their layouts (capacitance only), and the sampler, the level shifters, MRD with
+  its reset switch and the lines as schematics with estimated wire loads. The sign-off labels such
+  a mixed run "schematic".
+- extracted conveyor, extracted amplifier: the block's own bench on its extracted netlist.
+- schematic, schematic pixel: the block's own bench on its schematic.
+- model: the real-number model against the extracted core.
+- RTL, RTL with model: logic simulations in Icarus.
+- routed layout: the sequencer after the stock OpenROAD flow, with its extracted parasitics.
+
+The read-noise rows are estimates from .noise (see Application notes). The stretch rows gate
+nothing.
+
+.. list-table:: Rows of the specification
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+     - From
+     - Status
+   * - linearity
+     - at most 2
+     - 1.002
+     - 1.064
+     - 1.252
+     - 1.011
+     - %
+     - extracted core
+     - met
+   * - row_gain
+     - at most 0.5
+     - 0.02685
+     - 0.04577
+     - 0.02275
+     - 0.02274
+     - %
+     - extracted core
+     - met
+   * - gain_fpn
+     - at most 2
+     - 0.3728
+     -
+     -
+     -
+     - %
+     - extracted core
+     - met
+   * - settling
+     - at most 2
+     - 1.496
+     - 1.85
+     - 1.834
+     - 1.169
+     - us
+     - extracted core
+     - met
+   * - phase_margin
+     - at least 60
+     - 75.42
+     - 73.83
+     - 76.07
+     - 74.25
+     - deg
+     - extracted core
+     - met
+   * - phase_margin_plain
+     - at least 60
+     - 85.16
+     - 85.3
+     - 85.38
+     - 84.77
+     - deg
+     - extracted core
+     - met
+   * - read_noise
+     - at most 450
+     - 363.4
+     - 443.4
+     - 279.5
+     - 302.9
+     - uV
+     - extracted core
+     - met
+   * - supply_current
+     - at most 250
+     - 71.59
+     -
+     -
+     -
+     - uA
+     - extracted core
+     - met
+   * - readout_typical
+     - at most 0.5
+     - 0.05539
+     -
+     -
+     -
+     - %
+     - extracted core
+     - met
+   * - readout
+     - at most 0.5
+     - 0.05539
+     - 0.02514
+     - 0.01411
+     - 0.06438
+     - %
+     - extracted core
+     - met
+   * - model
+     - at most 1
+     - 0.1995
+     - 0.3091
+     - 0.2463
+     - 0.1447
+     - %
+     - model
+     - met
+   * - sequencer_bench
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL with model
+     - met
+   * - sequencer_reset
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - RTL
+     - met
+   * - flow_violations
+     - at most 0
+     - 0
+     -
+     -
+     -
+     -
+     - routed layout
+     - met
+   * - flow_setup_slack
+     - at least 0
+     - 27.06
+     -
+     -
+     -
+     - ns
+     - routed layout
+     - met
+   * - flow_hold_slack
+     - at least 0
+     - 0.1303
+     -
+     -
+     -
+     - ns
+     - routed layout
+     - met
+   * - read_noise_stretch
+     - at most 300 (stretch)
+     - 363.4
+     - 443.4
+     - 279.5
+     - 302.9
+     - uV
+     - extracted core
+     - missed
+   * - row_gain_stretch
+     - at most 0.2 (stretch)
+     - 0.02685
+     - 0.04577
+     - 0.02275
+     - 0.02274
+     - %
+     - extracted core
+     - met
+
+.. list-table:: The project's own rows
+   :header-rows: 1
+
+   * - Row
+     - Limit
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - Unit
+     - From
+     - Status
+   * - conveyor_x_impedance
+     - at most 1.5
+     - 1.189
+     - 1.297
+     - 1.286
+     - 1.098
+     - kohm
+     - extracted conveyor
+     - met
+   * - amplifier_margin
+     - at least 82.5
+     - 86.21
+     - 86.51
+     - 86.57
+     - 85.77
+     - deg
+     - extracted amplifier
+     - met
+   * - amplifier_unity_gain
+     - 0.8 to 1.2
+     - 1.029
+     - 0.9144
+     - 0.9156
+     - 1.161
+     - MHz
+     - extracted amplifier
+     - met
+   * - sampler_time_constant
+     - at most 270
+     - 216.8
+     - 265.2
+     - 257.8
+     - 175.2
+     - ns
+     - schematic
+     - met
+   * - level_shifter_rise
+     - at most 20
+     - 0.5148
+     - 0.8989
+     - 0.7881
+     - 0.3348
+     - ns
+     - schematic
+     - met
+   * - level_shifter_fall
+     - at most 20
+     - 1.112
+     - 1.82
+     - 1.425
+     - 0.7602
+     - ns
+     - schematic
+     - met
+   * - drain_junction_area
+     - at least 0.1
+     - 0.408
+     - 0.408
+     - 0.408
+     - 0.408
+     - um2
+     - schematic pixel
+     - met
+   * - follower_margin
+     - at least 45
+     - 49.05
+     - 51.28
+     - 50.58
+     - 45.76
+     - deg
+     - extracted core
+     - met
+   * - follower_margin_dark
+     - at least 45
+     - 44.04
+     - 49.4
+     - 44.87
+     - 41.85
+     - deg
+     - extracted core
+     - missed
+   * - model_plain
+     - at most 1
+     - 0.1347
+     - 0.0991
+     - 0.1669
+     - 0.1664
+     - %
+     - model
+     - met
+   * - first_read
+     - at most 0.5
+     - 0.1629
+     - 0.2508
+     - 0.06242
+     - 0.1292
+     - %
+     - extracted core
+     - met
+   * - power_up_ready
+     - at most 8
+     - 4.049
+     - 3.22
+     - 5.392
+     - 4.869
+     - us
+     - extracted core
+     - met
+   * - phase_margin_dark
+     - at least 60
+     - 75.03
+     - 73.55
+     - 75.58
+     - 73.63
+     - deg
+     - extracted core
+     - met
+   * - phase_margin_plain_dark
+     - at least 60
+     - 84.87
+     - 85.09
+     - 85.01
+     - 84.31
+     - deg
+     - extracted core
+     - met
+   * - phase_margin_dark_mismatch
+     - at least 60
+     - 74.76
+     -
+     -
+     -
+     - deg
+     - extracted core
+     - met
+   * - phase_margin_plain_dark_mismatch
+     - at least 60
+     - 84.74
+     -
+     -
+     -
+     - deg
+     - extracted core
+     - met
+   * - settling_dark
+     - at most 2
+     - 1.534
+     - 1.9
+     - 1.856
+     - 1.406
+     - us
+     - extracted core
+     - met
+   * - settling_dark_mismatch
+     - at most 2
+     - 1.539
+     -
+     -
+     -
+     - us
+     - extracted core
+     - met
+
+Typical curves
+--------------
+
+All curves are drawn by ``doc/datasheet_plots.py`` from the folder of the same CI run, with the
+drawn core extracted.
+
+.. figure:: datasheet_transfer.png
+
+   CDS result against the photodiode (gate) voltage on rows 0 and 15 at the four corners, and its
+   deviation from the best-fit line (``linearity`` bench, 21 levels).
+
+.. figure:: datasheet_settling.png
+
+   OUTS tracking Z after SEL, from row 0 at the bottom of the window to row 15 at the top
+   (``settle`` bench). The dotted line is the 2 us limit. The signal sample is taken at 2.2 us.
+
+.. figure:: datasheet_noise.png
+
+   Output noise density at the tracking sample, referred to the photodiode, at ss_hot with the gate
+   at the top of the window, in total and by device group (``noise`` bench, .noise). The conveyor's
+   devices are renumbered by extraction, so its follower and mirror are one group here.
+
+.. figure:: datasheet_loop.png
+
+   Drain-loop gain on row 15 at the bottom and the top of the window at the four corners, broken
+   at the amplifier's output (``loop`` bench). The legend gives each phase margin.
+
+.. figure:: datasheet_power_up.png
+
+   The conveyor's X node while both supplies rise from 0 V over the first 1 us (``readout``
+   bench). The first command follows at 9 us.
+
+Application notes
+-----------------
+
+Read noise
+   The read-noise figure is an estimate from .noise, because ngspice has no periodic noise
+   analysis and its devices are silent in transient. The output noise at the tracking sample is
+   weighted by 4 sin^2(pi f T) for the 2.8 us between the two samples, referred to the photodiode
+   by the column's gain, and the held network's share is added. It covers the column's own devices
+   and the bench's reference sources. It leaves out the photodiode's reset noise, kT/C on about
+   60 fF of gate node or about 260 uV rms at 300 K, which CDS does not cancel because the signal
+   is sampled before the reset. With it the worst read noise (ss_hot) would be about 514 uV rms.
+   Photon shot noise and the noise of the chip's references beyond the bench's own sources are
+   not included either.
+
+Exposure and the select kick
+   Selecting a row lifts its drain from 0 V to the held voltage, and MRD's channel charge couples
+   part of that step into the floating photodiode. Deselecting takes it back. The coupled share
+   falls with the gate, from 0.303 at the top of the window to 0.283 in the middle and 0.218 at the
+   bottom (tt, ``model`` bench's path deck), so after an exposure the select no longer cancels the
+   deselect that followed the reset. A full-scale exposure reads about 34 mV of gate less than it
+   integrated. The linearity row refers the CDS result to the photodiode's voltage, which holds
+   this step. Referred to the exposure, the model's frames give a worst deviation from the best-fit
+   line of 1.0 to 1.04% of full scale over six exposures at the four corners (``make records``,
+   model). The step is the same on every row, so a flat-field gain calibration absorbs its gain
+   part. No transistor run exposes a floating photodiode over the whole window, so these figures
+   come from the model alone.
+
+Change of fb_mode
+   Within one mode the select kick cancels. When fb_mode changes between frames, each row was last
+   reset with its drain at the other mode's level, so the first read of each row after the change
+   keeps part of the kick. On row 15 at tt this is about 1.3% of full scale (the sequencer bench's
+   marked reads, model). Reset every row once in the new mode, or discard the first frame, before
+   reading after a change of fb_mode.
+
+Column gain spread
+   The gain fixed-pattern noise over the 16 pixels is given above. The column's own gain, the mean
+   over its 16 pixels, moves with the mismatch of what every row shares, chiefly the conveyor's
+   mirror, and with the mean of the 16 MRDs. Over the five fixed-seed mismatch samples at tt the
+   column's mean DC gain at Z has a sigma of 0.24% of its mean (``fpn`` bench, extracted core).
+
+Output valid
+   out_valid rises on the clock edge at which SHRB returns to VCM. The next stage must take OUTR
+   and OUTS on a later clock edge while out_valid is high, because the held top plates settle within
+   a few ns of that edge.
+
+Saturated pixel
+   A pixel discharged to 0 V carries no current. The conveyor's X sink takes about 1 uA more than
+   its follower, so X keeps its local feedback and the drain loop keeps at least 73 degrees of
+   margin. Settling from a saturated row 0 to row 15 at the top of the window takes at most 1.90
+   us. The follower's own local loop keeps 41.8 degrees on row 0 at ff_cold with the pixel off,
+   below the 45 degrees that the project holds over the window (see Open items).
+
+Power-up
+   The column has no self-biased block. From zero supplies X settles within 10 mV of its idle
+   value at most 5.4 us after the supplies are up (ss_cold). The first command must come later.
+
+References
+   VRST must track MRD's threshold, because the window is placed from it. VREF and VCM are fixed.
+   IREFC and IREFA must be proportional to absolute temperature, which holds the amplifier's
+   unity-gain frequency and the loop's margin over temperature.
+
+Layout
+------
+
+The conveyor, the amplifier and one pixel's select and sense switches are drawn from the PDK's
+PCells by ``layout/draw.py``. Each passes DRC and LVS in its own sign-off configuration, and the
+column's benches simulate their extracted netlists (capacitance only). The sampler, the level
+shifters, MRD with its reset switch, and the lines are simulated as schematics with estimated wire
+loads. The sequencer is placed and routed by the stock OpenROAD flow on a 151 um square die.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Cell
+     - Size
+     - Extracted wiring
+   * - conveyor
+     - 136.5 x 124.2 um
+     - 541 fF
+   * - amplifier
+     - 205 x 124 um, mostly its 22 pF MIM compensation
+     - 496 fF
+   * - pixel switches
+     - 28.7 um2
+     - 2 fF
+
+.. figure:: layout_conveyor.png
+
+   Conveyor. The mirror devices and their cascodes are interdigitated with dummies.
+
+.. figure:: layout_amplifier.png
+
+   Amplifier. The input pair is common-centroid, and the folding sinks and the PMOS mirror are
+   interleaved with dummies.
+
+.. figure:: layout_pixel_switches.png
+
+   One pixel's MSL and MSN.
+
+Real-number model
+-----------------
+
+``rtl/column_model.sv`` is a real-number SystemVerilog model of the column with the pins of the
+analog block as logic and real ports. It holds MRD's triode current (the design note's equation)
+at the held drain, VREF with FB_EN high and VREF less the drop across the line and the select
+switch with FB_EN low, the select kick at three gate levels, the conveyor's copy with its X sink
+excess, the mirror's pole, the drain loop's pole, the load, the two sample caps and the held
+samples. Its defaults are the fit at tt. The ``model`` bench fits every parameter at each corner
+from block decks of that corner, then compares the model with the transistors at six gate levels.
+
+.. list-table:: Model against transistors, largest difference in % of full scale (CI run)
+   :header-rows: 1
+
+   * - Bench
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - ``model``, rows 0 and 15, FB_EN high
+     - 0.20
+     - 0.31
+     - 0.25
+     - 0.14
+   * - ``model_plain``, row 15, FB_EN low
+     - 0.13
+     - 0.10
+     - 0.17
+     - 0.17
+
+The model's records (``make records``, outside CI) give, at the four corners:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Record
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - Deviation from the best-fit line against the gate, 101 levels, rows 0 and 15 (% of full scale)
+     - 1.22
+     - 1.27
+     - 1.50
+     - 1.02
+   * - Deviation against the exposure, 6 exposures, worst of 16 rows, FB_EN high (%)
+     - 1.00
+     - 1.04
+     - 1.04
+     - 1.00
+   * - The same with FB_EN low (%)
+     - 2.24
+     - 2.14
+     - 2.62
+     - 2.35
+   * - Gain difference between rows 0 and 15, FB_EN low (%)
+     - 9.8
+     - 8.2
+     - 11.9
+     - 14.0
+   * - Gain spread over the 16 rows, sigma over mean, FB_EN low (%)
+     - 3.1
+     - 2.6
+     - 3.8
+     - 4.4
+
+With FB_EN high the model holds every drain at VREF, so its rows differ in gain by under 0.05%, and
+the transistors' row-gain bench is the measure of that (0.046% at worst). The plain conveyor lets
+the drop across the line and the select switch move the drain, and row 15 loses 8 to 14% of gain
+against row 0. The figures above come from ``runs/model/summary.txt``, made by ``make records``
+with each corner's parameters from the ``model`` bench, and from the model alone.
+
+Open items
+----------
+
+- The follower's local loop in the conveyor keeps 41.8 degrees of phase margin on row 0 at
+  ff_cold with the pixel off (44.0 at tt, 44.9 at ss_cold), below the 45 degrees that the project
+  holds over the window. A larger X sink excess raises the margin and the read noise together, and
+  read noise binds. Three attempts are recorded in the design failures. The drain loop keeps 73
+  degrees or more in that case.
+- The stretch read noise of 300 uV is missed at tt, ss_hot and ff_cold. The stretch row gates
+  nothing.
+- No transistor run exposes a floating photodiode over the window, so the exposure-referred figures
+  and the gate dependence of the select kick come from the model and its three-point fit.

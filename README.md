@@ -66,21 +66,24 @@ The sequencer runs one command at a time at 20 MHz. Times are from SEL of the ro
 | Reset sample | 5.0 us | none |
 | SEL and FB_EN fall | 5.1 us | 2.85 us |
 
-Selecting a row lifts its drain from 0 V to VREF, and MRD's gate-drain capacitance couples about
-0.11 V of that step into PD. Deselecting takes it back. Every reset therefore ends with the row
-selected and the drain held at VREF, and a reset command uses the read's own timing from SEL to the
-end of RST, so the step cancels between the deselect that starts an exposure and the select that
-reads it. With fb_mode low, FB_EN never rises and the column is a plain conveyor whose X end, not the
-drain, is held at VREF. A change of fb_mode between frames leaves part of the step in the first read
-of each row (about 1.2% of full scale on row 15 at tt). The sequencer bench marks those reads and
-holds each one to the kick that the model predicts, plus 0.1% of full scale, and the datasheet states
-the case.
+Selecting a row lifts its drain from 0 V to VREF, and MRD's channel couples about 0.12 V of that
+step into PD. Deselecting takes it back. Every reset therefore ends with the row selected and the
+drain held at VREF, and a reset command uses the read's own timing from SEL to the end of RST, so
+the step cancels for a dark pixel between the deselect that starts an exposure and the select that
+reads it. The coupled share falls with the gate (0.303 at the top of the window, 0.218 at the
+bottom, tt), so a full-scale exposure keeps about 34 mV of it. The datasheet gives the
+exposure-referred transfer that follows, from the model. With fb_mode low, FB_EN never rises and the
+column is a plain conveyor whose X end, not the drain, is held at VREF. A change of fb_mode between
+frames leaves part of the step in the first read of each row (about 1.3% of full scale on row 15 at
+tt). The sequencer bench marks those reads and holds each one to the kick that the model predicts,
+within 0.1% of full scale, and the datasheet states the case.
 
-rst_n is asserted asynchronously and released through two flip-flops on clk, so a start in the two
-clocks after the release is dropped. out_valid rises with SHRB's return to VCM at 5.1 us and falls
-when the next read's SHS starts tracking, 0.1 us after its SEL, which is 200 ns back to back. out_row
-holds the row of that pair, and a reset command leaves both unchanged. busy_starts counts starts seen
-while busy, up to 15, and reset clears it.
+rst_n is asserted asynchronously and released through two flip-flops on clk. busy is high while
+rst_n is low and for those two clocks, and a start while busy is ignored. out_valid rises with
+SHRB's return to VCM at 5.1 us and falls when the next read's SHS starts tracking, 0.1 us after its
+SEL, which is 200 ns back to back. The next stage takes the pair on a clock edge after out_valid
+rises. out_row holds the row of that pair, and a reset command leaves both unchanged. busy_starts
+counts starts that come while a command runs, up to 15, and reset clears it.
 
 ## Running it
 
@@ -177,7 +180,7 @@ back to the specification's 4 kohm.
 | `ron` (`bench/pixel_switches_ron.sp`) | `ron_msl_kohm`, `ron_path_kohm` | MSL and MSN on-resistance at 10 uA |
 | `model` | `error_pct` | command bench: block decks at the corner (`bench/mrd_region.sp` for MRD, `bench/model/path.sp` for the line, the select switch and the select kick at three gates, `bench/model/conveyor.sp` for the copy and the mirror pole, `sampler_cds`, `amplifier_ol`) give the model's parameters, then the transistors (`bench/model_transfer.sp`) and the model (`bench/model/transfer_tb.sv`, Icarus) read rows 0 and 15 at six gate levels with FB_EN high, largest difference in % of full scale |
 | `model_plain` | `error_pct` | command bench: the same fit, then row 15 with FB_EN low, where the model's drain sits below VREF by the line's drop |
-| `sequencer` | `failures` | command bench (Icarus): the sequencer drives the model through frames in both modes, with shuffled rows, back-to-back commands, starts while busy and resets in mid-command. Every switch level is checked against the sequence table on every clock, with busy, out_valid, out_row and busy_starts, and each CDS pair against the model's settled result within 0.1% of full scale |
+| `sequencer` | `failures` | command bench (Icarus): the sequencer drives the model through frames in both modes, with shuffled rows, back-to-back commands, starts while busy and resets in mid-command. Every switch level is checked against the sequence table on every clock, with busy, out_valid, out_row and busy_starts, and each CDS pair against the model's settled result within 0.1% of full scale. The first read of each row after a change of fb_mode must match the select kick that the model predicts within the same 0.1% |
 | `reset` | `x_outputs` | command bench (Icarus): inputs at X or random under reset, output bits unknown during and after reset |
 | `flow` | `violations`, `setup_slack_ns`, `hold_slack_ns` | command bench: `rtl/sequencer.sv` through the stock OpenROAD flow (ORFS, ihp-sg13g2) into `build/flow` at 20 MHz. Worst slack over the slow and fast Liberty with a 5% derate on the final layout and its RCX parasitics. Violations are detailed-route, antenna and the kit's KLayout minimal deck without its density rules |
 
@@ -195,64 +198,68 @@ the reset.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 4d80626 with 8 cores). The column's rows simulate the conveyor, the amplifier and
-the pixel switches as extracted from their layouts (capacitance only), and the sampler, the level
-shifters, the pixel's MRD and MRS and the lines as schematics. The sign-off labels such a mixed run
-"schematic", and a block bench with a bench-only netlist "configured". Each cell is the worst value
-at that corner over the row's rows, gates or mismatch samples. The tables were written from that
-run's `values.csv` by `doc/results_table.py`. Blank cells are corners at which a row is not judged.
+clone of commit a2e9430 with 8 cores). Later commits changed only documents, their scripts and the
+open items. The column's rows simulate the conveyor, the amplifier and the pixel switches as extracted from their
+layouts (capacitance only), and the sampler, the level shifters, the pixel's MRD and MRS and the
+lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
+"schematic"). The model rows compare the real-number model with that column, the logic rows are
+Icarus runs of the RTL, and the flow rows come from the routed sequencer. Each cell is the worst
+value at that corner over the row's rows, gates or mismatch samples. The tables were written from
+that run's folder by `doc/results_table.py`. Blank cells are corners at which a row is not judged.
 The stretch rows gate nothing.
 
 Rows of the specification (`signoff/column.limits.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| linearity | at most 2 | 1.002 | 1.064 | 1.252 | 1.011 | % | schematic | met |
-| row_gain | at most 0.5 | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | schematic | met |
-| gain_fpn | at most 2 | 0.3728 |  |  |  | % | schematic | met |
-| settling | at most 2 | 1.496 | 1.85 | 1.834 | 1.169 | us | schematic | met |
-| phase_margin | at least 60 | 75.42 | 73.83 | 76.07 | 74.25 | deg | schematic | met |
-| phase_margin_plain | at least 60 | 85.16 | 85.3 | 85.38 | 84.77 | deg | schematic | met |
-| read_noise | at most 450 | 363.4 | 443.4 | 279.5 | 302.9 | uV | schematic | met |
-| supply_current | at most 250 | 71.59 |  |  |  | uA | schematic | met |
-| readout_typical | at most 0.5 | 0.05539 |  |  |  | % | schematic | met |
-| readout | at most 0.5 | 0.05539 | 0.02514 | 0.01411 | 0.06438 | % | schematic | met |
-| model | at most 1 | not run | not run | not run | not run | % | no bench yet | open |
-| sequencer_bench | at most 0 | not run |  |  |  |  | no bench yet | open |
-| sequencer_reset | at most 0 | not run |  |  |  |  | no bench yet | open |
-| flow_violations | at most 0 | not run |  |  |  |  | no bench yet | open |
-| flow_setup_slack | at least 0 | not run |  |  |  | ns | no bench yet | open |
-| flow_hold_slack | at least 0 | not run |  |  |  | ns | no bench yet | open |
-| read_noise_stretch | at most 300 (stretch) | 363.4 | 443.4 | 279.5 | 302.9 | uV | schematic | missed |
-| row_gain_stretch | at most 0.2 (stretch) | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | schematic | met |
+| linearity | at most 2 | 1.002 | 1.064 | 1.252 | 1.011 | % | extracted core | met |
+| row_gain | at most 0.5 | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | extracted core | met |
+| gain_fpn | at most 2 | 0.3728 |  |  |  | % | extracted core | met |
+| settling | at most 2 | 1.496 | 1.85 | 1.834 | 1.169 | us | extracted core | met |
+| phase_margin | at least 60 | 75.42 | 73.83 | 76.07 | 74.25 | deg | extracted core | met |
+| phase_margin_plain | at least 60 | 85.16 | 85.3 | 85.38 | 84.77 | deg | extracted core | met |
+| read_noise | at most 450 | 363.4 | 443.4 | 279.5 | 302.9 | uV | extracted core | met |
+| supply_current | at most 250 | 71.59 |  |  |  | uA | extracted core | met |
+| readout_typical | at most 0.5 | 0.05539 |  |  |  | % | extracted core | met |
+| readout | at most 0.5 | 0.05539 | 0.02514 | 0.01411 | 0.06438 | % | extracted core | met |
+| model | at most 1 | 0.1995 | 0.3091 | 0.2463 | 0.1447 | % | model | met |
+| sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
+| sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
+| flow_setup_slack | at least 0 | 27.06 |  |  |  | ns | routed layout | met |
+| flow_hold_slack | at least 0 | 0.1303 |  |  |  | ns | routed layout | met |
+| read_noise_stretch | at most 300 (stretch) | 363.4 | 443.4 | 279.5 | 302.9 | uV | extracted core | missed |
+| row_gain_stretch | at most 0.2 (stretch) | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | extracted core | met |
 
 Rows of the project's own (`signoff/column.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| conveyor_x_impedance | at most 1.5 | 1.189 | 1.297 | 1.286 | 1.098 | kohm | configured | met |
-| amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | configured | met |
-| amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9144 | 0.9156 | 1.161 | MHz | configured | met |
+| conveyor_x_impedance | at most 1.5 | 1.189 | 1.297 | 1.286 | 1.098 | kohm | extracted conveyor | met |
+| amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | extracted amplifier | met |
+| amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9144 | 0.9156 | 1.161 | MHz | extracted amplifier | met |
 | sampler_time_constant | at most 270 | 216.8 | 265.2 | 257.8 | 175.2 | ns | schematic | met |
 | level_shifter_rise | at most 20 | 0.5148 | 0.8989 | 0.7881 | 0.3348 | ns | schematic | met |
 | level_shifter_fall | at most 20 | 1.112 | 1.82 | 1.425 | 0.7602 | ns | schematic | met |
-| drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | configured | met |
-| follower_margin | at least 45 | 49.05 | 51.28 | 50.58 | 45.76 | deg | schematic | met |
-| follower_margin_dark | at least 45 | 44.04 | 49.4 | 44.87 | 41.85 | deg | schematic | missed |
-| first_read | at most 0.5 | 0.1629 | 0.2508 | 0.06242 | 0.1292 | % | schematic | met |
-| power_up_ready | at most 8 | 4.049 | 3.22 | 5.392 | 4.869 | us | schematic | met |
-| phase_margin_dark | at least 60 | 75.03 | 73.55 | 75.58 | 73.63 | deg | schematic | met |
-| phase_margin_plain_dark | at least 60 | 84.87 | 85.09 | 85.01 | 84.31 | deg | schematic | met |
-| phase_margin_dark_mismatch | at least 60 | 74.76 |  |  |  | deg | schematic | met |
-| phase_margin_plain_dark_mismatch | at least 60 | 84.74 |  |  |  | deg | schematic | met |
-| settling_dark | at most 2 | 1.534 | 1.9 | 1.856 | 1.406 | us | schematic | met |
-| settling_dark_mismatch | at most 2 | 1.539 |  |  |  | us | schematic | met |
+| drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | schematic pixel | met |
+| follower_margin | at least 45 | 49.05 | 51.28 | 50.58 | 45.76 | deg | extracted core | met |
+| follower_margin_dark | at least 45 | 44.04 | 49.4 | 44.87 | 41.85 | deg | extracted core | missed |
+| model_plain | at most 1 | 0.1347 | 0.0991 | 0.1669 | 0.1664 | % | model | met |
+| first_read | at most 0.5 | 0.1629 | 0.2508 | 0.06242 | 0.1292 | % | extracted core | met |
+| power_up_ready | at most 8 | 4.049 | 3.22 | 5.392 | 4.869 | us | extracted core | met |
+| phase_margin_dark | at least 60 | 75.03 | 73.55 | 75.58 | 73.63 | deg | extracted core | met |
+| phase_margin_plain_dark | at least 60 | 84.87 | 85.09 | 85.01 | 84.31 | deg | extracted core | met |
+| phase_margin_dark_mismatch | at least 60 | 74.76 |  |  |  | deg | extracted core | met |
+| phase_margin_plain_dark_mismatch | at least 60 | 84.74 |  |  |  | deg | extracted core | met |
+| settling_dark | at most 2 | 1.534 | 1.9 | 1.856 | 1.406 | us | extracted core | met |
+| settling_dark_mismatch | at most 2 | 1.539 |  |  |  | us | extracted core | met |
 
 The drawn cells' own configurations each ended in `SIGNOFF PASS` in the same run: zero DRC errors,
 an LVS match and the extracted row met at tt, ss_hot and ff_cold. Their rows gave an X impedance at
 3 MHz of 1.19, 1.30 and 1.10 kohm, an amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees,
 and an MSL on-resistance of 0.80, 1.15 and 0.60 kohm. The readout's CDS results at tt were 531 mV on
-rows 0 and 15, and 532 mV on row 15's second read.
+rows 0 and 15, and 532 mV on row 15's second read. The column's mean gain at Z over the five fpn
+samples has a sigma of 0.24% of its mean. All three planted faults of the column were caught.
 
 At ss_hot gate 1 the read noise splits into the conveyor 370 uV, MRD 142 uV, the load 111 uV, the
 amplifier 95 uV, the lines and pixel switches 91 uV, the sampler 42 uV and the bench's sources
@@ -263,24 +270,31 @@ branch (with its current source, the X sink and the isolation resistor) 247 uV.
 
 ### Run times
 
-A second CI run, on commit b12f465, gave the same tables. Its benches save only the nodes that they
-measure, and its noise breakdown counts the conveyor's isolation resistor and loop cap in the
-follower branch, which changes no figure above. The times below are from that run, with up to eight
-runs at once on 8 cores. The column's rows took 1387 s, its planted fault 64 s, and the whole of
-`.ci/run` 26 minutes. The first run, on 4d80626, before the change to the saved nodes, took 38
-minutes on the same machine (readout 1117 s, linearity 583 s at the longest).
+The whole of `.ci/run` took 25 minutes in that run: the column's rows 1253 s and its three planted
+faults 199 s, with up to eight runs at once on 8 cores, and the tests, the layout and the drawn
+cells' configurations about a minute together. Each bench's runs are timed from their folders' file times.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 844 s | 3272 s |
-| linearity | 8 | 333 s | 2520 s |
-| settle | 13 | 111 s | 1050 s |
-| fpn | 5 | 138 s | 676 s |
-| loop | 42 | 19 s | 518 s |
-| noise | 12 | 46 s | 457 s |
-| follower | 24 | 19 s | 276 s |
-| rowgain | 4 | 51 s | 158 s |
+| readout | 4 | 1234 s | 4810 s |
+| linearity | 8 | 340 s | 2412 s |
+| model | 4 | 237 s | 906 s |
+| settle | 13 | 85 s | 877 s |
+| fpn | 5 | 163 s | 777 s |
+| loop | 42 | 22 s | 574 s |
+| noise | 12 | 55 s | 509 s |
+| model_plain | 4 | 144 s | 508 s |
+| follower | 24 | 15 s | 245 s |
+| rowgain | 4 | 48 s | 172 s |
+| flow | 1 | 149 s | 149 s |
+| sequencer | 1 | 37 s | 37 s |
+| amplifier_ol | 4 | 11 s | 36 s |
 | supply | 1 | 27 s | 27 s |
+| conveyor_zx | 4 | 3 s | 7 s |
+| sampler_cds | 4 | 2 s | 6 s |
+| level_shifter_edge | 4 | 1 s | 4 s |
+| junctions | 4 | 0 s | 1 s |
+| reset | 1 | 0 s | 0 s |
 
 ## Planted faults
 
