@@ -640,8 +640,9 @@ Exposure and the select kick
    this step. Referred to the exposure, the model's frames give a worst deviation from the best-fit
    line of 1.0 to 1.04% of full scale over six exposures at the four corners (``make records``,
    model). The step is the same on every row, so a flat-field gain calibration absorbs its gain
-   part. No transistor run exposes a floating photodiode over the whole window, so these figures
-   come from the model alone.
+   part. The model is held to the transistors in this case by the ``model_exposure`` row, which
+   reads row 15 after a dark exposure and two lit ones (about 0.45 and 0.9 V) with the photodiode
+   floating, and compares the lit results less the dark one.
 
 Change of fb_mode
    Within one mode the select kick cancels. When fb_mode changes between frames, each row was last
@@ -797,5 +798,5 @@ Open items
   degrees or more in that case.
 - The stretch read noise of 300 uV is missed at tt, ss_hot and ff_cold. The stretch row gates
   nothing.
-- No transistor run exposes a floating photodiode over the window, so the exposure-referred figures
-  and the gate dependence of the select kick come from the model and its three-point fit.
+- The exposure-referred deviation comes from the model. The transistors are compared with it at
+  three exposures per corner (``model_exposure``), not over a fine staircase of exposures.

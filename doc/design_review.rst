@@ -267,11 +267,10 @@ scratch copy. The kick and the flow findings were then run here on the transisto
        full-scale exposure. The gate-referred benches drive the photodiode and never see it.
      - moderate
      - No circuit change in this release. The model holds the kick at three gates, fitted at each
-       corner, and the datasheet gives the exposure-referred transfer from the model. The
-       linearity row stays referred to the gate, as the plan defines it.
-     - ``model`` (parameters), ``make records`` (exposure-referred deviation). No transistor run
-       exposes a floating photodiode over the window, so the model's kick is not compared with
-       the transistors directly.
+       corner, and a transistor deck reads row 15 after a dark and two lit exposures with its
+       photodiode floating, against the model. The datasheet gives the exposure-referred transfer
+       from the model. The linearity row stays referred to the gate, as the plan defines it.
+     - ``model_exposure`` (a project row of 1%, every corner), ``make records``.
    * - 27
      - The model was compared with the transistors with FB_EN high only, so its plain-mode drain
        (VREF less the line's drop) was unchecked, though the marked reads and the records use it.

@@ -252,6 +252,11 @@ Model frame reads 0.5% low
    the bench's 5 ns edges, so a light pulse of 1 us covered 200 or 201 steps, depending on the
    simulator's event order. The model's steps now fall half a step off the 5 ns grid.
 
+Exposure deck's operating point at ff_cold
+   The first exposure deck left every photodiode floating at time zero, and its operating point
+   failed at ff_cold with a time step too small. The other rows' photodiodes are now held in reset
+   and row 15 is reset for the first 0.3 us, so no gate floats in the operating point.
+
 Clock root over its fanout limit
    The stock flow's final report listed the clock root driving 16 leaf buffers against the
    Liberty limit of 8, which the flow bench did not count. The H-tree's branches on the 151 um die

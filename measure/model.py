@@ -18,9 +18,12 @@ BLOCK_DECKS = {
     "amplifier": ROOT / "bench" / "amplifier_ol.sp",
 }
 TRANSFER_DECK = ROOT / "bench" / "model_transfer.sp"
+EXPOSURE_DECK = ROOT / "bench" / "model_exposure.sp"
 MODEL_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "transfer_tb.sv"]
+EXPOSURE_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "exposure_tb.sv"]
 # Rows compared in each mode. Row 15 in plain mode carries the largest drain drop.
-CURVES = {"feedback": ((0, 1), (15, 1)), "plain": ((15, 0),)}
+CURVES = {"feedback": ((0, 1), (15, 1)), "plain": ((15, 0),), "exposure": ()}
+EXPOSURE_ROW = 15
 WINDOW_TOP = 1.47           # reset level above V_T, as the benches place it
 COPY_WINDOW = (1.5e-6, 11e-6)
 GATE_MATCH = 1e-3           # V, model and transistor levels must be the same gates
@@ -116,6 +119,21 @@ def error_pct(transistor_gate, transistor_cds, model_gate, model_cds):
     return 100 * float(np.max(np.abs(model_cds - transistor_cds))) / full_scale
 
 
+def exposure_error_pct(drops, transistors, model, full_scale):
+    """Largest difference of the lit exposures' CDS results from the dark one's, model against
+    transistors, in % of the model's full scale. The dark read carries the same dark current."""
+    drops, transistors, model = (np.asarray(values, dtype=float) for values in (drops, transistors, model))
+    need_points(drops, 2, "exposure comparison")
+    if not len(drops) == len(transistors) == len(model):
+        raise MeasureError("exposure comparison: drops and results differ in length")
+    if full_scale <= 0:
+        raise MeasureError("exposure comparison: the model's full scale is not positive")
+    if np.ptp(drops) < 0.1:
+        raise MeasureError("exposure comparison: the exposures do not span the window")
+    difference = (transistors[1:] - transistors[0]) - (model[1:] - model[0])
+    return 100 * float(np.max(np.abs(difference))) / full_scale
+
+
 # RUNS
 
 def block_figures(folder, header, cells):
@@ -144,16 +162,41 @@ def run_model(folder, values, row, feedback):
     # The transistor deck drives every photodiode from a source, so no drain step reaches it.
     driven = dict(values, KICK_TOP=0.0, KICK_MIDDLE=0.0, KICK_BOTTOM=0.0)
     (work / "model_parameters.svh").write_text(parameter_header(driven))
-    command = ["iverilog", "-g2012", "-I", str(work), f"-Ptransfer_tb.ROW={row}", f"-Ptransfer_tb.FEEDBACK={feedback}",
-               "-o", str(work / "transfer.vvp"), *map(str, MODEL_SOURCES)]
-    for step in (command, ["vvp", "-n", "transfer.vvp"]):
+    icarus(work, MODEL_SOURCES, [f"-Ptransfer_tb.ROW={row}", f"-Ptransfer_tb.FEEDBACK={feedback}"])
+    return read_table(work / "transfer_model.txt", min_rows=3)
+
+
+def icarus(work, sources, parameters):
+    for step in (["iverilog", "-g2012", "-I", str(work), *parameters, "-o", "model.vvp", *map(str, sources)],
+                 ["vvp", "-n", "model.vvp"]):
         try:
             done = subprocess.run(step, cwd=work, capture_output=True, text=True)
         except OSError as error:
             raise MeasureError(f"{step[0]} did not start: {error}") from None
         if done.returncode != 0 or "error" in (done.stdout + done.stderr).lower():
             raise MeasureError(f"{step[0]} failed (exit {done.returncode}): {(done.stdout + done.stderr).strip()[:300]}")
-    return read_table(work / "transfer_model.txt", min_rows=3)
+
+
+def compare_exposure(folder, header, cells, values):
+    """Row 15 exposed with its photodiode floating, on the transistors and in the model."""
+    deck = folder / "model_exposure.sp"
+    deck.write_text(compose(EXPOSURE_DECK.read_text(), header, cells))
+    simulate(deck)
+    transistors = read_table(folder / "exposure.txt", min_rows=3)
+    drops = transistors.column("drop")
+    work = folder / "model_exposure"
+    work.mkdir(exist_ok=True)
+    (work / "model_parameters.svh").write_text(parameter_header(values))
+    names = ("DARK", "FIRST", "SECOND")
+    if len(drops) != len(names):
+        raise MeasureError(f"exposure.txt: {len(drops)} exposures, {len(names)} expected")
+    icarus(work, EXPOSURE_SOURCES, [f"-Pexposure_tb.ROW={EXPOSURE_ROW}",
+                                    *(f"-Pexposure_tb.{name}={drop:.9g}" for name, drop in zip(names, drops))])
+    model = read_table(work / "exposure_model.txt", min_rows=5)
+    cds = model.column("cds")
+    for name, drop in zip(names, drops):
+        emit(f"drop_{name.lower()}_v", drop)
+    return exposure_error_pct(drops, transistors.column("cds"), cds[:3], cds[3] - cds[4])
 
 
 def main():
@@ -172,6 +215,10 @@ def main():
     mirror = mirror_pole(figures["mirror_tau_ns_1.5u"] * 1e-9, figures["mirror_tau_ns_10u"] * 1e-9, copy[1])
     values = parameters(figures, mrd_fit, copy, mirror)
     (folder / "model_parameters.txt").write_text("".join(f"{name} {value:.9g}\n" for name, value in values.items()))
+
+    if mode == "exposure":
+        emit("error_pct", compare_exposure(folder, header, cells, values))
+        return
 
     errors = []
     for row, feedback in CURVES[mode]:

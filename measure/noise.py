@@ -10,7 +10,7 @@ from measure.table import MeasureError, emit, need_increasing, need_points, read
 # extracted conveyor renumbers its devices, and they then fall into the conveyor group.
 GROUPS = [
     ("mrd", re.compile(r"\.xmrd\.")),
-    ("mirror", re.compile(r"\.xconv\.x(minput|moutput|mreplica|mnbias|cfilter|rmirror)")),
+    ("mirror", re.compile(r"\.xconv\.x(minput|moutput|mreplica|mnbias|cfilter)")),
     ("follower", re.compile(r"\.xconv\.x(mfollower|mshunt|mpsource|mnsource|msink|mref|rdamp|cdamp|riso|cloop)")),
     ("conveyor", re.compile(r"\.xconv\.")),
     ("amplifier", re.compile(r"\.xamp\.")),

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.model import copy_fit, error_pct, mirror_pole, parameter_header
+from measure.model import copy_fit, error_pct, exposure_error_pct, mirror_pole, parameter_header
 from measure.table import MeasureError
 
 GATE = np.linspace(2.1, 1.1, 11)
@@ -108,3 +108,38 @@ def test_error_rejects_curves_of_other_lengths(model_cds):
 def test_error_rejects_a_flat_curve():
     with pytest.raises(MeasureError, match="flat"):
         error_pct(GATE, np.zeros(11), GATE, np.zeros(11))
+
+
+# EXPOSURE COMPARISON
+
+def test_exposure_error_known_answer():
+    drops = [0.01, 0.45, 0.9]
+    transistors = np.array([0.008, 0.375, 0.745])
+    model = transistors + [0.002, 0.002 + 0.0083, 0.002 - 0.0041]
+    assert exposure_error_pct(drops, transistors, model, 0.83) == pytest.approx(1.0, rel=1e-6)
+
+
+def test_exposure_error_worst_in_either_order():
+    drops = [0.01, 0.45, 0.9]
+    transistors = np.array([0.008, 0.375, 0.745])
+    model = transistors + [0.0, -0.00166, 0.0083]
+    forward = exposure_error_pct(drops, transistors, model, 0.83)
+    swapped = exposure_error_pct(drops, transistors, transistors - (model - transistors), 0.83)
+    assert forward == pytest.approx(1.0, rel=1e-6)
+    assert swapped == pytest.approx(forward)
+
+
+def test_exposure_error_ignores_a_common_offset():
+    drops = [0.01, 0.45, 0.9]
+    transistors = np.array([0.008, 0.375, 0.745])
+    assert exposure_error_pct(drops, transistors, transistors + 0.05, 0.83) == pytest.approx(0.0, abs=1e-12)
+
+
+@pytest.mark.parametrize("drops, full_scale, message", [
+    ([0.01, 0.45], 0.83, "differ in length"),
+    ([0.01, 0.02, 0.03], 0.83, "do not span"),
+    ([0.01, 0.45, 0.9], 0.0, "not positive"),
+])
+def test_exposure_error_bad_input_fails(drops, full_scale, message):
+    with pytest.raises(MeasureError, match=message):
+        exposure_error_pct(drops, [0.0, 0.3, 0.7], [0.0, 0.3, 0.7], full_scale)

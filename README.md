@@ -180,6 +180,7 @@ back to the specification's 4 kohm.
 | `ron` (`bench/pixel_switches_ron.sp`) | `ron_msl_kohm`, `ron_path_kohm` | MSL and MSN on-resistance at 10 uA |
 | `model` | `error_pct` | command bench: block decks at the corner (`bench/mrd_region.sp` for MRD, `bench/model/path.sp` for the line, the select switch and the select kick at three gates, `bench/model/conveyor.sp` for the copy and the mirror pole, `sampler_cds`, `amplifier_ol`) give the model's parameters, then the transistors (`bench/model_transfer.sp`) and the model (`bench/model/transfer_tb.sv`, Icarus) read rows 0 and 15 at six gate levels with FB_EN high, largest difference in % of full scale |
 | `model_plain` | `error_pct` | command bench: the same fit, then row 15 with FB_EN low, where the model's drain sits below VREF by the line's drop |
+| `model_exposure` | `error_pct` | command bench: the same fit, then row 15 read with the read's timing after a dark exposure and two lit ones (`bench/model_exposure.sp`, photodiode floating, kit diode), against the model's settled results for the drops that the photodiode showed outside the select edges (`bench/model/exposure_tb.sv`). The lit results less the dark one are compared, so the diode's leakage in the selected phases cancels |
 | `sequencer` | `failures` | command bench (Icarus): the sequencer drives the model through frames in both modes, with shuffled rows, back-to-back commands, starts while busy and resets in mid-command. Every switch level is checked against the sequence table on every clock, with busy, out_valid, out_row and busy_starts, and each CDS pair against the model's settled result within 0.1% of full scale. The first read of each row after a change of fb_mode must match the select kick that the model predicts within the same 0.1% |
 | `reset` | `x_outputs` | command bench (Icarus): inputs at X or random under reset, output bits unknown during and after reset |
 | `flow` | `violations`, `setup_slack_ns`, `hold_slack_ns` | command bench: `rtl/sequencer.sv` through the stock OpenROAD flow (ORFS, ihp-sg13g2) into `build/flow` at 20 MHz. Worst slack over the slow and fast Liberty with a 5% derate on the final layout and its RCX parasitics. Violations are detailed-route, antenna and the kit's KLayout minimal deck without its density rules |
