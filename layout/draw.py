@@ -156,18 +156,23 @@ class Block:
         return base + height + 1.2 + PITCH * len(gate_nets) + 0.3 - y, (0, y, length, base + height)
 
     # SPINES AND PORTS
+    def spine(self, net, x):
+        """A Metal3 spine for one net at x, joining its tracks, which are drawn out to it."""
+        heights = [entry[1] for entry in self.tracks if entry[0] == net]
+        self.rect("Metal3", x - TRACK / 2, min(heights) - 0.2, x + TRACK / 2, max(heights) + 0.2)
+        for entry in self.tracks:
+            if entry[0] == net:
+                entry[2] = min(entry[2], x)
+                entry[3] = max(entry[3], x)
+                self.square("Via2", x, entry[1], 0.19)
+        return min(heights), max(heights)
+
     def spines(self, nets):
         """A Metal3 spine for each net, right of the rows, joining its tracks. Draws every track."""
         placed = {}
         for n, net in enumerate(nets):
             x = self.right + 1.5 + SPINE_PITCH * n
-            heights = [entry[1] for entry in self.tracks if entry[0] == net]
-            self.rect("Metal3", x - TRACK / 2, min(heights) - 0.2, x + TRACK / 2, max(heights) + 0.2)
-            for entry in self.tracks:
-                if entry[0] == net:
-                    entry[3] = max(entry[3], x)
-                    self.square("Via2", x, entry[1], 0.19)
-            placed[net] = (x, min(heights), max(heights))
+            placed[net] = (x, *self.spine(net, x))
         for net, y, left, right in self.tracks:
             self.rect("Metal2", left - 0.2, y - TRACK / 2, max(right + 0.2, left + 0.4), y + TRACK / 2)  # 0.6 long for M2.d
         self.right += 1.5 + SPINE_PITCH * len(nets)
@@ -346,12 +351,7 @@ def conveyor():
     loop = {}
     for n, net in enumerate(["drive", "xf"]):
         x = -1.5 - SPINE_PITCH * n
-        heights = [entry[1] for entry in block.tracks if entry[0] == net]
-        block.rect("Metal3", x - TRACK / 2, min(heights) - 0.2, x + TRACK / 2, max(heights) + 0.2)
-        for entry in block.tracks:
-            if entry[0] == net:
-                entry[2] = min(entry[2], x)
-                block.square("Via2", x, entry[1], 0.19)
+        block.spine(net, x)
         loop[net] = x
 
     # LOOP CAPACITOR
