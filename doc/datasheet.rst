@@ -215,7 +215,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME
-on a clean clone of commit a2e9430, on 8 cores, in 25 minutes. Later commits changed only documents,
+on a clean clone of commit ee6bc7f, on 8 cores, in 24 minutes. Later commits changed only documents,
 their scripts and the list of open items. Each cell is the worst value at that corner over the
 row's rows, gates or mismatch samples. A blank cell is a corner at which the row is not judged.
 
@@ -511,6 +511,15 @@ nothing.
      - %
      - model
      - met
+   * - model_exposure
+     - at most 1
+     - 0.5576
+     - 0.6212
+     - 0.3515
+     - 0.421
+     - %
+     - model
+     - met
    * - first_read
      - at most 0.5
      - 0.1629
@@ -726,6 +735,8 @@ switch with FB_EN low, the select kick at three gate levels, the conveyor's copy
 excess, the mirror's pole, the drain loop's pole, the load, the two sample caps and the held
 samples. Its defaults are the fit at tt. The ``model`` bench fits every parameter at each corner
 from block decks of that corner, then compares the model with the transistors at six gate levels.
+``model_plain`` does the same with FB_EN low, and ``model_exposure`` after a dark and two lit
+exposures of a floating photodiode.
 
 .. list-table:: Model against transistors, largest difference in % of full scale (CI run)
    :header-rows: 1
@@ -745,6 +756,11 @@ from block decks of that corner, then compares the model with the transistors at
      - 0.10
      - 0.17
      - 0.17
+   * - ``model_exposure``, row 15, floating photodiode, three exposures
+     - 0.56
+     - 0.62
+     - 0.35
+     - 0.42
 
 The model's records (``make records``, outside CI) give, at the four corners:
 

@@ -19,6 +19,7 @@ USAGE = "usage: python3 doc/results_table.py build/signoff/column [--rst]"
 SOURCES = {
     "model": "model",
     "model_plain": "model",
+    "model_exposure": "model",
     "sequencer": "RTL with model",
     "reset": "RTL",
     "flow": "routed layout",

@@ -131,8 +131,10 @@ current at the held drain (VREF with FB_EN high, VREF less the line's drop with 
 select kick into a floating photodiode at three gate levels, the conveyor's copy with its X sink
 excess and the mirror's pole, the drain loop's pole, the load, and the two samples with their gains
 and offsets. Its parameters are named as in `doc/design_note.rst`. The `model` bench fits them at
-each corner from block decks, runs the model in Icarus and compares it with the transistors. The
-defaults in the file are the tt fit. `make records` uses the model for the runs too long for CI.
+each corner from block decks, runs the model in Icarus and compares it with the transistors over the
+gate window. `model_plain` does the same with FB_EN low, and `model_exposure` after dark and lit
+exposures of a floating photodiode, where the select kick counts. The defaults in the file are the
+tt fit. `make records` uses the model for the runs too long for CI.
 
 `doc/design_note.rst` shows with the kit's models why MRD works in triode at 0.4 V rather than in
 velocity saturation at 1.3 V. `doc/datasheet.rst` is the column's datasheet, with every row at every
@@ -199,15 +201,15 @@ the reset.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit a2e9430 with 8 cores). Later commits changed only documents, their scripts and the
-open items. The column's rows simulate the conveyor, the amplifier and the pixel switches as extracted from their
-layouts (capacitance only), and the sampler, the level shifters, the pixel's MRD and MRS and the
-lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
-"schematic"). The model rows compare the real-number model with that column, the logic rows are
-Icarus runs of the RTL, and the flow rows come from the routed sequencer. Each cell is the worst
-value at that corner over the row's rows, gates or mismatch samples. The tables were written from
-that run's folder by `doc/results_table.py`. Blank cells are corners at which a row is not judged.
-The stretch rows gate nothing.
+clone of commit ee6bc7f with 8 cores). Later commits changed only documents, their scripts and the
+open items. The column's rows simulate the conveyor, the amplifier and the pixel switches as
+extracted from their layouts (capacitance only), and the sampler, the level shifters, the pixel's
+MRD and MRS and the lines as schematics ("extracted core" below; the sign-off itself labels such a
+mixed run "schematic"). The model rows compare the real-number model with that column, the logic
+rows are Icarus runs of the RTL, and the flow rows come from the routed sequencer. Each cell is the
+worst value at that corner over the row's rows, gates or mismatch samples. The tables were written
+from that run's folder by `doc/results_table.py`. Blank cells are corners at which a row is not
+judged. The stretch rows gate nothing.
 
 Rows of the specification (`signoff/column.limits.toml`):
 
@@ -246,6 +248,7 @@ Rows of the project's own (`signoff/column.toml`):
 | follower_margin | at least 45 | 49.05 | 51.28 | 50.58 | 45.76 | deg | extracted core | met |
 | follower_margin_dark | at least 45 | 44.04 | 49.4 | 44.87 | 41.85 | deg | extracted core | missed |
 | model_plain | at most 1 | 0.1347 | 0.0991 | 0.1669 | 0.1664 | % | model | met |
+| model_exposure | at most 1 | 0.5576 | 0.6212 | 0.3515 | 0.421 | % | model | met |
 | first_read | at most 0.5 | 0.1629 | 0.2508 | 0.06242 | 0.1292 | % | extracted core | met |
 | power_up_ready | at most 8 | 4.049 | 3.22 | 5.392 | 4.869 | us | extracted core | met |
 | phase_margin_dark | at least 60 | 75.03 | 73.55 | 75.58 | 73.63 | deg | extracted core | met |
@@ -271,29 +274,31 @@ branch (with its current source, the X sink and the isolation resistor) 247 uV.
 
 ### Run times
 
-The whole of `.ci/run` took 25 minutes in that run: the column's rows 1253 s and its three planted
-faults 199 s, with up to eight runs at once on 8 cores, and the tests, the layout and the drawn
-cells' configurations about a minute together. Each bench's runs are timed from their folders' file times.
+The whole of `.ci/run` took 24 minutes in that run: the column's rows 1187 s and its three planted
+faults 215 s, with up to eight runs at once on 8 cores, and the tests, the layout and the drawn
+cells' configurations about a minute together. Each bench's runs are timed from their folders' file
+times.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 1234 s | 4810 s |
-| linearity | 8 | 340 s | 2412 s |
-| model | 4 | 237 s | 906 s |
-| settle | 13 | 85 s | 877 s |
-| fpn | 5 | 163 s | 777 s |
-| loop | 42 | 22 s | 574 s |
-| noise | 12 | 55 s | 509 s |
-| model_plain | 4 | 144 s | 508 s |
-| follower | 24 | 15 s | 245 s |
-| rowgain | 4 | 48 s | 172 s |
-| flow | 1 | 149 s | 149 s |
-| sequencer | 1 | 37 s | 37 s |
-| amplifier_ol | 4 | 11 s | 36 s |
+| readout | 4 | 1098 s | 4277 s |
+| linearity | 8 | 245 s | 1848 s |
+| model | 4 | 223 s | 843 s |
+| settle | 13 | 68 s | 808 s |
+| model_exposure | 4 | 177 s | 665 s |
+| fpn | 5 | 127 s | 627 s |
+| loop | 42 | 14 s | 456 s |
+| noise | 12 | 46 s | 445 s |
+| model_plain | 4 | 111 s | 426 s |
+| follower | 24 | 13 s | 223 s |
+| flow | 1 | 125 s | 125 s |
+| rowgain | 4 | 34 s | 124 s |
+| amplifier_ol | 4 | 10 s | 35 s |
 | supply | 1 | 27 s | 27 s |
-| conveyor_zx | 4 | 3 s | 7 s |
-| sampler_cds | 4 | 2 s | 6 s |
-| level_shifter_edge | 4 | 1 s | 4 s |
+| sequencer | 1 | 25 s | 25 s |
+| conveyor_zx | 4 | 2 s | 7 s |
+| sampler_cds | 4 | 1 s | 4 s |
+| level_shifter_edge | 4 | 1 s | 3 s |
 | junctions | 4 | 0 s | 1 s |
 | reset | 1 | 0 s | 0 s |
 
