@@ -17,25 +17,7 @@ module reset_tb;
     logic [3:0]  out_row;
     logic [3:0]  busy_starts;
 
-    sequencer dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .row         (row),
-        .op          (op),
-        .fb_mode     (fb_mode),
-        .sel         (sel),
-        .rst         (rst),
-        .fb_en       (fb_en),
-        .shsb        (shsb),
-        .shst        (shst),
-        .shrb        (shrb),
-        .shrt        (shrt),
-        .busy        (busy),
-        .out_valid   (out_valid),
-        .out_row     (out_row),
-        .busy_starts (busy_starts)
-    );
+    sequencer dut (.*);
 
     // OUTPUT BITS
     wire [WIDTH-1:0] outputs = {sel, rst, fb_en, shsb, shst, shrb, shrt, busy, out_valid, out_row, busy_starts};

@@ -54,39 +54,9 @@ module sequencer_tb;
     real         outr, outs;
     real         gate [16];
 
-    sequencer dut (
-        .clk         (clk),
-        .rst_n       (rst_n),
-        .start       (start),
-        .row         (row),
-        .op          (op),
-        .fb_mode     (fb_mode),
-        .sel         (sel),
-        .rst         (rst),
-        .fb_en       (fb_en),
-        .shsb        (shsb),
-        .shst        (shst),
-        .shrb        (shrb),
-        .shrt        (shrt),
-        .busy        (busy),
-        .out_valid   (out_valid),
-        .out_row     (out_row),
-        .busy_starts (busy_starts)
-    );
+    sequencer dut (.*);
 
-    column_model model (
-        .sel   (sel),
-        .rst   (rst),
-        .fb_en (fb_en),
-        .shsb  (shsb),
-        .shst  (shst),
-        .shrb  (shrb),
-        .shrt  (shrt),
-        .light (light),
-        .outr  (outr),
-        .outs  (outs),
-        .gate  (gate)
-    );
+    column_model model (.*);
 
     // FAILURE LOG
     int failures = 0;

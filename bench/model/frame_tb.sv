@@ -21,16 +21,9 @@ module frame_tb;
     real         drop;
     integer      table_file;
 
-    sequencer sequencer (
-        .clk(clk), .rst_n(rst_n), .start(start), .row(row), .op(op), .fb_mode(fb_mode),
-        .sel(sel), .rst(rst), .fb_en(fb_en), .shsb(shsb), .shst(shst), .shrb(shrb), .shrt(shrt),
-        .busy(busy), .out_valid(out_valid), .out_row(out_row), .busy_starts(busy_starts)
-    );
+    sequencer sequencer (.*);
 
-    column_model #(`MODEL_PARAMETERS) model (
-        .sel(sel), .rst(rst), .fb_en(fb_en), .shsb(shsb), .shst(shst), .shrb(shrb), .shrt(shrt),
-        .light(light), .outr(outr), .outs(outs), .gate(gate)
-    );
+    column_model #(`MODEL_PARAMETERS) model (.*);
 
     always #25 clk = ~clk;  // edges on the 5 ns grid, half a step from the model's
 

@@ -19,10 +19,7 @@ module transfer_tb;
     real gate [16];
     integer table_file;
 
-    column_model #(`MODEL_PARAMETERS) model (
-        .sel(sel), .rst(rst), .fb_en(fb_en), .shsb(shsb), .shst(shst), .shrb(shrb), .shrt(shrt),
-        .light(light), .outr(outr), .outs(outs), .gate(gate)
-    );
+    column_model #(`MODEL_PARAMETERS) model (.*);
 
     // RESET SAMPLE
     // Row selected and FB_EN held throughout, photodiode held at the reset level for 1 us.
