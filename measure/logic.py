@@ -4,9 +4,8 @@ import subprocess
 import sys
 from pathlib import Path
 
+from measure.spice import ROOT
 from measure.table import MeasureError, emit, run, run_folder
-
-ROOT = Path(__file__).resolve().parents[1]
 
 # Sources with the bench first, for its timescale, and the figures that every run must print
 BENCHES = {

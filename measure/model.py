@@ -167,6 +167,7 @@ def run_model(folder, values, row, feedback):
 
 
 def icarus(work, sources, parameters):
+    """Compile the sources with Icarus in work, with the parameters' overrides, and run them."""
     for step in (["iverilog", "-g2012", "-I", str(work), *parameters, "-o", "model.vvp", *map(str, sources)],
                  ["vvp", "-n", "model.vvp"]):
         try:
