@@ -46,7 +46,7 @@ module sequencer (
 
     // RESET RELEASE
     // rst_n resets every flip-flop at once, but its release reaches them through two flip-flops on
-    // clk, so none of them leaves reset during a clock edge. Starts in those two clocks are dropped.
+    // clk, so none of them leaves reset during a clock edge. busy is high in those two clocks.
     logic [1:0] release_sync;
     logic       reset_n;
 
@@ -59,7 +59,7 @@ module sequencer (
 
     assign reset_n = release_sync[1];
 
-    // A start is taken only once reset is released, so busy covers the two clocks of the release.
+    // A start is taken only once reset is released.
     assign busy = running || !reset_n;
 
     // COMMAND COUNTER
