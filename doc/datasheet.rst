@@ -215,9 +215,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit 41bab49, on 8 cores, in 27 minutes. An earlier run, on ee6bc7f, gave the
-same figures. Later commits changed only documents. Each cell is the worst value at that corner over
-the row's rows, gates or mismatch samples. A blank cell is a corner at which the row is not judged.
+a clean clone of commit 2ab65fb, on 8 cores, in 25 minutes. Earlier runs, on ee6bc7f and 41bab49,
+gave the same figures. Later commits changed only documents. Each cell is the worst value at that
+corner over the row's rows, gates or mismatch samples. A blank cell is a corner at which the row is
+not judged.
 
 The From column gives the netlist behind each figure:
 

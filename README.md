@@ -201,15 +201,15 @@ the reset.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 41bab49 with 8 cores). An earlier run, on ee6bc7f, gave the same tables. Later
-commits changed only documents. The column's rows simulate the conveyor, the amplifier and the pixel
-switches as extracted from their layouts (capacitance only), and the sampler, the level shifters,
-the pixel's MRD and MRS and the lines as schematics ("extracted core" below; the sign-off itself
-labels such a mixed run "schematic"). The model rows compare the real-number model with that column,
-the logic rows are Icarus runs of the RTL, and the flow rows come from the routed sequencer. Each
-cell is the worst value at that corner over the row's rows, gates or mismatch samples. The tables
-were written from that run's folder by `doc/results_table.py`. Blank cells are corners at which a
-row is not judged. The stretch rows gate nothing.
+clone of commit 2ab65fb with 8 cores). Earlier runs, on ee6bc7f and 41bab49, gave the same tables.
+Later commits changed only documents. The column's rows simulate the conveyor, the amplifier and the
+pixel switches as extracted from their layouts (capacitance only), and the sampler, the level
+shifters, the pixel's MRD and MRS and the lines as schematics ("extracted core" below; the sign-off
+itself labels such a mixed run "schematic"). The model rows compare the real-number model with that
+column, the logic rows are Icarus runs of the RTL, and the flow rows come from the routed sequencer.
+Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. The
+tables were written from that run's folder by `doc/results_table.py`. Blank cells are corners at
+which a row is not judged. The stretch rows gate nothing.
 
 Rows of the specification (`signoff/column.limits.toml`):
 
@@ -274,33 +274,33 @@ branch (with its current source, the X sink and the isolation resistor) 247 uV.
 
 ### Run times
 
-The whole of `.ci/run` took 27 minutes in that run: the column's rows 1331 s and its three planted
-faults 224 s, with up to eight runs at once on 8 cores, and the tests, the layout and the drawn
-cells' configurations about a minute together. The run on ee6bc7f took 24 minutes. Each bench's runs
-are timed from their folders' file times.
+The whole of `.ci/run` took 25 minutes in that run: the column's rows 1277 s and its three planted
+faults 184 s, with up to eight runs at once on 8 cores, and the tests, the layout and the drawn
+cells' configurations about a minute together. The runs on ee6bc7f and 41bab49 took 24 and 27
+minutes. Each bench's runs are timed from their folders' file times.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 1244 s | 4824 s |
-| linearity | 8 | 311 s | 2366 s |
-| model | 4 | 229 s | 885 s |
-| settle | 13 | 71 s | 848 s |
-| model_exposure | 4 | 187 s | 701 s |
-| fpn | 5 | 146 s | 677 s |
-| model_plain | 4 | 131 s | 516 s |
-| loop | 42 | 16 s | 497 s |
-| noise | 12 | 49 s | 497 s |
-| follower | 24 | 14 s | 268 s |
-| rowgain | 4 | 42 s | 164 s |
-| flow | 1 | 152 s | 152 s |
-| amplifier_ol | 4 | 10 s | 38 s |
-| sequencer | 1 | 34 s | 34 s |
-| supply | 1 | 25 s | 25 s |
+| readout | 4 | 1176 s | 4651 s |
+| linearity | 8 | 323 s | 2265 s |
+| settle | 13 | 72 s | 835 s |
+| model | 4 | 207 s | 783 s |
+| model_exposure | 4 | 209 s | 715 s |
+| fpn | 5 | 142 s | 648 s |
+| loop | 42 | 18 s | 544 s |
+| noise | 12 | 50 s | 503 s |
+| model_plain | 4 | 136 s | 471 s |
+| follower | 24 | 14 s | 226 s |
+| rowgain | 4 | 52 s | 154 s |
+| flow | 1 | 129 s | 129 s |
+| sequencer | 1 | 35 s | 35 s |
+| amplifier_ol | 4 | 9 s | 33 s |
+| supply | 1 | 24 s | 24 s |
 | conveyor_zx | 4 | 3 s | 8 s |
-| sampler_cds | 4 | 2 s | 5 s |
+| sampler_cds | 4 | 1 s | 4 s |
 | level_shifter_edge | 4 | 1 s | 3 s |
 | junctions | 4 | 0 s | 1 s |
-| reset | 1 | 1 s | 1 s |
+| reset | 1 | 0 s | 0 s |
 
 ## Planted faults
 
