@@ -1,10 +1,16 @@
-PYTHON ?= python3
 SIGNOFF ?= signoff
+
+# PYTHON ENVIRONMENT
+# The measurements run from a virtual environment, because a Debian Python refuses a system-wide pip
+# install. Its bin comes first on PATH, so the benches' post commands (python3 -m measure...) use it.
+VENV := build/venv
+PYTHON := $(VENV)/bin/python
+export PATH := $(CURDIR)/$(VENV)/bin:$(PATH)
 CONFIG := signoff/column.toml
 
 RTL := rtl/sequencer.sv bench/cosim/sequencer_cosim.sv
 COSIM := build/rtl/sequencer_cosim.vvp
-SETUP := build/.python-packages
+SETUP := $(VENV)/.installed
 comma := ,
 
 .PHONY: all readout check test signoff crossings layout rtl setup clean
@@ -15,8 +21,9 @@ all: check
 setup: $(SETUP)
 
 $(SETUP): requirements.txt
+	python3 -m venv $(VENV)
 	$(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
-	mkdir -p $(dir $@) && touch $@
+	touch $@
 
 # SEQUENCER FOR CO-SIMULATION
 rtl: $(COSIM)

@@ -19,11 +19,11 @@ Xamp inp sns xs out fb fbb iref vdda_amp 0 amplifier
 
 * COLUMN LOAD
 * OUT drives the conveyor's Y and its wire as in the column. X carries a bottom-of-window pixel
-* current, and Z the sampler's 100 kohm.
+* current, and Z the sampler's 25 kohm.
 Birefc vdda irefc I = 5u*(temper+273.15)/300.15
 Xconveyor out x z irefc vdda 0 conveyor
 Ipixel x 0 1.5u
-XRload z 0 0 rppd w=2u l=36.45u b=19
+XRload z 0 0 rppd w=2u l=36.45u b=4
 XCY out 0 cparasitic c=5f
 
 * DC SERVO

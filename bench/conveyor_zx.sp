@@ -19,7 +19,7 @@ Cservo y 0 1
 Xconveyor y x z iref vdda_block 0 conveyor
 Ipixel x 0 1.5u
 Itest 0 x dc 0 ac 1
-XRload z 0 0 rppd w=2u l=95u b=7
+XRload z 0 0 rppd w=2u l=36.45u b=4
 
 .option method=gear reltol=1e-4
 

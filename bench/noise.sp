@@ -21,6 +21,10 @@ Vddl vddl 0 {vddl}
 * Every gate is held directly by one noiseless bench source, as a photodiode node in hold.
 Vpd pd 0 dc {vt_mrd + 0.47 + gate} ac 1
 
+* HELD-SHARE PROBE
+* No ac drive and no noise, except in the deck's own share measurement below.
+Ishare 0 outs dc 0 ac 0
+
 * COLUMN UNDER TEST
 XDUT vdda vddl 0 vref vrst vcm irefc irefa
 + rst0 rst1 rst2 rst3 rst4 rst5 rst6 rst7 rst8 rst9 rst10 rst11 rst12 rst13 rst14 rst15
@@ -42,6 +46,8 @@ set wr_vecnames
 op
 let vh = v(vdda)
 set vh = "$&vh"
+let vl = v(vddl)
+set vl = "$&vl"
 let states_ok = 1
 if v(xdut.shsth) < 0.9*$vh
   let states_ok = 0
@@ -92,16 +98,41 @@ setplot noise3
 let psd = onoise_spectrum^2
 wrdata noise_window.txt psd
 
+* HELD SHARE
+* A change of OUTS in the window is kept in the ratio of the capacitance that OUTS sees with its
+* bottom plate floating to that with the bottom plate back on VCM, both with the top gate open.
+* Both are read at the corner from a current driven into OUTS, so the ratio follows the sample
+* cap, the next stage's load and the switches' junctions.
+alter @vshst[dc] = 0
+op
+if v(xdut.shsth) > 0.1*$vh
+  echo "error: top gate did not open for the share measurement"
+  quit 1
+end
+alter @ishare[acmag] = 1
+ac lin 1 100k 100k
+let c_held = 1/(2*pi*100e3*mag(v(outs)))
+set c_held = "$&c_held"
+alter @vshsb[dc] = $vl
+op
+if v(xdut.shsbh) < 0.9*$vh
+  echo "error: bottom plate switch did not close for the share measurement"
+  quit 1
+end
+ac lin 1 100k 100k
+let c_tied = 1/(2*pi*100e3*mag(v(outs)))
+set c_tied = "$&c_tied"
+
 * CDS TIMING
 * Samples 2.8 us apart, and the held window of one 50 ns clock between a bottom plate opening and its
-* top gate opening. share is C_load / (C_sample + C_load) for the 198 fF load and the 1.73 pF sample
-* cap, the part of a step in that window that stays on the held plate.
+* top gate opening.
 setplot new
 let index = vector(1)
 let gain = $gain
 let dt = 2.8e-6
 let tw = 50e-9
-let share = 0.1025
-wrdata noise_params.txt gain dt tw share
+let c_held = $c_held
+let c_tied = $c_tied
+wrdata noise_params.txt gain dt tw c_held c_tied
 .endc
 .end

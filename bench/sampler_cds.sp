@@ -7,14 +7,14 @@ VCM vcm_src 0 0.6
 RCM vcm_src vcm 2k
 
 * CONVEYOR OUTPUT
-* Six current levels, one per 5 us frame, stepping 200 ns into the frame.
-IZ 0 z PWL(0 1.5u 0.2u 1.5u 0.205u 1.5u
-+ 5.2u 1.5u 5.205u 4.1u
-+ 10.2u 4.1u 10.205u 6.7u
-+ 15.2u 6.7u 15.205u 9.3u
-+ 20.2u 9.3u 20.205u 11.9u
-+ 25.2u 11.9u 25.205u 14.5u)
-CZ z 0 50f
+* Six levels of the four output units' current, one per 5 us frame, stepping 200 ns into the frame.
+IZ 0 z PWL(0 6u 0.2u 6u 0.205u 6u
++ 5.2u 6u 5.205u 16.4u
++ 10.2u 16.4u 10.205u 26.8u
++ 15.2u 26.8u 15.205u 37.2u
++ 20.2u 37.2u 20.205u 47.6u
++ 25.2u 47.6u 25.205u 58u)
+CZ z 0 200f
 
 * SWITCH DRIVES
 * Reset tracks from the frame start, signal from 2.4 us, each sampled bottom plate first.
@@ -87,7 +87,7 @@ while k < levels
 end
 
 * TIME CONSTANT
-* Taken on the 6.7u to 9.3u step at 15.2 us, reset cap tracking, from the 20% and 80% crossings.
+* Taken on the 26.8u to 37.2u step at 15.2 us, reset cap tracking, from the 20% and 80% crossings.
 let v0 = -99
 let v1 = -99
 meas tran v0 find v(z) at=15.19u
@@ -121,7 +121,7 @@ let offset_s = mean(hs) - slope_s*mean(zs)
 let inl_r = vecmax(abs(hr - slope_r*zr - offset_r))
 let inl_s = vecmax(abs(hs - slope_s*zs - offset_s))
 let inl_sampler_pct = 100*max(inl_r, inl_s)/1.3
-let iz = 1.5u + 2.6u*vector(6)
+let iz = 6u + 10.4u*vector(6)
 let r_load = (mean(iz*zr) - mean(iz)*mean(zr))/(mean(iz*iz) - mean(iz)^2)
 let r_load_kohm = r_load/1k
 

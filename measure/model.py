@@ -7,6 +7,7 @@ import numpy as np
 
 from measure import mrd
 from measure.linearity import line_fit
+from measure.loop import loop_figures, read_loop
 from measure.spice import ROOT, compose, environment_file, printed, simulate
 from measure.table import MeasureError, emit, need_points, read_table, run, run_folder
 
@@ -15,8 +16,10 @@ BLOCK_DECKS = {
     "path": ROOT / "bench" / "model" / "path.sp",
     "conveyor": ROOT / "bench" / "model" / "conveyor.sp",
     "sampler": ROOT / "bench" / "sampler_cds.sp",
-    "amplifier": ROOT / "bench" / "amplifier_ol.sp",
 }
+LOOP_DECK = ROOT / "bench" / "loop.sp"
+LOOP_DEFAULTS = ".param row=0 gate=0.5"
+LOOP_ROW, LOOP_GATE = 15, 0.5   # the drain loop's crossing in the middle of the window, far row
 TRANSFER_DECK = ROOT / "bench" / "model_transfer.sp"
 EXPOSURE_DECK = ROOT / "bench" / "model_exposure.sp"
 MODEL_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "transfer_tb.sv"]
@@ -26,6 +29,7 @@ CURVES = {"feedback": ((0, 1), (15, 1)), "plain": ((15, 0),), "exposure": ()}
 EXPOSURE_ROW = 15
 WINDOW_TOP = 1.47           # reset level above V_T, as the benches place it
 COPY_WINDOW = (1.5e-6, 11e-6)
+COPY_UNITS = 4                 # the conveyor's output units, each a copy of its input unit
 GATE_MATCH = 1e-3           # V, model and transistor levels must be the same gates
 C_Z = 0.1e-12               # Z with no sample tracking, an estimate of the conveyor output and wire
 
@@ -39,7 +43,7 @@ def copy_fit(pixel, z):
     inside = (pixel >= COPY_WINDOW[0]) & (pixel <= COPY_WINDOW[1])
     need_points(pixel[inside], 5, "conveyor copy")
     ratio, offset = line_fit(pixel[inside], z[inside])
-    if not 0.5 < ratio < 2:
+    if not 0.5 * COPY_UNITS < ratio < 2 * COPY_UNITS:
         raise MeasureError(f"conveyor copy: ratio {ratio:.3g} is no mirror's")
     return ratio, offset / ratio
 
@@ -73,7 +77,7 @@ def parameters(figures, mrd_fit, copy, mirror):
         "KICK_BOTTOM": figures["kick_0.47"],
         "R_LINE": figures["r_line_kohm"] * 1e3,
         "R_SELECT": figures["r_select_kohm"] * 1e3,
-        "TAU_LOOP": 1 / (2 * math.pi * figures["ugf_mhz"] * 1e6),
+        "TAU_LOOP": 1 / (2 * math.pi * figures["loop_ugf_mhz"] * 1e6),
         "K_COPY": ratio,
         "I_EXCESS": excess,
         "TAU_MIRROR": tau_mirror,
@@ -146,12 +150,25 @@ def block_figures(folder, header, cells):
     figures = {}
     for name, deck in [("vt_mrd_v", "path"), ("kick_1.47", "path"), ("kick_0.97", "path"),
                        ("kick_0.47", "path"), ("r_line_kohm", "path"),
-                       ("r_select_kohm", "path"), ("ugf_mhz", "amplifier"), ("r_load_kohm", "sampler"),
+                       ("r_select_kohm", "path"), ("r_load_kohm", "sampler"),
                        ("tau_ns", "sampler"), ("gain_r", "sampler"), ("gain_s", "sampler"),
                        ("offset_r", "sampler"), ("offset_s", "sampler"),
                        ("mirror_tau_ns_1.5u", "conveyor"), ("mirror_tau_ns_10u", "conveyor")]:
         figures[name] = printed(outputs[deck], name)
+    figures["loop_ugf_mhz"] = loop_crossing(folder, header, cells) / 1e6
     return figures
+
+
+def loop_crossing(folder, header, cells):
+    """Unity-gain frequency of the closed drain loop in Hz, from the column's own loop deck."""
+    text = LOOP_DECK.read_text()
+    if LOOP_DEFAULTS not in text:
+        raise MeasureError(f"{LOOP_DECK.name}: no line '{LOOP_DEFAULTS}' to set the row and gate")
+    deck = folder / "model_loop.sp"
+    deck.write_text(compose(text.replace(LOOP_DEFAULTS, ""), header, cells, row=LOOP_ROW, gate=LOOP_GATE))
+    simulate(deck)
+    frequency, gain = read_loop(folder / "loop.txt")
+    return loop_figures(frequency, gain)[0]
 
 
 def run_model(folder, values, row, feedback):
@@ -209,6 +226,7 @@ def main():
     cells = environment_file("SIGNOFF_NETLIST")
 
     figures = block_figures(folder, header, cells)
+    emit("loop_ugf_mhz", figures["loop_ugf_mhz"])
     device = read_table(folder / "mrd.txt", min_rows=20)
     mrd_fit = mrd.fit_table(device)
     copy_table = read_table(folder / "conveyor_copy.txt", min_rows=10)

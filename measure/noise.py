@@ -3,15 +3,18 @@ from pathlib import Path
 
 import numpy as np
 
+from measure.spice import ROOT
 from measure.table import MeasureError, emit, need_increasing, need_points, read_table, run, run_folder
 
 # NOISE GROUPS
 # First match wins. Device paths are lower case, as ngspice names them in the noise1 plot. An
-# extracted conveyor renumbers its devices, and they then fall into the conveyor group.
+# extracted conveyor's devices are renamed back to their schematic names first (conveyor_names), and
+# the conveyor group keeps only what matches no schematic device, such as dummies.
 GROUPS = [
     ("mrd", re.compile(r"\.xmrd\.")),
-    ("mirror", re.compile(r"\.xconv\.x(minput|moutput|mreplica|mnbias|cfilter)")),
-    ("follower", re.compile(r"\.xconv\.x(mfollower|mshunt|mpsource|mnsource|msink|mref|rdamp|cdamp|riso|cloop)")),
+    ("mirror", re.compile(r"\.xconv\.x(minput|moutput|rinput|routput|mleg|rleg|mreplica|rreplica|cfilter)")),
+    ("sink", re.compile(r"\.xconv\.x(msink|rsink|mref|rref)")),
+    ("follower", re.compile(r"\.xconv\.x(mfollower|mshunt|mpsource|mnsource|rnsource|rdamp|cdamp|riso|cloop)")),
     ("conveyor", re.compile(r"\.xconv\.")),
     ("amplifier", re.compile(r"\.xamp\.")),
     ("load", re.compile(r"\.xsamp\.xrz\.")),
@@ -60,10 +63,40 @@ def cds_noise(f, psd, gain, dt):
     return sampled_noise(f, psd, gain, dt)
 
 
-def held_noise(f, psd, gain, tw, share):
+# HELD WINDOWS
+# A sample's bottom plate opens at t1 and its top gate one clock later, at t2 = t1 + tw. In that
+# window OUTS still follows Z while the sample cap floats, and when the bottom plate returns to VCM
+# the held value is
+#     S = (1 - s) V(t1) + s V(t2) = V(t1) + s D,    D = V(t2) - V(t1),
+# with s the held share. A CDS pair R - S of two such samples dt apart is then
+#     [V_R(t1) - V_S(t1)] + s [D_R - D_S].
+# The first term is the CDS part from the tracking spectrum. D comes from the window's own network
+# (sample cap floating), whose spectrum P_W is taken at the signal sample. The reset sample sees the
+# same network, so D_R - D_S has the spectrum P_W times 4 sin^2(pi f tw) for each change and
+# 4 sin^2(pi f dt) for the pair. The cross term between V(t1) and D is left out. In a stationary
+# network it is negative, cov(V(t1), D) = R(tw) - R(0), so leaving it out keeps the sum on the high
+# side. For white noise the pair's held part is sqrt(2) times one window's.
+
+def held_share(c_held, c_tied):
+    """Share of a change in the window that stays on the held plate, from OUTS's capacitance with
+    the bottom plate floating and with it back on VCM."""
+    if not (c_held > 0 and c_tied > 0):
+        raise MeasureError(f"held share: capacitances {c_held:g} F and {c_tied:g} F must be positive")
+    if c_held >= c_tied:
+        raise MeasureError(f"held share: {c_held:g} F floating is not below {c_tied:g} F tied")
+    return c_held / c_tied
+
+
+def held_noise(f, psd, gain, tw, dt, share):
+    """RMS of s [D_R - D_S] referred back through gain, both samples' windows counted."""
     if share < 0:
         raise MeasureError(f"held noise: share factor {share:g} is negative")
-    return share * sampled_noise(f, psd, gain, tw)
+    if not tw > 0:
+        raise MeasureError(f"held noise: window {tw:g} s is not positive")
+    f = np.asarray(f, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    weighted = psd * sampling_weight(f, tw)
+    return share * sampled_noise(f, weighted, gain, dt)
 
 
 def total_noise(cds, held):
@@ -132,15 +165,79 @@ def device_totals(names):
     return totals
 
 
-def group_of(device):
+def group_of(device, renames=None):
     path = device.removeprefix("onoise_")
+    for extracted, schematic in (renames or {}).items():
+        path = path.replace(extracted, schematic)
     for name, pattern in GROUPS:
         if pattern.search("." + path + "."):
             return name
     raise MeasureError(f"device noise: {device} has no group")
 
 
-def noise_breakdown(names, data, gain, spacing):
+# EXTRACTED CONVEYOR
+# Extraction renumbers the devices and splits fingers, but keeps the labelled nets. A MOS device is
+# known by its model, gate, bulk and its pair of channel terminals, any other by its model and
+# terminals. Every finger of a device shares its key, and dummies (channel shorted) match nothing.
+
+def subcircuit_devices(path, cell):
+    """Name, nets and model of each X line of one subcircuit."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasureError(f"{path}: file missing")
+    lines = []
+    for line in path.read_text().splitlines():
+        line = line.split(";", 1)[0].split(" $ ", 1)[0]
+        if line.startswith("+") and lines:
+            lines[-1] += " " + line[1:]
+        else:
+            lines.append(line)
+    devices = []
+    inside = False
+    for line in lines:
+        fields = line.split()
+        if not fields:
+            continue
+        keyword = fields[0].lower()
+        if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
+            inside = True
+        elif keyword == ".ends" and inside:
+            return devices
+        elif inside and keyword.startswith("x"):
+            plain = [field for field in fields[1:] if "=" not in field]
+            if len(plain) < 3:
+                raise MeasureError(f"{path.name}: device line '{line}' has no model")
+            devices.append((keyword, [net.lower() for net in plain[:-1]], plain[-1].lower()))
+    raise MeasureError(f"{path.name}: no complete subcircuit {cell}")
+
+
+def device_key(nets, model):
+    if "nmos" in model or "pmos" in model:
+        if len(nets) != 4:
+            raise MeasureError(f"device key: {model} with {len(nets)} terminals")
+        drain, gate, source, bulk = nets
+        if drain == source:
+            return None
+        return model, gate, bulk, frozenset((drain, source))
+    return model, frozenset(nets)
+
+
+def conveyor_names(cells, schematic, instance=".xconv."):
+    """Path renames from the netlist that was simulated to the schematic's device names."""
+    known = {}
+    for name, nets, model in subcircuit_devices(schematic, "conveyor"):
+        key = device_key(nets, model)
+        if key is not None:
+            known.setdefault(key, name)
+    renames = {}
+    for name, nets, model in subcircuit_devices(cells, "conveyor"):
+        key = device_key(nets, model)
+        if key in known:
+            renames[f"{instance}{name}."] = f"{instance}{known[key]}."
+    return renames
+
+
+def noise_breakdown(names, data, gain, spacing, renames=None):
     """Gate-referred CDS noise of each group. The groups' squares add up to the total."""
     try:
         frequency = data[:, names.index("frequency")]
@@ -149,7 +246,7 @@ def noise_breakdown(names, data, gain, spacing):
         raise MeasureError("device noise: no frequency or onoise_spectrum vector") from None
     power = {group: np.zeros_like(frequency) for group in GROUP_NAMES}
     for position in device_totals(names):
-        power[group_of(names[position])] += data[:, position] ** 2
+        power[group_of(names[position], renames)] += data[:, position] ** 2
     summed = sum(power.values())
     if not np.allclose(summed, spectrum ** 2, rtol=0.01, atol=0):
         worst = np.max(np.abs(summed / spectrum ** 2 - 1))
@@ -169,13 +266,16 @@ def main():
     spacing = params.column("dt")[0]
 
     cds = cds_noise(track.column("frequency"), track.column("psd"), gain, spacing)
+    share = held_share(params.column("c_held")[0], params.column("c_tied")[0])
     held = held_noise(window.column("frequency"), window.column("psd"), gain,
-                      params.column("tw")[0], params.column("share")[0])
-    groups = noise_breakdown(names, data, gain, spacing)
+                      params.column("tw")[0], spacing, share)
+    renames = conveyor_names(folder / "cells.spice", ROOT / "spice" / "conveyor.spice")
+    groups = noise_breakdown(names, data, gain, spacing, renames)
 
     emit("noise_uv", total_noise(cds, held) * 1e6)
     emit("noise_cds_uv", cds * 1e6)
     emit("noise_held_uv", held * 1e6)
+    emit("held_share", share)
     for group, value in groups.items():
         emit(f"noise_{group}_uv", value * 1e6)
 

@@ -21,23 +21,23 @@ module column_model #(
     parameter real VREF       = 0.4,        // held drain voltage, V
     parameter real R_LINE     = 3.991e3,    // column line end to end, ohm
     parameter real R_SELECT   = 802.7,      // select switch, ohm
-    parameter real TAU_LOOP   = 154.6e-9,   // drain loop, closed, s
+    parameter real TAU_LOOP   = 207.6e-9,   // drain loop, closed, s, from its crossing on row 15
 
     // CONVEYOR
-    parameter real K_COPY     = 1.0,        // Z current over X current
-    parameter real I_EXCESS   = 1.101e-6,   // X sink over follower current, A
-    parameter real TAU_MIRROR = 73.16e-9,   // mirror filter at I_MIRROR, s
-    parameter real I_MIRROR   = 11.10e-6,   // shunt current at which TAU_MIRROR holds, A
-    parameter real P_MIRROR   = 0.5376,     // mirror pole's power of the current
+    parameter real K_COPY     = 3.9997,     // Z current over X current, four output units
+    parameter real I_EXCESS   = 0.976e-6,   // X sink over follower current, A
+    parameter real TAU_MIRROR = 102.2e-9,   // mirror filter at I_MIRROR, s
+    parameter real I_MIRROR   = 10.98e-6,   // shunt current at which TAU_MIRROR holds, A
+    parameter real P_MIRROR   = 0.4060,     // mirror pole's power of the current
 
     // SAMPLER
-    parameter real R_LOAD     = 100.0e3,    // load resistor, ohm
-    parameter real C_TRACK    = 2.068e-12,  // one tracking sample cap, F
+    parameter real R_LOAD     = 24.80e3,    // load resistor, ohm
+    parameter real C_TRACK    = 8.579e-12,  // one tracking sample cap, F
     parameter real C_Z        = 0.1e-12,    // Z with no sample tracking, F, estimated
-    parameter real GAIN_R     = 1.00059,    // held reset sample over Z
-    parameter real GAIN_S     = 1.00065,    // held signal sample over Z
-    parameter real OFFSET_R   = 0.410e-3,   // held reset sample at Z = 0, V
-    parameter real OFFSET_S   = 0.374e-3,   // held signal sample at Z = 0, V
+    parameter real GAIN_R     = 1.00047,    // held reset sample over Z
+    parameter real GAIN_S     = 1.00045,    // held signal sample over Z
+    parameter real OFFSET_R   = 1.184e-3,   // held reset sample at Z = 0, V
+    parameter real OFFSET_S   = 1.202e-3,   // held signal sample at Z = 0, V
 
     parameter real STEP_NS    = 5.0         // integration step, ns
 ) (

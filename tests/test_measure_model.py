@@ -13,20 +13,22 @@ GATE = np.linspace(2.1, 1.1, 11)
 
 def test_copy_fit_known_answer():
     pixel = np.arange(0.5e-6, 12e-6, 0.25e-6)
-    ratio, excess = copy_fit(pixel, 0.98 * (pixel + 1.1e-6))
-    assert ratio == pytest.approx(0.98, rel=1e-9)
+    ratio, excess = copy_fit(pixel, 3.92 * (pixel + 1.1e-6))
+    assert ratio == pytest.approx(3.92, rel=1e-9)
     assert excess == pytest.approx(1.1e-6, rel=1e-6)
 
 
 def test_copy_fit_sign_of_excess():
     pixel = np.arange(0.5e-6, 12e-6, 0.25e-6)
-    assert copy_fit(pixel, pixel - 0.4e-6)[1] == pytest.approx(-0.4e-6, rel=1e-6)
+    assert copy_fit(pixel, 4 * (pixel - 0.4e-6))[1] == pytest.approx(-0.4e-6, rel=1e-6)
 
 
 def test_copy_fit_rejects_a_broken_mirror():
     pixel = np.arange(0.5e-6, 12e-6, 0.25e-6)
     with pytest.raises(MeasureError, match="no mirror"):
         copy_fit(pixel, 0.1 * pixel)
+    with pytest.raises(MeasureError, match="no mirror"):
+        copy_fit(pixel, 1.0 * pixel)
 
 
 def test_copy_fit_needs_points_in_the_window():

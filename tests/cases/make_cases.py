@@ -84,10 +84,11 @@ write("loop/no_crossing/loop_plain.txt", ["frequency", "tre", "tim"], [f, low.re
 
 # noise
 white = np.full_like(f, 1e-16)
-lorentz = 1e-12 / (1 + (f / 1e5) ** 2)
+lorentz = 1e-14 / (1 + (f / 1e7) ** 2)
 write("noise/good/noise_track.txt", ["frequency", "psd"], [f, white])
 write("noise/good/noise_window.txt", ["frequency", "psd"], [f, lorentz])
-write("noise/good/noise_params.txt", ["index", "gain", "dt", "tw", "share"], [[0.0], [0.8], [1e-6], [2e-6], [0.5]])
+write("noise/good/noise_params.txt", ["index", "gain", "dt", "tw", "c_held", "c_tied"],
+      [[0.0], [0.8], [1e-6], [50e-9], [1e-13], [4e-13]])
 write("noise/no_params/noise_track.txt", ["frequency", "psd"], [f, white])
 write("noise/no_params/noise_window.txt", ["frequency", "psd"], [f, lorentz])
 
@@ -114,9 +115,47 @@ good = (ROOT / "noise/good/noise_spectra.bin").read_bytes()
 (ROOT / "noise/truncated/noise_spectra.bin").parent.mkdir(parents=True, exist_ok=True)
 (ROOT / "noise/truncated/noise_spectra.bin").write_bytes(good[:-100])
 (ROOT / "noise/no_devices").mkdir(parents=True, exist_ok=True)
-for name in ["noise_track.txt", "noise_window.txt", "noise_params.txt"]:
+
+# Netlists as the run folder holds them. The simulated conveyor has only a dummy, which stays in the
+# conveyor group whatever the schematic holds.
+simulated = """.subckt conveyor Y X Z IREF VDDA VSS
+X7 VDDA VDDA VDDA VDDA sg13_hv_pmos w=12.5u l=2u
+.ends conveyor
+"""
+(ROOT / "noise/good/cells.spice").write_text(simulated)
+for name in ["noise_track.txt", "noise_window.txt", "noise_params.txt", "cells.spice"]:
     for folder in ["sum_mismatch", "truncated", "no_devices"]:
         (ROOT / f"noise/{folder}/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
+write("noise/share_inverted/noise_params.txt", ["index", "gain", "dt", "tw", "c_held", "c_tied"],
+      [[0.0], [0.8], [1e-6], [50e-9], [4e-13], [1e-13]])
+for name in ["noise_track.txt", "noise_window.txt", "noise_spectra.bin", "cells.spice"]:
+    (ROOT / f"noise/share_inverted/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
+
+# An extracted conveyor against its schematic: two fingers of one device with drain and source
+# swapped, a resistor with its ends swapped, a dummy, a device that the schematic lacks, comments
+# and a continued line.
+(ROOT / "noise/extracted").mkdir(parents=True, exist_ok=True)
+(ROOT / "noise/extracted/schematic.spice").write_text("""* conveyor as drawn
+.subckt conveyor Y X Z IREF VDDA VSS
+XMoutput tap_out mirror VDDA VDDA sg13_hv_pmos w=18u l=6u ng=1 ; comment with tap_in mirror
+XMoutput_cascode Z cascode tap_out VDDA sg13_hv_pmos w=50u l=2u ng=1
+XRiso xf X VSS rppd w=2u l=5.5u b=0
+.ends conveyor
+""")
+(ROOT / "noise/extracted/cells.spice").write_text(""".subckt amplifier A B
+X0 A B VSS VSS sg13_hv_nmos w=1u l=1u
+.ends amplifier
+.subckt conveyor Y X Z IREF VDDA VSS
+X0 X xf VSS rppd l=5.5u w=2u b=0
+X1 tap_out mirror VDDA VDDA sg13_hv_pmos w=9u l=6u
+X2 VDDA mirror tap_out
++ VDDA sg13_hv_pmos w=9u l=6u
+X3 VDDA VDDA VDDA VDDA sg13_hv_pmos w=9u l=6u
+X4 tap_out cascode Z VDDA sg13_hv_pmos w=12.5u l=2u
+X5 drive Y xf VSS sg13_hv_nmos w=8u l=3u
+Cw0 IREF VSS 1e-13
+.ends conveyor
+""")
 
 # supply
 t = np.arange(0, 5e-6 + 1e-12, 0.1e-6)
