@@ -327,3 +327,142 @@ in mid-command, glitch-free registered outputs, the release synchroniser's timin
 coverage of all 47 output bits, the model's units and its device equation, the plain-mode
 iteration, the line and switch fit, the mirror pole's exponent, a saturated pixel, and the SDC's
 derate and false path sound.
+
+Findings on the landed column's read noise and limits
+-----------------------------------------------------
+
+A reading of the landed column's netlists, noise bench and datasheet found the faults below. Each
+was worked with a run of the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 35
+     - The noise estimate counted the held window of the signal sample only, but the reset sample
+       has one too. At ss_hot gate 1 the CDS part was 435.8 uV and one window 81.7 uV, so both
+       give 451 uV, over the limit, where the row read 443 uV.
+     - serious
+     - The held part is now taken for the pair: the window's spectrum weighted by
+       4 sin^2(pi f tw) for each window and 4 sin^2(pi f dt) for the pair, times the held share.
+       The derivation is in ``measure/noise.py``, with known-answer tests.
+     - ``read_noise`` (``noise_held_uv`` is the pair's part), ``tests/test_measure_noise.py``.
+   * - 36
+     - The held share was a constant typed into the deck (0.1025), though the sample caps and the
+       next stage's load follow the cap corner.
+     - minor
+     - The deck measures the capacitance at OUTS with the bottom plate floating and tied, each
+       from an ac current into OUTS, and the share is their ratio at the corner.
+     - ``noise`` prints ``held_share``.
+   * - 37
+     - At ss_hot_bcs (ss, bcs passives, 85 C, 3.0 V) the time constant at Z is 181 ns, and the read
+       noise was 555 uV, and 491 uV at ff_hot_3v0. The crossings record had run only the block
+       benches and showed no failure.
+     - serious
+     - The second conveyor (below). The crossings target runs the noise and settling benches too,
+       and both crossings have a configuration of their own in CI.
+     - ``read_noise_crossing`` in ``signoff/noise_crossings.toml``, ``make crossings``.
+   * - 38
+     - With the conveyor extracted, the noise breakdown put every conveyor device into one group,
+       so the mirror and the follower read 0.
+     - minor
+     - Extracted devices are mapped back to their schematic names by model, gate, bulk and channel
+       terminals, which extraction keeps.
+     - ``noise`` (``noise_mirror_uv``, ``noise_sink_uv``, ``noise_follower_uv``),
+       ``tests/test_measure_noise.py``.
+   * - 39
+     - A pixel under strong light keeps integrating from its reset to the reset sample, 2.2 us
+       later. With 40 nA on row 15 at tt the CDS result was 100 mV (OUTS 0.111 V, MRD off, OUTR
+       0.211 V), where a 0.6 V exposure reads 531 mV, so a bright pixel reads dark.
+     - serious
+     - A rule on OUTS that the next stage applies: OUTS below V_FLAG marks a saturated signal
+       sample, which reads as full scale. The datasheet gives V_FLAG.
+     - ``bright_flagged`` at 20 and 100 times the frame-filling light and ``bright_valid`` for a
+       full-scale pixel, every corner.
+   * - 40
+     - The datasheet gave the photodiode's reset noise as kT/C, 260 uV, but delta-reset sampling
+       leaves two independent resets in each CDS pair, sqrt(2 kT/C) on about 60 fF: 370 uV at 27 C
+       and 406 uV at 85 C.
+     - moderate
+     - The datasheet gives sqrt(2 kT/C) and the total with the read noise at each corner.
+     - The datasheet's read-noise table.
+   * - 41
+     - The datasheet gave no highest clock, no largest load on OUTR and OUTS and no longest line,
+       though the signal sample falls 44 clocks after SEL, the settling rows hold at 20 MHz only,
+       and the held share grows with the load.
+     - moderate
+     - The operating conditions give 20 MHz, 200 fF and 5 kohm / 3.75 pF as maxima, each with the
+       rows that cover it.
+     - ``settling``, ``read_noise``, ``row_gain``.
+   * - 42
+     - The model's drain-loop pole came from the amplifier's own unity-gain frequency (about
+       1 MHz), while the closed loop crosses at 0.64 to 0.71 MHz in the ``loop`` bench.
+     - minor
+     - The model bench runs the column's loop deck on row 15 in the middle of the window and takes
+       the pole from its crossing.
+     - ``model`` (prints ``loop_ugf_mhz``).
+
+Review of the second conveyor
+-----------------------------
+
+The second conveyor was given to a reviewer with the specification and the plan before its first
+run. The plan had four output units with a quarter of the load, degenerated mirror units with a
+cascode bias that follows the signal, degenerated PMOS current sources for the follower, and a
+degenerated X sink. The reviewer worked the cases by hand on operating points of the landed design.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 43
+     - The reference diode XMref degenerated while the follower's NMOS feed XMnsource stays on IREF
+       without a resistor: at ss_hot its overdrive rises from 0.32 to 0.57 V and its current about
+       3.2 times, the follower's current passes the sink's and the dark excess disappears.
+     - serious
+     - XMnsource has the reference's width and a resistor matched to XRref.
+     - ``follower_margin_dark``, ``conveyor_x_impedance``, ``noise`` (the conveyor's supply current
+       is printed by ``conveyor_zx``).
+   * - 44
+     - A resistor of 0.8 V under the follower's PMOS source leaves XMpsource 0.27 V at ff_hot_3v0
+       with the pixel off, below its 0.68 V saturation voltage, and the X impedance at 3 MHz rises
+       to about 1.67 kohm.
+     - serious
+     - The PMOS sources are not degenerated. XMpsource and XMpsource_ref keep their sizes.
+     - ``conveyor_x_impedance``.
+   * - 45
+     - At ss_cold, top of the window, the follower keeps 0.377 V less the mirror's source drop. With
+       16 kohm it has 0.03 V over its saturation voltage, below the plan's 0.1 V.
+     - moderate
+     - The mirror's resistors are 11 kohm. The first run then showed 0.15 V across the follower,
+       because the input device's body effect adds about 0.07 V, and the shunt was widened to
+       20u/0.4u, which leaves 0.21 V.
+     - The column's operating point at ss_cold, gate 1 (design failures, Follower headroom).
+   * - 46
+     - With the PMOS sources kept and the mirror's resistors at 11 kohm the estimate at ss_hot_bcs
+       gate 1 is about 450 uV, no margin.
+     - moderate
+     - The mirror filter cap (1.2 pF) stays beside the output gates, and the run gave 424 uV. Eight
+       output units were not needed.
+     - ``read_noise_crossing``.
+   * - 47
+     - The sink's resistor sized for 0.19 V drops 0.25 V at ss_hot, where X sits at 0.400 V with
+       the pixel off, and the sink keeps 25 mV over saturation. A 2 uA excess would put it into
+       triode.
+     - minor
+     - The sink's resistor is sized for 0.15 V at ss_hot with wcs passives, and the excess stays
+       1 uA.
+     - ``follower_margin_dark``, ``phase_margin_dark``.
+
+The reviewer found the four output units (Z's range, the held share, charge injection, the time
+constant), the signal-following cascode bias (its margins at ss_cold, its start-up through the
+leg, which has no cascode) and the mirror pole with the output gates sound.

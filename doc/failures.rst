@@ -23,8 +23,9 @@ Cascode bias did not track temperature
 
 Fixed cascode bias leaves little room over 1.5 to 15 uA
    The two cascode margins add up to about 0.18 V at tt, so the input mirror has 0.078 V at 15 uA
-   (tt, beyond its window) and the input cascode 0.064 V at 1.4 uA (ss_hot). Open: a cascode bias
-   that follows the signal current would remove it.
+   (tt, beyond its window) and the input cascode 0.064 V at 1.4 uA (ss_hot). The second conveyor's
+   cascode bias follows the signal current through a quarter-size leg and a replica stack, which
+   removed the limit and made room for the mirror's source resistors.
 
 X impedance limited by the follower's gain
    With a 1 um follower the flipped follower gave 0.76 kohm at DC. L = 3 um brought it to 0.32 kohm.
@@ -129,6 +130,57 @@ Follower margin with the pixel off, three attempts
    1 uA. The drain loop around the follower keeps 73 degrees or more with the pixel off, and
    settling from a saturated row is met, so the row stands unmet in ``signoff/pending`` with its
    best figure.
+
+Read noise over the limit at the passive crossing
+   With bcs passives at ss and 85 C the sampler's time constant at Z is 181 ns against 265 ns with
+   wcs, so the noise bandwidth is 46% wider. The first conveyor read 555 uV there and 491 uV at
+   ff_hot_3v0 (``noise`` at gate 1, one held window counted), against 450 uV. The crossings record
+   had run only the block benches, so it showed no failure. Counting the held window of both
+   samples took ss_hot_bcs to 568 uV and the locked ss_hot to 451 uV. The second conveyor below
+   is the fix, and the noise and settling benches are now part of ``make crossings``.
+
+Second conveyor, noise at ss_hot_bcs
+   Figures are from the ``noise`` bench at ss_hot_bcs, gate 1, schematic, both held windows
+   counted. The changes were reviewed before the first run (see the design review).
+
+   * Four output units with a quarter of the load and four times the sample caps, degenerated
+     mirror units with a signal-following cascode bias, and a degenerated X sink, without the
+     mirror filter cap: 509 uV. The output units fell from 250 to 111 uV and the load from 148 to
+     76 uV, but the follower rose from 212 to 257 uV, because the four output gates alone put the
+     mirror pole higher than the old filter cap did.
+   * The degeneration bought little. The input unit and its resistor gave 194 uV against 207 uV,
+     and the sink with its resistor 149 uV against 160 uV, because at a drop of 0.15 V each
+     resistor's own noise is about that of the device it degenerates.
+   * The mirror filter cap back at 2.4 pF gave 376 uV, at 3.6 pF 343 uV. Its pole slows with the
+     diode's current, so settling at ss_hot took 2.22 us (2.87 us from a saturated row) with
+     2.4 pF and 2.89 us with 3.6 pF. 1.5 pF gave 410 uV and 2.16 us from a saturated row.
+   * 1.2 pF gives 424 uV, settling 1.82 us at ss_hot and 1.93 us from a saturated row. This is the
+     design. The locked corners read 274 uV (tt), 339 uV (ss_hot), 208 uV (ss_cold) and 227 uV
+     (ff_cold), and ff_hot_3v0 373 uV, each the worst gate.
+
+   The follower is now the largest share (the follower device itself 257 uV of it), and its noise
+   lies between 1 and 10 MHz, where only the mirror pole and the sampler's pole remove it. A faster
+   mirror pole at low current (a bleed current in the diode) would let the filter cap grow without
+   slowing a step to a saturated pixel. It is not built.
+
+Follower headroom with the degenerated mirror
+   The mirror's source drop and the input device's body effect lowered the diode node by 0.23 V at
+   ss_cold at the top of the window, and the follower kept 0.15 V across it with its shunt at
+   10u/0.4u. A 20u/0.4u shunt lowers its Vsg and leaves the follower 0.21 V (probe of the column's
+   operating point at ss_cold, gate 1). It cost about one degree of the follower loop's margin
+   with the pixel off.
+
+Follower margin with the pixel off, second conveyor
+   Two more attempts on the second conveyor raised the X sink's excess, with the sink's resistor
+   scaled to keep its drop (schematic, ``follower`` at ff_cold, ``gate=-1.2``, row 0, and ``noise``
+   at ss_hot_bcs gate 1):
+
+   * 1.5 uA of excess: 43.9 degrees, read noise 434 uV.
+   * 2 uA of excess: 46.2 degrees, read noise 444 uV, 1.4% under the binding 450 uV before the
+     conveyor was extracted, and the sink then keeps only 0.25 V at ss_hot with the pixel off.
+
+   The excess stays at 1 uA (40.8 degrees with the 10u shunt, 39.6 degrees with the 20u shunt),
+   because the read noise binds. The row stays listed in ``signoff/pending``.
 
 Saturated pixel starved the shunt
    With MRD off the shunt carried only the 10 to 60 nA by which the X sink exceeded the follower

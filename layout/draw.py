@@ -20,6 +20,8 @@ TRACK = 0.3        # Metal2 tracks and Metal3 spines
 PITCH = 0.6
 SPINE_PITCH = 0.8
 GAP = 0.34         # Activ to Activ between the devices of a row
+BAR = 2.0          # rppd stripe width
+BAR_SPACE = 0.18   # between the stripes of one rppd
 
 
 def snap(value):
@@ -46,6 +48,21 @@ def nmos(nets, gate, w, l, ng=1):
 
 def pmos(nets, gate, w, l, ng=1):
     return Mos("pmosHV", nets, gate, w, l, ng)
+
+
+@dataclasses.dataclass
+class Resistor:
+    nets: tuple  # first and last head, both at the bottom for an odd b
+    l: float     # stripe length
+    b: int
+
+    @property
+    def width(self):
+        return (self.b + 1) * BAR + self.b * BAR_SPACE
+
+
+def rppd(nets, l, b):
+    return Resistor(tuple(nets), l, b)
 
 
 def dummy(device, net):
@@ -87,6 +104,7 @@ class Block:
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
         self.top.insert(pya.DCellInstArray(self.variants[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+        return self.variants[key]
 
     def via(self, x, y, bottom, top):
         levels = STACK[STACK.index(bottom):STACK.index(top) + 1]
@@ -111,7 +129,7 @@ class Block:
         self.tracks.append([net, y, x, x])
 
     # ROWS
-    def row(self, y, tap, supply, devices):
+    def row(self, y, tap, supply, devices, start=0.0):
         """Devices side by side on one baseline over a tap strip. Returns the height used and the devices' box.
 
         The supply's strips drop straight onto the tap strip. Every other source or drain net gets a
@@ -126,13 +144,13 @@ class Block:
         above = {net: base + height + 1.2 + PITCH * n for n, net in enumerate(gate_nets)}
 
         # TAP STRIP
-        self.device(tap, 0, y, w=f"{snap(length):.3f}u", l="1u")
-        ties = [0.5 + 2.0 * n for n in range(int((length - 1.0) / 2.0) + 1)]
+        self.device(tap, start, y, w=f"{snap(length):.3f}u", l="1u")
+        ties = [start + 0.5 + 2.0 * n for n in range(int((length - 1.0) / 2.0) + 1)]
         for x in ties:
             self.via(x, y + 0.5, "Metal1", "Metal2")
         self.tracks.append([supply, y + 0.5, ties[0], ties[-1]])
 
-        x = 0.0
+        x = start
         for device in devices:
             self.device(device.model, x, base, w=f"{snap(device.w * device.ng):.3f}u", l=f"{device.l:.3f}u", ng=str(device.ng))
 
@@ -152,8 +170,33 @@ class Block:
             self.land(device.gate, contact, above[device.gate])
             x += device.width + GAP
 
-        self.right = max(self.right, length)
-        return base + height + 1.2 + PITCH * len(gate_nets) + 0.3 - y, (0, y, length, base + height)
+        self.right = max(self.right, start + length)
+        return base + height + 1.2 + PITCH * len(gate_nets) + 0.3 - y, (start, y, start + length, base + height)
+
+    def strip(self, tap, net, x, y, length):
+        """A tap strip tied every 2 um to a Metal2 track of net along its middle."""
+        self.device(tap, x, y, w=f"{snap(length):.3f}u", l="1u")
+        for n in range(int((length - 1.0) / 2.0) + 1):
+            self.land(net, x + 0.5 + 2.0 * n, y + 0.5)
+
+    def bank(self, x, y, supply, resistors, space=BAR_SPACE):
+        """rppd resistors side by side, heads down, by default as far apart as their own stripes. Returns their box.
+
+        The supply's heads drop onto a Metal2 track under the bank. Every other head gets a via to a
+        Metal2 pad of its own, where a spine can start.
+        """
+        left, top = x, y
+        for resistor in resistors:
+            cell = self.device("rppd", x, y, w=f"{BAR:g}u", l=f"{resistor.l:g}u", b=str(resistor.b))
+            top = max(top, y + cell.dbbox().top)
+            for net, head in zip(resistor.nets, (x + BAR / 2, x + resistor.width - BAR / 2)):
+                if net == supply:
+                    self.rect("Metal1", head - STRIP / 2, y - 1.0, head + STRIP / 2, y - 0.2)
+                    self.land(net, head, y - 1.0)
+                else:
+                    self.land(net, head, y - 0.3)
+            x += resistor.width + space
+        return (left, y - 1.15, x - space, top)
 
     # SPINES AND PORTS
     def spine(self, net, x):
@@ -292,58 +335,109 @@ def conveyor():
     block = Block("conveyor")
     y, boxes = 0.0, {}
 
-    # REPLICA CASCODE
-    # Its bulk is on its source, so it has an n-well of its own on stack. The rows above it move
-    # up 1.8 um to keep the two wells apart (NW.b1).
-    replica_cascode = pmos(["stack", "cascode", "stack"], "cascode", 12.5, 2, 2)
-    devices = [dummy(replica_cascode, "stack"), replica_cascode, replica_cascode, dummy(replica_cascode, "stack")]
-    height, boxes["replica_cascode"] = block.row(y, "ntap1", "stack", devices)
-    y += height + 1.8
-
     # MIRROR CASCODES
-    # Two-finger units in ABBA order, right above the replica cascode.
-    input_cascode = pmos(["tap_in", "mirror", "tap_in"], "cascode", 12.5, 2, 2)
-    output_cascode = pmos(["tap_out", "Z", "tap_out"], "cascode", 12.5, 2, 2)
-    devices = [dummy(input_cascode, "VDDA"), input_cascode, output_cascode, output_cascode, input_cascode, dummy(input_cascode, "VDDA")]
+    # The input cascode stands between two output cascodes on each side. Their 50 um fingers reach
+    # more than 20 um from the row's tap strip (LU.a), so a tap column stands at each end of the row.
+    left = pmos(["tap_out", "Z"], "cascode", 50, 2)
+    right = pmos(["Z", "tap_out"], "cascode", 50, 2)
+    devices = [dummy(left, "VDDA"), left, left, pmos(["tap_in", "mirror"], "cascode", 50, 2), right, right, dummy(left, "VDDA")]
     height, boxes["cascodes"] = block.row(y, "ntap1", "VDDA", devices)
+
+    # tap columns
+    _, bottom, length, top = boxes["cascodes"]
+    for x in (-GAP - 1.0, length + GAP):
+        block.device("ntap1", x, bottom, w="1u", l=f"{snap(top - bottom):.3f}u")
+        block.land("VDDA", x + 0.5, bottom + 0.5)
+    boxes["cascodes"] = (-GAP - 1.0, bottom, length + GAP + 1.0, top)
     y += height
 
-    # MAIN MIRROR AND REPLICA
-    # Each mirror device is drawn as two 9 um fingers in ABBA order.
-    unit = pmos(["VDDA", "tap_in"], "mirror", 9, 6)
-    devices = [dummy(unit, "VDDA"), unit, pmos(["VDDA", "tap_out"], "mirror", 9, 6), pmos(["tap_out", "VDDA"], "mirror", 9, 6),
-               pmos(["tap_in", "VDDA"], "mirror", 9, 6), dummy(unit, "VDDA"), pmos(["VDDA", "stack", "VDDA"], "stack", 10, 6, 2)]
+    # DEGENERATION RESISTORS
+    # Right of the cascode row, with their Metal2 inside its device height and clear of its tracks.
+    # A bent bar's last head sits lower than its first, and its SalBlock then comes too near a
+    # neighbour's contacts at the stripe space, so the leg's and the replica's stand 1 um apart.
+    unit = rppd(["VDDA", "VDDA"], 40, 1)
+    resistors = [unit, rppd(["VDDA", "output_source1"], 40, 1), rppd(["VDDA", "output_source2"], 40, 1), rppd(["VDDA", "input_source"], 40, 1),
+                 rppd(["output_source3", "VDDA"], 40, 1), rppd(["output_source4", "VDDA"], 40, 1), unit]
+    level = top - 49.0  # 1 um over the cascodes' baseline
+    boxes["units"] = block.bank(boxes["cascodes"][2] + 2.5, level, "VDDA", resistors)
+
+    # leg and replica
+    resistors = [rppd(["VDDA", "leg_source"], 40, 7), rppd(["replica_source", "VDDA"], 40, 7)]
+    boxes["quarters"] = block.bank(boxes["units"][2] + 1.0, level, "VDDA", resistors, 1.0)
+
+    # MAIN MIRROR
+    # The input unit between two output units on each side, then the leg and the replica, each
+    # group between dummies. A second tap strip over the gate tracks keeps the fingers within LU.a.
+    mirror_row = y
+    unit = pmos(["output_source1", "tap_out"], "mirror", 18, 6)
+    quarter = pmos(["leg_source", "leg"], "mirror", 4.5, 6)
+    devices = [dummy(unit, "VDDA"), unit, pmos(["output_source2", "tap_out"], "mirror", 18, 6), pmos(["input_source", "tap_in"], "mirror", 18, 6),
+               pmos(["tap_out", "output_source3"], "mirror", 18, 6), pmos(["tap_out", "output_source4"], "mirror", 18, 6), dummy(unit, "VDDA"),
+               dummy(quarter, "VDDA"), quarter, pmos(["stack", "replica_source"], "stack", 4.5, 6), dummy(quarter, "VDDA")]
     height, boxes["mirror"] = block.row(y, "ntap1", "VDDA", devices)
     y += height
 
-    # PMOS SOURCES
-    devices = [pmos(["drive", "VDDA"], "source_gate", 5, 25), pmos(["VDDA", "source_gate", "VDDA"], "source_gate", 6, 25, 2)]
-    height, boxes["sources"] = block.row(y, "ntap1", "VDDA", devices)
-    y += height + 1.8
+    # second tap strip
+    block.strip("ntap1", "VDDA", 0, y, boxes["mirror"][2])
+    boxes["mirror"] = (0, mirror_row, boxes["mirror"][2], y + 1.0)
+    y += 1.0 + 3.8  # 1.8 um between the wells (NW.b1)
 
     # SHUNT
-    # Its n-well is on mirror, the shunt's source.
+    # Its n-well is on mirror, the shunt's source. It sits below the PMOS sources, so that drive
+    # reaches from its gate track to the follower across one row. Its finger ends more than 20 um
+    # from the tap strip, so a tap column stands beside it (LU.a).
     shunt_row = y
-    height, boxes["shunt"] = block.row(y, "ntap1", "mirror", [pmos(["mirror", "xf", "mirror", "xf", "mirror"], "drive", 2.5, 0.4, 4)])
+    height, boxes["shunt"] = block.row(y, "ntap1", "mirror", [pmos(["mirror", "xf"], "drive", 20, 0.4)])
+
+    # tap column
+    _, bottom, length, top = boxes["shunt"]
+    block.device("ntap1", length + GAP, bottom, w="1u", l=f"{snap(top - bottom):.3f}u")
+    block.land("mirror", length + GAP + 0.5, bottom + 0.5)
+    boxes["shunt"] = (0, bottom, length + GAP + 1.0, top)
+    y += height + 1.8
+
+    # REPLICA CASCODE
+    # Its bulk is on its source, so it has an n-well of its own on stack, 1.8 um from the others
+    # (NW.b1). It stands beside the shunt, with its tracks clear of the shunt's tap track.
+    replica_cascode = pmos(["cascode", "stack"], "cascode", 12.5, 2)
+    devices = [dummy(replica_cascode, "stack"), replica_cascode, dummy(replica_cascode, "stack")]
+    _, boxes["replica_cascode"] = block.row(shunt_row + 1.0, "ntap1", "stack", devices, boxes["shunt"][2] + 3.8)
+
+    # PMOS SOURCES
+    devices = [pmos(["drive", "VDDA"], "source_gate", 5, 25), pmos(["VDDA", "source_gate"], "source_gate", 12, 25)]
+    height, boxes["sources"] = block.row(y, "ntap1", "VDDA", devices)
     y += height
 
-    # FOLLOWER
+    # FOLLOWER AND LEG
     follower_row = y
-    height, boxes["follower"] = block.row(y, "ptap1", "VSS", [nmos(["xf", "drive", "xf"], "Y", 8, 3, 2)])
+    leg = nmos(["leg", "VSS"], "leg", 4, 4)
+    devices = [nmos(["drive", "xf"], "Y", 16, 3), dummy(leg, "VSS"), leg, nmos(["VSS", "cascode"], "leg", 4, 4), dummy(leg, "VSS")]
+    height, boxes["follower"] = block.row(y, "ptap1", "VSS", devices)
     y += height
 
     # IREF ROW
-    # The sink comes first, next to the spine of xf.
-    unit = nmos(["IREF", "VSS"], "IREF", 10, 12)
-    devices = [dummy(unit, "VSS"), nmos(["xf", "VSS"], "IREF", 12.8, 12), nmos(["VSS", "IREF", "VSS"], "IREF", 10, 12, 2),
-               nmos(["VSS", "source_gate", "VSS"], "IREF", 10, 12, 2), nmos(["cascode", "VSS"], "IREF", 8.4, 12), dummy(unit, "VSS")]
+    # The sink comes first, next to the spine of xf. The reference and the feed stand side by side.
+    sink = nmos(["xf", "sink_source"], "IREF", 24.8, 12)
+    feed = nmos(["source_gate", "nsource_source"], "IREF", 40, 12)
+    devices = [dummy(sink, "VSS"), sink, nmos(["ref_source", "IREF"], "IREF", 40, 12), feed, dummy(feed, "VSS")]
     height, boxes["sinks"] = block.row(y, "ptap1", "VSS", devices)
+
+    # IREF ROW RESISTORS
+    # Right of the IREF row, with their Metal2 inside the device height of the PMOS sources. The
+    # sink's stands between the matched pair, all three 1 um apart as the leg's and the replica's.
+    resistors = [rppd(["VSS", "ref_source"], 41, 3), rppd(["VSS", "sink_source"], 44, 5), rppd(["nsource_source", "VSS"], 41, 3)]
+    level = boxes["sources"][3] - 10.5  # 1.5 um over the sources' baseline
+    boxes["feeds"] = block.bank(boxes["sinks"][2] + 2.5, level, "VSS", resistors, 1.0)
 
     # WELLS
     block.cover("NWell", boxes["replica_cascode"], 1.0)
-    block.cover("NWell", union(boxes[name] for name in ("cascodes", "mirror", "sources")), 1.0)
+    block.cover("NWell", (*boxes["cascodes"][:3], mirror_row), 1.0)
+    block.cover("NWell", boxes["mirror"], 1.0)
     block.cover("NWell", boxes["shunt"], 1.0)
-    block.cover("ThickGateOx", union(boxes.values()), 0.7)
+    block.cover("NWell", boxes["sources"], 1.0)
+    block.cover("ThickGateOx", boxes["cascodes"], 0.7)
+    block.cover("ThickGateOx", (*union(boxes[name] for name in ("mirror", "shunt", "replica_cascode"))[:3], boxes["sources"][1]), 0.7)
+    block.cover("ThickGateOx", union(boxes[name] for name in ("sources", "follower", "sinks")), 0.7)
 
     # LOOP SPINES
     # drive and xf are joined left of the rows instead of on the right-hand spines, which keeps
@@ -353,6 +447,13 @@ def conveyor():
         x = -1.5 - SPINE_PITCH * n
         block.spine(net, x)
         loop[net] = x
+
+    # SOURCE SPINES
+    # Each source resistor meets its transistor's track on a spine that rises from its own head.
+    heads = ["input_source", "output_source1", "output_source2", "output_source3", "output_source4", "leg_source", "replica_source",
+             "ref_source", "sink_source", "nsource_source"]
+    for net in heads:
+        block.spine(net, min((entry[1], entry[2]) for entry in block.tracks if entry[0] == net)[1])
 
     # LOOP CAPACITOR
     # The bottom plate takes VSS from the follower row's tap track, drawn out to the left.
@@ -386,6 +487,7 @@ def conveyor():
     block.via(column + 1.0, base - 0.28, "Metal1", "TopMetal1")
     block.square("Metal2", column + 1.0, base - 0.28, 0.4)
     block.square("Metal3", column + 1.0, base - 0.28, 0.4)
+    block.label("Metal1", column + 1.0, base - 0.28, "damp")
     damp_left, damp_bottom = left + 4.3 - 18.6, base - 9.28
     block.device("cmim", damp_left, damp_bottom, w="18u", l="18u")
     block.rect("TopMetal1", damp_left + 17.0, base - 1.28, column + 2.0, base + 0.72)
@@ -395,18 +497,31 @@ def conveyor():
     counts = {}
     for entry in block.tracks:
         counts[entry[0]] = counts.get(entry[0], 0) + 1
-    others = sorted(net for net, count in counts.items() if count > 1 and net not in ("mirror", "VDDA", "VSS", "drive", "xf"))
+    joined = {"mirror", "VDDA", "VSS", *loop, *heads}
+    others = sorted(net for net, count in counts.items() if count > 1 and net not in joined)
+    block.right = max(block.right, boxes["quarters"][2], boxes["feeds"][2])
     spines = block.spines(["mirror", "VDDA"] + others + ["VSS"])
     block.ports(["Y", "Z", "IREF", "VDDA", "VSS"], spines)
 
+    # INTERNAL NET LABELS
+    # The noise breakdown finds extracted devices by their nets, so these keep the schematic's names.
+    block.ports(["mirror", "tap_in", "tap_out", "cascode", "stack", "leg", "source_gate", *loop, *heads], spines)
+
     # FILTER CAPACITOR
-    # It fills the corner left of the spines and over the tracks of the short rows. The top plate is on mirror.
+    # It stands beside the IREF row, above that row's resistors and next to the spines. The spines
+    # of mirror and VDDA are drawn up to it.
     mirror, supply = spines["mirror"][0], spines["VDDA"][0]
-    side = 40.0
-    left, bottom = mirror - 2.1 - side, boxes["cascodes"][1]
+    side = 28.3
+    left, bottom = boxes["feeds"][0], boxes["feeds"][3] + 1.5
     block.device("cmim", left, bottom, w=f"{side:g}u", l=f"{side:g}u")
+
+    # top plate to mirror
+    block.rect("Metal3", mirror - TRACK / 2, spines["mirror"][2], mirror + TRACK / 2, bottom + side - 4.0)
     block.via(mirror, bottom + side - 4.0, "Metal3", "TopMetal1")
     block.rect("TopMetal1", left + side - 2.0, bottom + side - 5.0, mirror + 1.0, bottom + side - 3.0)
+
+    # bottom plate to VDDA
+    block.rect("Metal3", supply - TRACK / 2, spines["VDDA"][2], supply + TRACK / 2, bottom + 4.0)
     block.via(supply, bottom + 4.0, "Metal3", "Metal5")
     block.rect("Metal5", left + side, bottom + 3.7, supply, bottom + 4.3)
     return block
