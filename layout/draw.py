@@ -511,7 +511,7 @@ def conveyor():
     # It stands beside the IREF row, above that row's resistors and next to the spines. The spines
     # of mirror and VDDA are drawn up to it.
     mirror, supply = spines["mirror"][0], spines["VDDA"][0]
-    side = 28.3
+    side = 25.2
     left, bottom = boxes["feeds"][0], boxes["feeds"][3] + 1.5
     block.device("cmim", left, bottom, w=f"{side:g}u", l=f"{side:g}u")
 

@@ -62,10 +62,11 @@ XMreplica_cascode cascode cascode stack stack sg13_hv_pmos w=12.5u l=2u ng=1 ; q
 
 * MIRROR FILTER
 * Above the drain loop's unity-gain frequency the line's charging current carries the follower's
-* noise, and the mirror's pole keeps it out of Z. The four output gates and this cap put the pole
-* near 1 MHz at 10 uA. The pole slows with the diode's current, and 1.5 pF took the step from the
-* top of the window to a saturated pixel at ss_hot to 2.16 us.
-XCfilter mirror VDDA cap_cmim w=28.3u l=28.3u ; 1.2 pF
+* noise, and the mirror's pole keeps it out of Z. The four output gates, this cap and about 0.25 pF
+* of the drawn cell's wiring on mirror put the pole near 1 MHz at 10 uA. The pole slows with the
+* diode's current, and 1.5 pF took the step from the top of the window to a saturated pixel at
+* ss_hot to 2.16 us.
+XCfilter mirror VDDA cap_cmim w=25.2u l=25.2u ; 0.95 pF
 
 * DAMPING
 * With only a current source on X the follower loop rings near 150 MHz. The snubber adds
