@@ -39,11 +39,11 @@ that the specification's ranges allow, outside CI. The corners are defined in
      - 1.08 V
      - 85 C
 
-The command is ``make crossings``, which writes ``build/crossings.txt``. The run below was made on
-the final conveyor and sampler schematics with the amplifier and the pixel switches extracted from
-their layouts, before the conveyor was drawn. The pixel switches' bench (``ron``) was added to the
-target after that run and was run on its own with the same corners. Nothing failed, so no block
-was changed and no case was added as a row.
+The command is ``make crossings``, which writes ``build/crossings.txt``. It runs each block's
+shortest bench and, because the passives, the supply and the temperature move their rows, the
+column's noise and settling benches. The run below was made on the second conveyor (drawn and
+extracted), with the amplifier and the pixel switches extracted and the sampler, the level
+shifters and the pixel schematic, on 3 cores in 9 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -54,12 +54,30 @@ was changed and no case was added as a row.
      - ff_hot_3v0
      - ff_cold_wcs
      - ss_hot_bcs
+   * - Read noise, worst gate (uV)
+     - at most 450
+     - 215
+     - 380
+     - 183
+     - 432
+   * - Settling, row 0 bottom to row 15 top and back (us)
+     - at most 2
+     - 1.79
+     - 1.09
+     - 1.81
+     - 1.06
+   * - Settling from a saturated row 0, worst of the nominal run and five mismatch samples (us)
+     - at most 2
+     - 1.81
+     - 1.35
+     - 1.83
+     - 1.44
    * - Conveyor X impedance at 3 MHz (kohm)
      - at most 1.5
-     - 1.32
-     - 1.18
-     - 1.29
+     - 1.38
      - 1.21
+     - 1.34
+     - 1.25
    * - Amplifier margin (deg)
      - at least 82.5
      - 86.6
@@ -74,10 +92,10 @@ was changed and no case was added as a row.
      - 1.11
    * - Sampler time constant (ns)
      - at most 270
-     - 257
-     - 181
-     - 256
-     - 181
+     - 255
+     - 180
+     - 254
+     - 180
    * - Level shifter rise and fall (ns)
      - at most 20
      - 0.91, 1.43
@@ -86,10 +104,16 @@ was changed and no case was added as a row.
      - 0.90, 1.82
    * - Follower loop margin, worst of rows 0 and 15 at gates 0 and 1 (deg)
      - at least 45
-     - 50.8
-     - 47.8
-     - 49.8
-     - 48.3
+     - 54.0
+     - 49.3
+     - 52.7
+     - 50.0
+   * - Follower loop margin with the pixel off, worst of rows 0 and 15 (deg)
+     - at least 45
+     - 43.9
+     - 46.2
+     - 43.6
+     - 46.8
    * - MSL on-resistance (kohm)
      - at most 1.5
      - 0.68
@@ -103,5 +127,15 @@ was changed and no case was added as a row.
      - 1.40
      - 2.70
 
+The follower loop's margin with the pixel off misses 45 degrees on row 0 at ss_cold_3v6 and
+ff_cold_wcs, as it does at the locked corners. That row stands unmet in ``signoff/pending`` with
+its attempts in the design failures. Everything else holds.
+
+An earlier run of this target, on the first conveyor, ran only the block benches and showed no
+failure. The read noise was then 555 uV at ss_hot_bcs and 491 uV at ff_hot_3v0 (``noise`` bench,
+gate 1, one held window counted). Both crossings are now held to the read-noise limit in CI by
+``signoff/noise_crossings.toml``, and the second conveyor meets it there.
+
 The level shifter's worst case, 1.08 V of logic into 3.6 V at ss and -20 C, switches in under
-1.5 ns. The follower loop's lowest margin is at ff and 85 C on row 15 at the top of the window.
+1.5 ns. The read noise is highest at ss_hot_bcs, where the bcs passives give the shortest time
+constant at Z, and settling is slowest at the wcs corners.

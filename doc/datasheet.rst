@@ -140,7 +140,7 @@ Operating conditions
    * - Clock
      -
      - 20
-     -
+     - 20
      - MHz
    * - Photodiode window below VRST
      - 0
@@ -155,11 +155,15 @@ Operating conditions
    * - Load on OUTR and OUTS
      -
      - 200
-     -
+     - 200
      - fF
 
-The row-gain figure holds with the column line raised 25%, the maximum in the table. VRST must track
-MRD's threshold, because the window is placed from it. In the benches VRST is a reference at
+Each maximum is the value at which the rows were judged. The signal sample falls 44 clocks after
+SEL and the reset sample 100 clocks after it, and the settling rows hold at 20 MHz only, so a faster
+clock shortens the settling time below what was shown. The row-gain row holds with the column line
+raised 25%. The read-noise rows hold with 200 fF on each output, and a larger load raises the held
+share of the noise (about 0.028 with 200 fF) and the charge shared when a top gate opens. VRST must
+track MRD's threshold, because the window is placed from it. In the benches VRST is a reference at
 V_T + 1.47 V, with V_T found on a replica of MRD at each corner.
 
 Operation
@@ -736,6 +740,8 @@ switch with FB_EN low, the select kick at three gate levels, the conveyor's copy
 excess, the mirror's pole, the drain loop's pole, the load, the two sample caps and the held
 samples. Its defaults are the fit at tt. The ``model`` bench fits every parameter at each corner
 from block decks of that corner, then compares the model with the transistors at six gate levels.
+The drain loop's pole is taken from the closed loop's crossing in the column's own loop deck, on row
+15 in the middle of the window (0.77 MHz at tt), not from the amplifier's unity-gain frequency.
 ``model_plain`` does the same with FB_EN low, and ``model_exposure`` after a dark and two lit
 exposures of a floating photodiode.
 

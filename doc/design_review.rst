@@ -386,7 +386,7 @@ was worked with a run of the landed design.
        full-scale pixel, every corner.
    * - 40
      - The datasheet gave the photodiode's reset noise as kT/C, 260 uV, but delta-reset sampling
-       leaves two independent resets in each CDS pair, sqrt(2 kT/C) on about 60 fF: 370 uV at 27 C
+       leaves two independent resets in each CDS pair, sqrt(2 kT/C) on about 60 fF: 372 uV at 27 C
        and 406 uV at 85 C.
      - moderate
      - The datasheet gives sqrt(2 kT/C) and the total with the read noise at each corner.

@@ -46,11 +46,17 @@ are 5 uA at 27 C, proportional to absolute temperature, and are sunk into a diod
 block is self-biased, so there is no start-up circuit. The readout bench powers the column up from
 zero supplies and prints the time that X takes to settle.
 
-The conveyor is a flipped voltage follower whose shunt feeds a low-voltage cascode mirror. Its X
-sink takes about 1 uA more than the follower carries, so the shunt keeps conducting with the pixel
-off or no row selected. A 750 ohm rppd between the follower and the port X keeps the column line's
-capacitance out of the follower's own loop. The sampler's 1.73 pF caps set a time constant at Z of
-217 ns at tt and 265 ns at ss_hot, which buys read noise with settling margin.
+The conveyor is a flipped voltage follower whose shunt feeds a low-voltage cascode mirror. The
+mirror has four output units, each a copy of its input unit, so Z carries four times the X current
+into a quarter of the load (25 kohm), which halves the output devices' and the load's noise against
+the signal. Each mirror unit has an 11 kohm rppd in its source, and the cascode bias follows the
+signal through a quarter-size leg into a replica stack, so the units stay saturated over the whole
+window with their source drop. The X sink takes about 1 uA more than the follower carries, so the
+shunt keeps conducting with the pixel off or no row selected. A 750 ohm rppd between the follower
+and the port X keeps the column line's capacitance out of the follower's own loop. The output gates
+and a 0.95 pF cap on the mirror's diode node put the mirror pole near 1 MHz, which keeps the
+follower's noise above the drain loop's bandwidth out of Z. The sampler's 7.4 pF caps set a time
+constant at Z of 217 ns at tt and 263 ns at ss_hot, which buys read noise with settling margin.
 
 ## Sequence
 
@@ -89,15 +95,17 @@ counts starts that come while a command runs, up to 15, and reset clears it.
 
 Two commands, from a clone on a machine with ngspice 45 (with d_cosim), Icarus Verilog, KLayout, the
 OpenROAD flow scripts under `$FLOW_HOME` (with Yosys and OpenROAD), the IHP SG13G2 PDK under
-`$PDK_ROOT` and Python 3 with pip:
+`$PDK_ROOT` and Python 3 with its venv module (Debian's `python3-venv`):
 
 ```
 make readout    # reads rows 0 and 15 at typical under the sequencer, prints both CDS results and their match
 make check      # pytest suite, the drawn cells, `signoff run` on every configuration in signoff/, open items
 ```
 
-Both install the Python packages in `requirements.txt`, build the co-simulated sequencer and draw the
-core (`make layout`) first. `.ci/run` calls `make check` after installing `make` with apt.
+Both install the Python packages in `requirements.txt` into a virtual environment in `build/venv`,
+build the co-simulated sequencer and draw the core (`make layout`) first. Every measurement runs from
+that environment, because a Debian Python refuses a system-wide pip install. `.ci/run` calls
+`make check` after installing `make` and `python3-venv` with apt.
 
 Longer runs stay outside CI and record their results:
 
@@ -120,9 +128,13 @@ each configuration at its corners and judges each figure. Its last line is the v
 | `signoff/conveyor.toml` | analog | DRC, LVS and extraction of the conveyor, its X impedance at 3 MHz |
 | `signoff/amplifier.toml` | analog | DRC, LVS and extraction of the amplifier, its margin as a follower, the planted layout fault |
 | `signoff/pixel_switches.toml` | analog | DRC, LVS and extraction of one pixel's MSL and MSN, their on-resistance |
+| `signoff/noise_crossings.toml` | models | the read noise at the two crossings where it is highest, ss_hot_bcs and ff_hot_3v0, held to the specification's 450 uV, drawn blocks extracted |
 
-`make crossings` runs each block's shortest bench once at the crossings of the specification's
-ranges, outside CI (`bench/crossings.toml`). Its record is in `doc/crossings.rst`.
+`make crossings` runs each block's shortest bench, the noise bench and the settling bench once at
+the crossings of the specification's ranges, outside CI (`bench/crossings.toml`). Its record is in
+`doc/crossings.rst`. The column keeps its four locked corners. The two crossings at which the read
+noise is highest, ss transistors with bcs passives at 85 C and 3.0 V (ss_hot_bcs) and ff at 85 C
+and 3.0 V (ff_hot_3v0), have a small configuration of their own with the noise row, which CI runs.
 
 ## Model, design note and datasheet
 
@@ -170,7 +182,7 @@ back to the specification's 4 kohm.
 | `fpn` | `gain_fpn_pct` | DC gain at Z of all 16 pixels in each of 5 fixed-seed mismatch samples |
 | `settle` | `settle_us` | row 0 at the bottom of the window (or saturated, `low = -1.2`) to row 15 at the top and back, SHS tracking for 10 us |
 | `loop` | `pm_deg`, `pm_plain_deg` | loop broken at the amplifier output, both modes, unity-gain frequencies printed beside the margins |
-| `noise` | `noise_uv` | .noise from 1 Hz across the signal sample cap, CDS weighting for 2.8 us, held-window share added, and the CDS part split by device group (`noise_mrd_uv`, `noise_follower_uv`, `noise_mirror_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`, and `noise_conveyor_uv` for conveyor devices that extraction renamed) |
+| `noise` | `noise_uv` | .noise from 1 Hz across the signal sample cap with CDS weighting for 2.8 us, plus the held windows of both samples (`noise_held_uv`) with the held share measured at the corner from OUTS's capacitance (`held_share`), and the CDS part split by device group (`noise_mrd_uv`, `noise_mirror_uv`, `noise_sink_uv`, `noise_follower_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`). An extracted conveyor's devices are mapped back to their schematic names by their nets, and `noise_conveyor_uv` keeps what maps to none (dummies) |
 | `supply` | `idd_ua` | transient, row 15 at the top of the window, mean supply and reference currents over 1 us |
 | `readout` | `row_match_pct`, `first_read_pct`, `ready_us` | whole column with the sequencer in d_cosim (Icarus), power-up from zero, rows 0 and 15 reset by reset commands, exposed alike and read, then row 15 read again after its own reset |
 | `follower` | `follower_pm_deg` | command bench: the conveyor's flipped-follower loop opened at the shunt gate in an edited copy of the netlist, Middlebrook's double injection, column line on X |
@@ -194,9 +206,13 @@ the same reason its first-read figure takes full scale as a constant, the smalle
 to held outputs that the linearity bench gives over the corners (0.644 V/V at ss_hot).
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
-devices are silent in transient. It leaves out the photodiode's reset noise (kT/C on about 60 fF of
-gate node, about 260 uV rms at 300 K), which CDS does not cancel when the signal is sampled before
-the reset.
+devices are silent in transient. Each held sample is (1 - s) times the tracked value plus s times
+the value when its top gate opens, with s the held share, and both samples of a pair have such a
+window. The estimate adds the pair's windows to the CDS part and leaves out their negative
+correlation with the tracked value, which keeps it on the high side (`measure/noise.py`). It leaves
+out the photodiode's reset noise. Delta-reset sampling leaves two independent resets in each CDS
+pair, sqrt(2 kT/C) on about 60 fF of gate node, which is about 341 uV rms at -20 C, 372 uV at 27 C
+and 406 uV at 85 C. The datasheet gives the total at each corner.
 
 ## Results
 
@@ -319,6 +335,7 @@ the design reviews' findings with their coverage in `doc/design_review.rst`.
 
 ## Packages
 
-The Python packages are numpy, scipy, pytest and matplotlib (for the pictures only), from PyPI.
+The Python packages are numpy, scipy, pytest and matplotlib (for the pictures only), from PyPI,
+installed into `build/venv` by `make setup`.
 Everything else (ngspice, Icarus Verilog, Verilator, KLayout, the OpenROAD flow scripts with Yosys
 and OpenROAD, the PDK, `signoff`) is part of the machine.
