@@ -790,23 +790,23 @@ The model's records (``make records``, outside CI) give, at the four corners:
      - 1.04
      - 1.00
    * - The same with FB_EN low (%)
-     - 2.24
+     - 2.23
      - 2.14
      - 2.62
      - 2.35
    * - Gain difference between rows 0 and 15, FB_EN low (%)
-     - 9.8
-     - 8.2
-     - 11.9
+     - 9.9
+     - 8.3
+     - 12.0
      - 14.0
    * - Gain spread over the 16 rows, sigma over mean, FB_EN low (%)
      - 3.1
      - 2.6
      - 3.8
-     - 4.4
+     - 4.5
 
 With FB_EN high the model holds every drain at VREF, so its rows differ in gain by under 0.05%, and
-the transistors' row-gain bench is the measure of that (0.046% at worst). The plain conveyor lets
+the transistors' row-gain bench is the measure of that. The plain conveyor lets
 the drop across the line and the select switch move the drain, and row 15 loses 8 to 14% of gain
 against row 0. The figures above come from ``runs/model/summary.txt``, made by ``make records``
 with each corner's parameters from the ``model`` bench, and from the model alone.
