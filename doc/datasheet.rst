@@ -708,8 +708,8 @@ loads. The sequencer is placed and routed by the stock OpenROAD flow on a 151 um
      - Size
      - Extracted wiring
    * - conveyor
-     - 136.5 x 124.2 um
-     - 541 fF
+     - 134.0 x 206.7 um
+     - 1263 fF, about 460 fF of it on the rppd bodies' unconnected nodes
    * - amplifier
      - 205 x 124 um, mostly its 22 pF MIM compensation
      - 496 fF
@@ -719,7 +719,9 @@ loads. The sequencer is placed and routed by the stock OpenROAD flow on a 151 um
 
 .. figure:: layout_conveyor.png
 
-   Conveyor. The mirror devices and their cascodes are interdigitated with dummies.
+   Conveyor. The input unit stands in the middle of the four output units, in the mirror row and in
+   the cascode row, with dummies at both ends. The five units' source resistors stand side by side
+   in the same order, between dummies.
 
 .. figure:: layout_amplifier.png
 

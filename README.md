@@ -155,15 +155,16 @@ corner and the main curves (`doc/datasheet_plots.py` draws them from a sign-off 
 ## Layout
 
 `layout/draw.py` draws the conveyor, the amplifier and one pixel's switches from the PDK's PCells,
-one PCell at a time, with hand-placed wiring, into `build/gds/CELL.gds`. The mirror devices and
-their cascodes are interdigitated with dummies, the amplifier's input pair is common-centroid, and
+one PCell at a time, with hand-placed wiring, into `build/gds/CELL.gds`. The conveyor's input unit
+stands in the middle of its four output units, in the mirror row, the cascode row and the bank of
+their source resistors, each with dummies at both ends. The amplifier's input pair is common-centroid, and
 its folding sinks and PMOS mirror are interleaved with dummies. `layout/plot.py` draws the pictures
 in `doc/`. The schematics carry no estimated wire loads, because the column's benches simulate the
 extracted netlists.
 
 | Cell | Size | Extracted wiring | Picture |
 |---|---|---|---|
-| conveyor | 136.5 x 124.2 um | 541 fF | `doc/layout_conveyor.png` |
+| conveyor | 134.0 x 206.7 um | 1263 fF, about 460 fF of it on the rppd bodies' unconnected nodes | `doc/layout_conveyor.png` |
 | amplifier | 205 x 124 um (mostly its 22 pF MIM) | 496 fF | `doc/layout_amplifier.png` |
 | pixel_switches | 28.7 um2 | 2 fF | `doc/layout_pixel_switches.png` |
 
