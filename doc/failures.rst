@@ -268,6 +268,22 @@ Linearity staircase too fast for the slower sampler
    Row 0 gave 1.06% at ss_hot and 1.25% at ss_cold. A 2.1 us settle gave 1.05% and 1.24% at twice
    the run time.
 
+Bright pixel read as dark
+   A pixel whose signal sample is saturated keeps integrating from its reset to the reset sample,
+   2.2 us later. With 40 nA held on row 15 at tt its CDS result was 100 mV (OUTS 0.111 V with MRD
+   off, OUTR 0.211 V), where a 0.6 V exposure read 531 mV. OUTS of a saturated pixel is Z with no
+   pixel current, so the next stage flags a pair whose OUTS is below V_FLAG = 0.181 V and reads it
+   as full scale. The ``bright`` bench reads a saturated row 15 at 20 and 100 times L0 and a row 0
+   at the bottom of the window in one transient.
+
+Photodiode model stopped the hot transient
+   A saturated photodiode falls through 0 V into the kit diode's forward clamp. At 85 C the kit's
+   area diode leaves its forward branch at 93 mV of reverse bias for its breakdown branch, and its
+   current and diffusion charge jump there, so the ``bright`` transient stopped with a time step too
+   small at ss_hot_bcs. The bench sets that diode's transit time to zero (``altermod``), which moves
+   its capacitance in reverse bias by under 0.1 fF of the node's 60 fF, and a saturated read at tt
+   by under 1 mV.
+
 Operating point failed with a held sample
    A held top plate has no DC path, so every operating point fell back to a transient one, which can
    leave a level shifter in the wrong state. The benches shunt every node with 1 Tohm
