@@ -109,8 +109,8 @@ let cds[0] = $cds15
 let cds[1] = $cds_second
 let planned[0] = 0.5
 let planned[1] = 0.5
-let full_scale[0] = 0.644
-let full_scale[1] = 0.644
+let full_scale[0] = 0.640
+let full_scale[1] = 0.640
 wrdata first_read.txt read cds planned full_scale
 
 setplot new
