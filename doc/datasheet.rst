@@ -7,10 +7,11 @@ its current is linear in the photodiode voltage with a gain that the held drain 
 conveyor copies the pixel current to a resistor load, and two bottom-plate samples give correlated
 double sampling (CDS). A 20 MHz sequencer orders reset, select, feedback enable and the two samples.
 
-- 16 rows, a 1 V photodiode window and 0.65 to 1.10 V of CDS output for full scale over the corners
+- 16 rows, a 1 V photodiode window and 0.64 to 1.09 V of CDS output for full scale over the corners
 - transfer curve within 1.3% of full scale of its best-fit line, rows within 0.05% of each other in gain
-- read noise at most 445 uV rms referred to the photodiode after CDS, estimated from .noise
-- one row read every 5.2 us back to back, 72 uA from 3.3 V at tt
+- read noise at most 345 uV rms referred to the photodiode after CDS over the four corners (432 uV
+  at the worst crossing), estimated from .noise, and sqrt(2 kT/C) of photodiode reset noise on top
+- one row read every 5.2 us back to back, 108 uA from 3.3 V at tt
 - analog supply 3.0 to 3.6 V, logic supply 1.08 to 1.32 V, -20 to 85 C
 
 Block diagram
@@ -32,6 +33,10 @@ The amplifier closes a loop around the conveyor in both modes. With FB_EN high i
 pixel's drain at VREF through the sense switch, and with FB_EN low it holds the conveyor's X end
 there (plain conveyor). The conveyor's offset therefore stays inside the loop, and its accuracy lies
 in the current copy from X to Z.
+
+Z carries four times the X current, from four output units of the conveyor's mirror, into a
+25 kohm rppd load, and each sample cap is 7.4 pF. This halves the mirror's output noise and
+quarters the load's against the signal, at about 33 uA more supply current at full scale.
 
 Pins
 ----
@@ -204,7 +209,9 @@ The sequencer runs one command at a time. Times are from SEL of the row, in 50 n
 
 The signal sample is taken before the reset (delta-reset sampling), so the CDS result OUTR - OUTS is
 proportional to the exposure that the photodiode integrated since its last reset. The result is
-positive and grows as the photodiode discharges. out_valid falls when the next read's SHS starts
+positive and grows as the photodiode discharges. A pair whose OUTS is below V_FLAG = 0.181 V has a
+saturated signal sample, and the next stage must read it as full scale (see Bright pixel under
+Application notes). out_valid falls when the next read's SHS starts
 tracking, 0.1 us after its SEL, so back to back a CDS pair is valid for 200 ns. The next stage must
 sample OUTR and OUTS while out_valid is high. busy is high while a command runs, while rst_n is
 low and for two clocks after its release. A start while busy is ignored, and busy_starts counts
@@ -219,10 +226,10 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit 2ab65fb, on 8 cores, in 25 minutes. Earlier runs, on ee6bc7f and 41bab49,
-gave the same figures. Later commits changed only documents. Each cell is the worst value at that
-corner over the row's rows, gates or mismatch samples. A blank cell is a corner at which the row is
-not judged.
+a clean clone of commit 9526cc1, on 8 cores, in 17 minutes. Later commits changed only documents.
+Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
+cell is a corner at which the row is not judged. The read noise at the two crossings in
+``signoff/noise_crossings.toml`` and the reset noise are in the application notes.
 
 The From column gives the netlist behind each figure:
 
@@ -254,24 +261,24 @@ nothing.
    * - linearity
      - at most 2
      - 1.002
-     - 1.064
-     - 1.252
+     - 1.066
+     - 1.253
      - 1.011
      - %
      - extracted core
      - met
    * - row_gain
      - at most 0.5
-     - 0.02685
-     - 0.04577
-     - 0.02275
-     - 0.02274
+     - 0.01605
+     - 0.04683
+     - 0.01267
+     - 0.01299
      - %
      - extracted core
      - met
    * - gain_fpn
      - at most 2
-     - 0.3728
+     - 0.3737
      -
      -
      -
@@ -280,43 +287,43 @@ nothing.
      - met
    * - settling
      - at most 2
-     - 1.496
-     - 1.85
-     - 1.834
-     - 1.169
+     - 1.473
+     - 1.81
+     - 1.805
+     - 1.182
      - us
      - extracted core
      - met
    * - phase_margin
      - at least 60
-     - 75.42
-     - 73.83
-     - 76.07
-     - 74.25
+     - 75.29
+     - 73.67
+     - 75.91
+     - 74.1
      - deg
      - extracted core
      - met
    * - phase_margin_plain
      - at least 60
-     - 85.16
-     - 85.3
-     - 85.38
-     - 84.77
+     - 85.03
+     - 85.14
+     - 85.22
+     - 84.62
      - deg
      - extracted core
      - met
    * - read_noise
      - at most 450
-     - 363.4
-     - 443.4
-     - 279.5
-     - 302.9
+     - 278.9
+     - 345.3
+     - 212.8
+     - 230.7
      - uV
      - extracted core
      - met
    * - supply_current
      - at most 250
-     - 71.59
+     - 108.3
      -
      -
      -
@@ -325,7 +332,7 @@ nothing.
      - met
    * - readout_typical
      - at most 0.5
-     - 0.05539
+     - 0.06439
      -
      -
      -
@@ -334,19 +341,19 @@ nothing.
      - met
    * - readout
      - at most 0.5
-     - 0.05539
-     - 0.02514
-     - 0.01411
-     - 0.06438
+     - 0.06439
+     - 0.03111
+     - 0.0255
+     - 0.07053
      - %
      - extracted core
      - met
    * - model
      - at most 1
-     - 0.1995
-     - 0.3091
-     - 0.2463
-     - 0.1447
+     - 0.1791
+     - 0.2961
+     - 0.2232
+     - 0.1355
      - %
      - model
      - met
@@ -397,19 +404,19 @@ nothing.
      - met
    * - read_noise_stretch
      - at most 300 (stretch)
-     - 363.4
-     - 443.4
-     - 279.5
-     - 302.9
+     - 278.9
+     - 345.3
+     - 212.8
+     - 230.7
      - uV
      - extracted core
      - missed
    * - row_gain_stretch
      - at most 0.2 (stretch)
-     - 0.02685
-     - 0.04577
-     - 0.02275
-     - 0.02274
+     - 0.01605
+     - 0.04683
+     - 0.01267
+     - 0.01299
      - %
      - extracted core
      - met
@@ -428,10 +435,10 @@ nothing.
      - Status
    * - conveyor_x_impedance
      - at most 1.5
-     - 1.189
-     - 1.297
-     - 1.286
-     - 1.098
+     - 1.285
+     - 1.413
+     - 1.401
+     - 1.177
      - kohm
      - extracted conveyor
      - met
@@ -447,18 +454,18 @@ nothing.
    * - amplifier_unity_gain
      - 0.8 to 1.2
      - 1.029
-     - 0.9144
-     - 0.9156
+     - 0.9145
+     - 0.9157
      - 1.161
      - MHz
      - extracted amplifier
      - met
    * - sampler_time_constant
      - at most 270
-     - 216.8
-     - 265.2
-     - 257.8
-     - 175.2
+     - 215.2
+     - 262.9
+     - 255.8
+     - 174.2
      - ns
      - schematic
      - met
@@ -491,79 +498,79 @@ nothing.
      - met
    * - follower_margin
      - at least 45
-     - 49.05
-     - 51.28
-     - 50.58
-     - 45.76
+     - 51.83
+     - 53
+     - 54.13
+     - 48.68
      - deg
      - extracted core
      - met
    * - follower_margin_dark
      - at least 45
-     - 44.04
-     - 49.4
-     - 44.87
-     - 41.85
+     - 43.44
+     - 49.01
+     - 44.72
+     - 40.89
      - deg
      - extracted core
      - missed
    * - model_plain
      - at most 1
-     - 0.1347
-     - 0.0991
-     - 0.1669
-     - 0.1664
+     - 0.1444
+     - 0.1286
+     - 0.1858
+     - 0.1598
      - %
      - model
      - met
    * - model_exposure
      - at most 1
-     - 0.5576
-     - 0.6212
-     - 0.3515
-     - 0.421
+     - 0.5382
+     - 0.5734
+     - 0.344
+     - 0.4023
      - %
      - model
      - met
    * - first_read
      - at most 0.5
-     - 0.1629
-     - 0.2508
-     - 0.06242
-     - 0.1292
+     - 0.1608
+     - 0.2505
+     - 0.06219
+     - 0.1245
      - %
      - extracted core
      - met
    * - power_up_ready
      - at most 8
-     - 4.049
-     - 3.22
-     - 5.392
-     - 4.869
+     - 4.33
+     - 3.24
+     - 5.529
+     - 5.744
      - us
      - extracted core
      - met
    * - phase_margin_dark
      - at least 60
-     - 75.03
-     - 73.55
-     - 75.58
-     - 73.63
+     - 74.85
+     - 73.34
+     - 75.38
+     - 73.44
      - deg
      - extracted core
      - met
    * - phase_margin_plain_dark
      - at least 60
-     - 84.87
-     - 85.09
-     - 85.01
-     - 84.31
+     - 84.7
+     - 84.89
+     - 84.82
+     - 84.15
      - deg
      - extracted core
      - met
    * - phase_margin_dark_mismatch
      - at least 60
-     - 74.76
+     - 74.65
      -
      -
      -
@@ -572,7 +579,7 @@ nothing.
      - met
    * - phase_margin_plain_dark_mismatch
      - at least 60
-     - 84.74
+     - 84.6
      -
      -
      -
@@ -581,20 +588,38 @@ nothing.
      - met
    * - settling_dark
      - at most 2
-     - 1.534
-     - 1.9
-     - 1.856
-     - 1.406
+     - 1.512
+     - 1.865
+     - 1.826
+     - 1.192
      - us
      - extracted core
      - met
    * - settling_dark_mismatch
      - at most 2
-     - 1.539
+     - 1.518
      -
      -
      -
      - us
+     - extracted core
+     - met
+   * - bright_flagged
+     - at least 10
+     - 82.65
+     - 50.65
+     - 90.7
+     - 106.8
+     - mV
+     - extracted core
+     - met
+   * - bright_valid
+     - at least 10
+     - 117.9
+     - 102.3
+     - 179.5
+     - 153.6
+     - mV
      - extracted core
      - met
 
@@ -617,8 +642,9 @@ drawn core extracted.
 .. figure:: datasheet_noise.png
 
    Output noise density at the tracking sample, referred to the photodiode, at ss_hot with the gate
-   at the top of the window, in total and by device group (``noise`` bench, .noise). The conveyor's
-   devices are renumbered by extraction, so its follower and mirror are one group here.
+   at the top of the window, in total and by device group (``noise`` bench, .noise). The extracted
+   conveyor's devices are grouped by their schematic names, and its group ``conveyor`` holds only the
+   dummies.
 
 .. figure:: datasheet_loop.png
 
@@ -636,13 +662,61 @@ Application notes
 Read noise
    The read-noise figure is an estimate from .noise, because ngspice has no periodic noise
    analysis and its devices are silent in transient. The output noise at the tracking sample is
-   weighted by 4 sin^2(pi f T) for the 2.8 us between the two samples, referred to the photodiode
-   by the column's gain, and the held network's share is added. It covers the column's own devices
-   and the bench's reference sources. It leaves out the photodiode's reset noise, kT/C on about
-   60 fF of gate node or about 260 uV rms at 300 K, which CDS does not cancel because the signal
-   is sampled before the reset. With it the worst read noise (ss_hot) would be about 514 uV rms.
-   Photon shot noise and the noise of the chip's references beyond the bench's own sources are
-   not included either.
+   weighted by 4 sin^2(pi f T) for the 2.8 us between the two samples and referred to the
+   photodiode by the column's gain. Each held sample also keeps a share s of the change of OUTS in
+   the clock between its bottom plate opening and its top gate opening, and the windows of both
+   samples are added. s is measured at each corner from OUTS's capacitance (0.028 with 200 fF on
+   each output). The estimate covers the column's own devices and the bench's reference sources.
+   At ss_hot, gate 1, the CDS part of 343 uV splits into the follower and its current source
+   184 uV, the mirror 176 uV, MRD 140 uV, the X sink 115 uV, the amplifier 93 uV, the lines and
+   pixel switches 86 uV, the load 57 uV, the bench's sources 27 uV and the sampler 13 uV, with
+   41 uV from the held windows.
+
+Reset noise
+   Delta-reset sampling leaves two independent photodiode resets in each CDS pair, the one before
+   the exposure and the one before the reset sample, so each pair carries sqrt(2 kT/C) of reset
+   noise on about 60 fF of gate node. No circuit in the column removes it. The table adds it to the
+   read noise at the worst gate (CI run above, extracted core). Photon shot noise and the noise of
+   the chip's references beyond the bench's own sources are not included.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Temperature (C)
+        - Read noise (uV rms)
+        - Reset noise, sqrt(2 kT/C) on 60 fF (uV rms)
+        - Total (uV rms)
+      * - tt
+        - 27
+        - 279
+        - 372
+        - 465
+      * - ss_hot
+        - 85
+        - 345
+        - 406
+        - 533
+      * - ss_cold
+        - -20
+        - 213
+        - 341
+        - 402
+      * - ff_cold
+        - -20
+        - 231
+        - 341
+        - 412
+      * - ss_hot_bcs (crossing)
+        - 85
+        - 432
+        - 406
+        - 593
+      * - ff_hot_3v0 (crossing)
+        - 85
+        - 379
+        - 406
+        - 555
 
 Exposure and the select kick
    Selecting a row lifts its drain from 0 V to the held voltage, and MRD's channel charge couples
@@ -669,7 +743,7 @@ Column gain spread
    The gain fixed-pattern noise over the 16 pixels is given above. The column's own gain, the mean
    over its 16 pixels, moves with the mismatch of what every row shares, chiefly the conveyor's
    mirror, and with the mean of the 16 MRDs. Over the five fixed-seed mismatch samples at tt the
-   column's mean DC gain at Z has a sigma of 0.24% of its mean (``fpn`` bench, extracted core).
+   column's mean DC gain at Z has a sigma of 0.27% of its mean (``fpn`` bench, extracted core).
 
 Output valid
    out_valid rises on the clock edge at which SHRB returns to VCM. The next stage must take OUTR
@@ -679,13 +753,26 @@ Output valid
 Saturated pixel
    A pixel discharged to 0 V carries no current. The conveyor's X sink takes about 1 uA more than
    its follower, so X keeps its local feedback and the drain loop keeps at least 73 degrees of
-   margin. Settling from a saturated row 0 to row 15 at the top of the window takes at most 1.90
-   us. The follower's own local loop keeps 41.8 degrees on row 0 at ff_cold with the pixel off,
+   margin. Settling from a saturated row 0 to row 15 at the top of the window takes at most 1.87
+   us. The follower's own local loop keeps 40.9 degrees on row 0 at ff_cold with the pixel off,
    below the 45 degrees that the project holds over the window (see Open items).
 
+Bright pixel
+   A pixel under strong light saturates its signal sample (MRD off) and keeps integrating from its
+   reset to the reset sample, 2.2 us later, so its CDS result falls and, near 55 times the light
+   L0 that fills the window in one back-to-back frame of 16 reads (L0 about 0.72 nA), it reads as
+   dark. OUTS of a saturated pixel is the conveyor's output with no pixel current. The next stage
+   must read a pair as full scale whenever OUTS is below V_FLAG = 0.181 V. In the ``bright`` bench
+   a saturated row 15 at 20 and 100 times L0 reads OUTS at most 0.130 V (ss_hot), 51 mV under
+   V_FLAG, and row 0 at the bottom of the window reads OUTS at least 0.283 V (ss_hot), 102 mV over
+   it (rows ``bright_flagged`` and ``bright_valid``, every corner). At the ss_hot_bcs crossing the
+   valid level is 0.232 V, 51 mV over V_FLAG. A change of the conveyor's X sink excess or of the
+   load moves both levels, and V_FLAG with them.
+
 Power-up
-   The column has no self-biased block. From zero supplies X settles within 10 mV of its idle
-   value at most 5.4 us after the supplies are up (ss_cold). The first command must come later.
+   The column has no self-biased block, and the conveyor's cascode bias starts from the shunt's
+   current through its leg. From zero supplies X settles within 10 mV of its idle value at most
+   5.7 us after the supplies are up (ff_cold). The first command must come later.
 
 References
    VRST must track MRD's threshold, because the window is placed from it. VREF and VCM are fixed.
@@ -756,20 +843,20 @@ exposures of a floating photodiode.
      - ss_cold
      - ff_cold
    * - ``model``, rows 0 and 15, FB_EN high
-     - 0.20
-     - 0.31
-     - 0.25
+     - 0.18
+     - 0.30
+     - 0.22
      - 0.14
    * - ``model_plain``, row 15, FB_EN low
+     - 0.14
      - 0.13
-     - 0.10
-     - 0.17
-     - 0.17
+     - 0.19
+     - 0.16
    * - ``model_exposure``, row 15, floating photodiode, three exposures
-     - 0.56
-     - 0.62
-     - 0.35
-     - 0.42
+     - 0.54
+     - 0.57
+     - 0.34
+     - 0.40
 
 The model's records (``make records``, outside CI) give, at the four corners:
 
@@ -816,12 +903,12 @@ with each corner's parameters from the ``model`` bench, and from the model alone
 Open items
 ----------
 
-- The follower's local loop in the conveyor keeps 41.8 degrees of phase margin on row 0 at
-  ff_cold with the pixel off (44.0 at tt, 44.9 at ss_cold), below the 45 degrees that the project
+- The follower's local loop in the conveyor keeps 40.9 degrees of phase margin on row 0 at
+  ff_cold with the pixel off (43.4 at tt, 44.7 at ss_cold), below the 45 degrees that the project
   holds over the window. A larger X sink excess raises the margin and the read noise together, and
-  read noise binds. Three attempts are recorded in the design failures. The drain loop keeps 73
-  degrees or more in that case.
-- The stretch read noise of 300 uV is missed at tt, ss_hot and ff_cold. The stretch row gates
-  nothing.
+  read noise binds at the ss_hot_bcs crossing. Five attempts on two conveyors are recorded in the
+  design failures. The drain loop keeps 73 degrees or more in that case.
+- The stretch read noise of 300 uV is missed at ss_hot (345 uV) and at both noise crossings. The
+  stretch row gates nothing.
 - The exposure-referred deviation comes from the model. The transistors are compared with it at
   three exposures per corner (``model_exposure``), not over a fine staircase of exposures.

@@ -91,6 +91,12 @@ SEL, which is 200 ns back to back. The next stage takes the pair on a clock edge
 rises. out_row holds the row of that pair, and a reset command leaves both unchanged. busy_starts
 counts starts that come while a command runs, up to 15, and reset clears it.
 
+A pixel under strong light saturates its signal sample (MRD off) and keeps integrating from its
+reset to the reset sample, so its CDS result falls, and near 55 L0 it reads as dark. OUTS of a
+saturated pixel is Z with no pixel current, so the next stage must read a pair as full scale
+whenever OUTS is below V_FLAG = 0.181 V. The `bright` rows hold both sides of V_FLAG at every
+corner.
+
 ## Running it
 
 Two commands, from a clone on a machine with ngspice 45 (with d_cosim), Icarus Verilog, KLayout, the
@@ -185,6 +191,7 @@ back to the specification's 4 kohm.
 | `loop` | `pm_deg`, `pm_plain_deg` | loop broken at the amplifier output, both modes, unity-gain frequencies printed beside the margins |
 | `noise` | `noise_uv` | .noise from 1 Hz across the signal sample cap with CDS weighting for 2.8 us, plus the held windows of both samples (`noise_held_uv`) with the held share measured at the corner from OUTS's capacitance (`held_share`), and the CDS part split by device group (`noise_mrd_uv`, `noise_mirror_uv`, `noise_sink_uv`, `noise_follower_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`). An extracted conveyor's devices are mapped back to their schematic names by their nets, and `noise_conveyor_uv` keeps what maps to none (dummies) |
 | `supply` | `idd_ua` | transient, row 15 at the top of the window, mean supply and reference currents over 1 us |
+| `bright` | `flagged_margin_mv`, `valid_margin_mv` | one transient with the read's timing: row 15 saturated under continuous light of 20 or 100 L0 (L0 = 0.72 nA fills the window in one back-to-back frame of 16 reads), read after a row 0 at the bottom of the window, each OUTS against V_FLAG |
 | `readout` | `row_match_pct`, `first_read_pct`, `ready_us` | whole column with the sequencer in d_cosim (Icarus), power-up from zero, rows 0 and 15 reset by reset commands, exposed alike and read, then row 15 read again after its own reset |
 | `follower` | `follower_pm_deg` | command bench: the conveyor's flipped-follower loop opened at the shunt gate in an edited copy of the netlist, Middlebrook's double injection, column line on X |
 | `conveyor_zx` | `zx_3mhz_kohm` | conveyor X impedance at 3 MHz at the bottom of the window |
@@ -204,7 +211,7 @@ The readout deck cannot run the replica sweep before its transient, because d_co
 runs one analysis a load. It holds its replica at the tt threshold current with a bench servo
 instead, which places VRST within 55 mV of the other benches' window top at the other corners. For
 the same reason its first-read figure takes full scale as a constant, the smallest gain from gate
-to held outputs that the linearity bench gives over the corners (0.644 V/V at ss_hot).
+to held outputs that the linearity bench gives over the corners (0.640 V/V at ss_hot).
 
 The noise figure is an estimate from .noise, because ngspice has no periodic noise analysis and its
 devices are silent in transient. Each held sample is (1 - s) times the tracked value plus s times
@@ -218,104 +225,109 @@ and 406 uV at 85 C. The datasheet gives the total at each corner.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 2ab65fb with 8 cores). Earlier runs, on ee6bc7f and 41bab49, gave the same tables.
-Later commits changed only documents. The column's rows simulate the conveyor, the amplifier and the
-pixel switches as extracted from their layouts (capacitance only), and the sampler, the level
-shifters, the pixel's MRD and MRS and the lines as schematics ("extracted core" below; the sign-off
-itself labels such a mixed run "schematic"). The model rows compare the real-number model with that
-column, the logic rows are Icarus runs of the RTL, and the flow rows come from the routed sequencer.
-Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. The
-tables were written from that run's folder by `doc/results_table.py`. Blank cells are corners at
-which a row is not judged. The stretch rows gate nothing.
+clone of commit 9526cc1 with 8 cores). Later commits changed only documents. The column's rows
+simulate the conveyor, the amplifier and the pixel switches as extracted from their layouts
+(capacitance only), and the sampler, the level shifters, the pixel's MRD and MRS and the lines as
+schematics ("extracted core" below; the sign-off itself labels such a mixed run "schematic"). The
+model rows compare the real-number model with that column, the logic rows are Icarus runs of the
+RTL, and the flow rows come from the routed sequencer. Each cell is the worst value at that corner
+over the row's rows, gates or mismatch samples. The tables were written from that run's folder by
+`doc/results_table.py`. Blank cells are corners at which a row is not judged. The stretch rows gate
+nothing.
 
 Rows of the specification (`signoff/column.limits.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| linearity | at most 2 | 1.002 | 1.064 | 1.252 | 1.011 | % | extracted core | met |
-| row_gain | at most 0.5 | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | extracted core | met |
-| gain_fpn | at most 2 | 0.3728 |  |  |  | % | extracted core | met |
-| settling | at most 2 | 1.496 | 1.85 | 1.834 | 1.169 | us | extracted core | met |
-| phase_margin | at least 60 | 75.42 | 73.83 | 76.07 | 74.25 | deg | extracted core | met |
-| phase_margin_plain | at least 60 | 85.16 | 85.3 | 85.38 | 84.77 | deg | extracted core | met |
-| read_noise | at most 450 | 363.4 | 443.4 | 279.5 | 302.9 | uV | extracted core | met |
-| supply_current | at most 250 | 71.59 |  |  |  | uA | extracted core | met |
-| readout_typical | at most 0.5 | 0.05539 |  |  |  | % | extracted core | met |
-| readout | at most 0.5 | 0.05539 | 0.02514 | 0.01411 | 0.06438 | % | extracted core | met |
-| model | at most 1 | 0.1995 | 0.3091 | 0.2463 | 0.1447 | % | model | met |
+| linearity | at most 2 | 1.002 | 1.066 | 1.253 | 1.011 | % | extracted core | met |
+| row_gain | at most 0.5 | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
+| gain_fpn | at most 2 | 0.3737 |  |  |  | % | extracted core | met |
+| settling | at most 2 | 1.473 | 1.81 | 1.805 | 1.182 | us | extracted core | met |
+| phase_margin | at least 60 | 75.29 | 73.67 | 75.91 | 74.1 | deg | extracted core | met |
+| phase_margin_plain | at least 60 | 85.03 | 85.14 | 85.22 | 84.62 | deg | extracted core | met |
+| read_noise | at most 450 | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | met |
+| supply_current | at most 250 | 108.3 |  |  |  | uA | extracted core | met |
+| readout_typical | at most 0.5 | 0.06439 |  |  |  | % | extracted core | met |
+| readout | at most 0.5 | 0.06439 | 0.03111 | 0.0255 | 0.07053 | % | extracted core | met |
+| model | at most 1 | 0.1791 | 0.2961 | 0.2232 | 0.1355 | % | model | met |
 | sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
 | sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
 | flow_setup_slack | at least 0 | 27.06 |  |  |  | ns | routed layout | met |
 | flow_hold_slack | at least 0 | 0.1303 |  |  |  | ns | routed layout | met |
-| read_noise_stretch | at most 300 (stretch) | 363.4 | 443.4 | 279.5 | 302.9 | uV | extracted core | missed |
-| row_gain_stretch | at most 0.2 (stretch) | 0.02685 | 0.04577 | 0.02275 | 0.02274 | % | extracted core | met |
+| read_noise_stretch | at most 300 (stretch) | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | missed |
+| row_gain_stretch | at most 0.2 (stretch) | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
 
 Rows of the project's own (`signoff/column.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| conveyor_x_impedance | at most 1.5 | 1.189 | 1.297 | 1.286 | 1.098 | kohm | extracted conveyor | met |
+| conveyor_x_impedance | at most 1.5 | 1.285 | 1.413 | 1.401 | 1.177 | kohm | extracted conveyor | met |
 | amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | extracted amplifier | met |
-| amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9144 | 0.9156 | 1.161 | MHz | extracted amplifier | met |
-| sampler_time_constant | at most 270 | 216.8 | 265.2 | 257.8 | 175.2 | ns | schematic | met |
+| amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9145 | 0.9157 | 1.161 | MHz | extracted amplifier | met |
+| sampler_time_constant | at most 270 | 215.2 | 262.9 | 255.8 | 174.2 | ns | schematic | met |
 | level_shifter_rise | at most 20 | 0.5148 | 0.8989 | 0.7881 | 0.3348 | ns | schematic | met |
 | level_shifter_fall | at most 20 | 1.112 | 1.82 | 1.425 | 0.7602 | ns | schematic | met |
 | drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | schematic pixel | met |
-| follower_margin | at least 45 | 49.05 | 51.28 | 50.58 | 45.76 | deg | extracted core | met |
-| follower_margin_dark | at least 45 | 44.04 | 49.4 | 44.87 | 41.85 | deg | extracted core | missed |
-| model_plain | at most 1 | 0.1347 | 0.0991 | 0.1669 | 0.1664 | % | model | met |
-| model_exposure | at most 1 | 0.5576 | 0.6212 | 0.3515 | 0.421 | % | model | met |
-| first_read | at most 0.5 | 0.1629 | 0.2508 | 0.06242 | 0.1292 | % | extracted core | met |
-| power_up_ready | at most 8 | 4.049 | 3.22 | 5.392 | 4.869 | us | extracted core | met |
-| phase_margin_dark | at least 60 | 75.03 | 73.55 | 75.58 | 73.63 | deg | extracted core | met |
-| phase_margin_plain_dark | at least 60 | 84.87 | 85.09 | 85.01 | 84.31 | deg | extracted core | met |
-| phase_margin_dark_mismatch | at least 60 | 74.76 |  |  |  | deg | extracted core | met |
-| phase_margin_plain_dark_mismatch | at least 60 | 84.74 |  |  |  | deg | extracted core | met |
-| settling_dark | at most 2 | 1.534 | 1.9 | 1.856 | 1.406 | us | extracted core | met |
-| settling_dark_mismatch | at most 2 | 1.539 |  |  |  | us | extracted core | met |
+| follower_margin | at least 45 | 51.83 | 53 | 54.13 | 48.68 | deg | extracted core | met |
+| follower_margin_dark | at least 45 | 43.44 | 49.01 | 44.72 | 40.89 | deg | extracted core | missed |
+| model_plain | at most 1 | 0.1444 | 0.1286 | 0.1858 | 0.1598 | % | model | met |
+| model_exposure | at most 1 | 0.5382 | 0.5734 | 0.344 | 0.4023 | % | model | met |
+| first_read | at most 0.5 | 0.1608 | 0.2505 | 0.06219 | 0.1245 | % | extracted core | met |
+| power_up_ready | at most 8 | 4.33 | 3.24 | 5.529 | 5.744 | us | extracted core | met |
+| phase_margin_dark | at least 60 | 74.85 | 73.34 | 75.38 | 73.44 | deg | extracted core | met |
+| phase_margin_plain_dark | at least 60 | 84.7 | 84.89 | 84.82 | 84.15 | deg | extracted core | met |
+| phase_margin_dark_mismatch | at least 60 | 74.65 |  |  |  | deg | extracted core | met |
+| phase_margin_plain_dark_mismatch | at least 60 | 84.6 |  |  |  | deg | extracted core | met |
+| settling_dark | at most 2 | 1.512 | 1.865 | 1.826 | 1.192 | us | extracted core | met |
+| settling_dark_mismatch | at most 2 | 1.518 |  |  |  | us | extracted core | met |
+| bright_flagged | at least 10 | 82.65 | 50.65 | 90.7 | 106.8 | mV | extracted core | met |
+| bright_valid | at least 10 | 117.9 | 102.3 | 179.5 | 153.6 | mV | extracted core | met |
 
-The drawn cells' own configurations each ended in `SIGNOFF PASS` in the same run: zero DRC errors,
-an LVS match and the extracted row met at tt, ss_hot and ff_cold. Their rows gave an X impedance at
-3 MHz of 1.19, 1.30 and 1.10 kohm, an amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees,
-and an MSL on-resistance of 0.80, 1.15 and 0.60 kohm. The readout's CDS results at tt were 531 mV on
-rows 0 and 15, and 532 mV on row 15's second read. The column's mean gain at Z over the five fpn
-samples has a sigma of 0.24% of its mean. All three planted faults of the column were caught.
+The read noise at the crossings (`signoff/noise_crossings.toml`, extracted core, worst gate) was
+432 uV at ss_hot_bcs and 379 uV at ff_hot_3v0, against 450 uV. The drawn cells' own configurations
+each ended in `SIGNOFF PASS` in the same run: zero DRC errors, an LVS match and the extracted row met
+at tt, ss_hot and ff_cold. Their rows gave an X impedance at 3 MHz of 1.29, 1.41 and 1.18 kohm, an
+amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees, and an MSL on-resistance of 0.80,
+1.15 and 0.60 kohm. The readout's CDS results at tt were 527 mV on rows 0 and 15, and 527 mV on row
+15's second read. The column's mean gain at Z over the five fpn samples has a sigma of 0.27% of its
+mean. All three planted faults of the column were caught. The sign-off noted that the
+`sampler_cds` bench's operating point converged only through ngspice's transient fallback. That
+bench holds no latch, and its figures come from its transient.
 
-At ss_hot gate 1 the read noise splits into the conveyor 370 uV, MRD 142 uV, the load 111 uV, the
-amplifier 95 uV, the lines and pixel switches 91 uV, the sampler 42 uV and the bench's sources
-36 uV (CDS part 436 uV, held share 82 uV). The extracted conveyor's devices are renumbered, so its
-follower and mirror are not told apart there. One `noise` run of the third attempt at ss_hot, on the
-schematic with estimated wire loads, split the conveyor into the mirror 274 uV and the follower
-branch (with its current source, the X sink and the isolation resistor) 247 uV.
+At ss_hot gate 1 the read noise of 345 uV splits into the follower and its current source 184 uV,
+the mirror 176 uV, MRD 140 uV, the X sink 115 uV, the amplifier 93 uV, the lines and pixel switches
+86 uV, the load 57 uV, the bench's sources 27 uV and the sampler 13 uV (CDS part 343 uV), and the
+held windows of both samples 41 uV with a held share of 0.028.
 
 ### Run times
 
-The whole of `.ci/run` took 25 minutes in that run: the column's rows 1277 s and its three planted
-faults 184 s, with up to eight runs at once on 8 cores, and the tests, the layout and the drawn
-cells' configurations about a minute together. The runs on ee6bc7f and 41bab49 took 24 and 27
-minutes. Each bench's runs are timed from their folders' file times.
+The whole of `.ci/run` took 17 minutes in that run: the column's rows 750 s and its three planted
+faults 134 s, with up to eight runs at once on 8 cores, the crossings' noise 48 s, and the tests,
+the layout and the drawn cells' configurations about a minute together. Each bench's runs are timed
+from their folders' file times.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 1176 s | 4651 s |
-| linearity | 8 | 323 s | 2265 s |
-| settle | 13 | 72 s | 835 s |
-| model | 4 | 207 s | 783 s |
-| model_exposure | 4 | 209 s | 715 s |
-| fpn | 5 | 142 s | 648 s |
-| loop | 42 | 18 s | 544 s |
-| noise | 12 | 50 s | 503 s |
-| model_plain | 4 | 136 s | 471 s |
-| follower | 24 | 14 s | 226 s |
-| rowgain | 4 | 52 s | 154 s |
-| flow | 1 | 129 s | 129 s |
-| sequencer | 1 | 35 s | 35 s |
-| amplifier_ol | 4 | 9 s | 33 s |
-| supply | 1 | 24 s | 24 s |
-| conveyor_zx | 4 | 3 s | 8 s |
+| readout | 4 | 648 s | 2528 s |
+| linearity | 8 | 135 s | 1044 s |
+| noise | 12 | 53 s | 497 s |
+| model | 4 | 129 s | 493 s |
+| bright | 8 | 56 s | 404 s |
+| settle | 13 | 36 s | 397 s |
+| fpn | 5 | 76 s | 366 s |
+| model_exposure | 4 | 84 s | 316 s |
+| loop | 42 | 8 s | 254 s |
+| model_plain | 4 | 67 s | 250 s |
+| follower | 24 | 8 s | 135 s |
+| flow | 1 | 84 s | 84 s |
+| rowgain | 4 | 20 s | 72 s |
+| amplifier_ol | 4 | 7 s | 23 s |
+| supply | 1 | 16 s | 16 s |
+| sequencer | 1 | 16 s | 16 s |
 | sampler_cds | 4 | 1 s | 4 s |
-| level_shifter_edge | 4 | 1 s | 3 s |
+| conveyor_zx | 4 | 1 s | 3 s |
+| level_shifter_edge | 4 | 1 s | 2 s |
 | junctions | 4 | 0 s | 1 s |
 | reset | 1 | 0 s | 0 s |
 
