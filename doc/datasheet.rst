@@ -36,7 +36,8 @@ in the current copy from X to Z.
 
 Z carries four times the X current, from four output units of the conveyor's mirror, into a
 25 kohm rppd load, and each sample cap is 7.4 pF. This halves the mirror's output noise and
-quarters the load's against the signal, at about 33 uA more supply current at full scale.
+quarters the load's against the signal, for about 36 uA more supply current at tt (108 uA against
+72 uA with a single output unit).
 
 Pins
 ----
