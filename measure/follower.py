@@ -4,7 +4,7 @@ import re
 import numpy as np
 
 from measure.loop import loop_figures
-from measure.spice import ROOT, compose, environment_file, simulate
+from measure.spice import ROOT, compose, environment_file, logical_lines, positional, simulate
 from measure.table import MeasureError, emit, read_table, run, run_folder
 
 DECK = ROOT / "bench" / "follower.sp"
@@ -15,30 +15,6 @@ MOS_MODEL = re.compile(r"(?i)sg13_(lv|hv)_(nmos|pmos)")
 
 
 # NETLIST EDIT
-
-def logical_lines(text):
-    """Lines with continuations joined and comments dropped."""
-    lines = []
-    for line in text.splitlines():
-        line = re.sub(r"\s(;|\$ ).*", "", line).strip()
-        if not line or line.startswith("*"):
-            continue
-        if line.startswith("+"):
-            if not lines:
-                raise MeasureError("netlist: continuation line before any card")
-            lines[-1] += " " + line[1:].strip()
-        else:
-            lines.append(line)
-    return lines
-
-
-def positional(words):
-    """Nodes and model of an instance, without its parameters."""
-    for position, word in enumerate(words):
-        if "=" in word or word.lower() == "params:":
-            return words[:position]
-    return words
-
 
 def open_loop(text, cell=CELL, net=NET, loop_net=LOOP_NET):
     """The cell as a subcircuit CELL_open whose MOS gates on net sit on loop_net, both nets brought out."""

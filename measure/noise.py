@@ -3,7 +3,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure.spice import ROOT
+from measure.spice import ROOT, logical_lines, positional
 from measure.table import MeasureError, emit, need_increasing, need_points, read_table, run, run_folder
 
 # NOISE GROUPS
@@ -23,6 +23,7 @@ GROUPS = [
     ("bench", re.compile(r".")),
 ]
 GROUP_NAMES = [name for name, _ in GROUPS]
+RENAMED = re.compile(r"\.xconv\.[^.]+\.")
 
 
 def sampling_weight(f, spacing):
@@ -167,8 +168,9 @@ def device_totals(names):
 
 def group_of(device, renames=None):
     path = device.removeprefix("onoise_")
-    for extracted, schematic in (renames or {}).items():
-        path = path.replace(extracted, schematic)
+    instance = RENAMED.search(path)
+    if instance and renames and instance[0] in renames:
+        path = path.replace(instance[0], renames[instance[0]], 1)
     for name, pattern in GROUPS:
         if pattern.search("." + path + "."):
             return name
@@ -185,29 +187,19 @@ def subcircuit_devices(path, cell):
     path = Path(path)
     if not path.is_file():
         raise MeasureError(f"{path}: file missing")
-    lines = []
-    for line in path.read_text().splitlines():
-        line = line.split(";", 1)[0].split(" $ ", 1)[0]
-        if line.startswith("+") and lines:
-            lines[-1] += " " + line[1:]
-        else:
-            lines.append(line)
     devices = []
     inside = False
-    for line in lines:
-        fields = line.split()
-        if not fields:
-            continue
+    for line in logical_lines(path.read_text()):
+        fields = positional(line.split())
         keyword = fields[0].lower()
         if keyword == ".subckt" and len(fields) > 1 and fields[1].lower() == cell:
             inside = True
         elif keyword == ".ends" and inside:
             return devices
         elif inside and keyword.startswith("x"):
-            plain = [field for field in fields[1:] if "=" not in field]
-            if len(plain) < 3:
+            if len(fields) < 4:
                 raise MeasureError(f"{path.name}: device line '{line}' has no model")
-            devices.append((keyword, [net.lower() for net in plain[:-1]], plain[-1].lower()))
+            devices.append((keyword, [net.lower() for net in fields[1:-1]], fields[-1].lower()))
     raise MeasureError(f"{path.name}: no complete subcircuit {cell}")
 
 

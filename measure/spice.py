@@ -58,3 +58,29 @@ def printed(output, name):
         return float(values[0])
     except ValueError:
         raise MeasureError(f"deck printed {name} = {values[0]}, not a number") from None
+
+
+# NETLISTS
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for line in text.splitlines():
+        line = re.sub(r"\s(;|\$ ).*", "", line).strip()
+        if not line or line.startswith("*"):
+            continue
+        if line.startswith("+"):
+            if not lines:
+                raise MeasureError("netlist: continuation line before any card")
+            lines[-1] += " " + line[1:].strip()
+        else:
+            lines.append(line)
+    return lines
+
+
+def positional(words):
+    """Nodes and model of an instance, without its parameters."""
+    for position, word in enumerate(words):
+        if "=" in word or word.lower() == "params:":
+            return words[:position]
+    return words
