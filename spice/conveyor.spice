@@ -6,7 +6,7 @@
 XMref IREF IREF ref_source VSS sg13_hv_nmos w=40u l=12u ng=1 ; Vov about 0.17 V, room for the sink's resistor
 XRref ref_source VSS VSS rppd w=2u l=41u b=3 ; about 22 kohm, 0.11 V at 5 uA
 XMsink xf IREF sink_source VSS sg13_hv_nmos w=24.8u l=12u ng=1 ; X bias sink, 3.1 uA, 298 um2
-XRsink sink_source VSS VSS rppd w=2u l=44u b=5 ; about 36 kohm, 0.15 V at ss_hot, halves the sink's noise gm
+XRsink sink_source VSS VSS rppd w=2u l=44u b=5 ; about 36 kohm for a lower noise gm, only 0.15 V at ss_hot so the sink stays saturated at X = 0.4 V
 XMnsource source_gate IREF nsource_source VSS sg13_hv_nmos w=40u l=12u ng=1 ; full 5 uA, matched to XMref
 XRnsource nsource_source VSS VSS rppd w=2u l=41u b=3 ; matched to XRref
 XMpsource_ref source_gate source_gate VDDA VDDA sg13_hv_pmos w=12u l=25u ng=1 ; Vov about 0.85 V for low gm
