@@ -11,8 +11,7 @@ sys.path.insert(0, str(Path(__file__).resolve().parents[1]))
 
 from measure.linearity import line_fit
 from measure.loop import loop_figures
-from measure.noise import GROUP_NAMES, conveyor_names, device_totals, group_of, read_raw
-from measure.spice import ROOT
+from measure.noise import GROUP_NAMES, conveyor_names, group_power, read_raw
 from measure.table import MeasureError, read_table
 
 CORNERS = ("tt", "ss_hot", "ss_cold", "ff_cold")
@@ -73,10 +72,7 @@ def noise(spec, case="ss_hot_gate_1"):
     raw = folder / "noise_spectra.bin"
     names, data = read_raw(raw if raw.is_file() else folder / "noise_devices.raw")
     frequency = data[:, names.index("frequency")]
-    renames = conveyor_names(folder / "cells.spice", ROOT / "spice" / "conveyor.spice")
-    power = {group: np.zeros_like(frequency) for group in GROUP_NAMES}
-    for position in device_totals(names):
-        power[group_of(names[position], renames)] += data[:, position] ** 2
+    power = group_power(names, data, conveyor_names(folder / "cells.spice"))
 
     figure, axes = plt.subplots(figsize=SIZE)
     total = data[:, names.index("onoise_spectrum")]

@@ -214,7 +214,7 @@ def device_key(nets, model):
     return model, frozenset(nets)
 
 
-def conveyor_names(cells, schematic, instance=".xconv."):
+def conveyor_names(cells, schematic=ROOT / "spice" / "conveyor.spice", instance=".xconv."):
     """Path renames from the netlist that was simulated to the schematic's device names."""
     known = {}
     for name, nets, model in subcircuit_devices(schematic, "conveyor"):
@@ -229,6 +229,14 @@ def conveyor_names(cells, schematic, instance=".xconv."):
     return renames
 
 
+def group_power(names, data, renames=None):
+    """Output noise power density of each group, from the devices' totals in the noise plot."""
+    power = {group: np.zeros(data.shape[0]) for group in GROUP_NAMES}
+    for position in device_totals(names):
+        power[group_of(names[position], renames)] += data[:, position] ** 2
+    return power
+
+
 def noise_breakdown(names, data, gain, spacing, renames=None):
     """Gate-referred CDS noise of each group. The groups' squares add up to the total."""
     try:
@@ -236,9 +244,7 @@ def noise_breakdown(names, data, gain, spacing, renames=None):
         spectrum = data[:, names.index("onoise_spectrum")]
     except ValueError:
         raise MeasureError("device noise: no frequency or onoise_spectrum vector") from None
-    power = {group: np.zeros_like(frequency) for group in GROUP_NAMES}
-    for position in device_totals(names):
-        power[group_of(names[position], renames)] += data[:, position] ** 2
+    power = group_power(names, data, renames)
     summed = sum(power.values())
     if not np.allclose(summed, spectrum ** 2, rtol=0.01, atol=0):
         worst = np.max(np.abs(summed / spectrum ** 2 - 1))
@@ -261,7 +267,7 @@ def main():
     share = held_share(params.column("c_held")[0], params.column("c_tied")[0])
     held = held_noise(window.column("frequency"), window.column("psd"), gain,
                       params.column("tw")[0], spacing, share)
-    renames = conveyor_names(folder / "cells.spice", ROOT / "spice" / "conveyor.spice")
+    renames = conveyor_names(folder / "cells.spice")
     groups = noise_breakdown(names, data, gain, spacing, renames)
 
     emit("noise_uv", total_noise(cds, held) * 1e6)
