@@ -227,7 +227,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit 151fb94, on 8 cores, in 16 minutes. Later commits changed only documents.
+a clean clone of commit 37e277f, on 8 cores, in 14 minutes. Later commits changed only documents.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
 cell is a corner at which the row is not judged. The read noise at the two crossings in
 ``signoff/noise_crossings.toml`` and the reset noise are in the application notes.

@@ -225,7 +225,7 @@ and 406 uV at 85 C. The datasheet gives the total at each corner.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 151fb94 with 8 cores). Later commits changed only documents. The column's rows
+clone of commit 37e277f with 8 cores). Later commits changed only documents. The column's rows
 simulate the conveyor, the amplifier and the pixel switches as extracted from their layouts
 (capacitance only), and the sampler, the level shifters, the pixel's MRD and MRS and the lines as
 schematics ("extracted core" below; the sign-off itself labels such a mixed run "schematic"). The
@@ -302,31 +302,31 @@ held windows of both samples 41 uV with a held share of 0.028.
 
 ### Run times
 
-The whole of `.ci/run` took 16 minutes in that run: the column's rows 731 s and its three planted
-faults 117 s, with up to eight runs at once on 8 cores, the crossings' noise 46 s, and the tests,
+The whole of `.ci/run` took 14 minutes in that run: the column's rows 631 s and its three planted
+faults 121 s, with up to eight runs at once on 8 cores, the crossings' noise 38 s, and the tests,
 the layout and the drawn cells' configurations about a minute together. Each bench's runs are timed
 from their folders' file times.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 627 s | 2429 s |
-| linearity | 8 | 159 s | 1191 s |
-| bright | 8 | 59 s | 445 s |
-| model | 4 | 112 s | 426 s |
-| settle | 13 | 38 s | 401 s |
-| noise | 12 | 35 s | 373 s |
-| model_exposure | 4 | 100 s | 356 s |
-| fpn | 5 | 68 s | 302 s |
-| loop | 42 | 9 s | 261 s |
-| model_plain | 4 | 66 s | 254 s |
-| follower | 24 | 7 s | 124 s |
-| flow | 1 | 82 s | 82 s |
-| rowgain | 4 | 21 s | 71 s |
-| amplifier_ol | 4 | 6 s | 22 s |
-| sequencer | 1 | 16 s | 16 s |
-| supply | 1 | 14 s | 14 s |
-| sampler_cds | 4 | 1 s | 5 s |
-| conveyor_zx | 4 | 1 s | 4 s |
+| readout | 4 | 548 s | 2115 s |
+| linearity | 8 | 111 s | 846 s |
+| model | 4 | 103 s | 402 s |
+| noise | 12 | 35 s | 361 s |
+| bright | 8 | 46 s | 345 s |
+| settle | 13 | 28 s | 344 s |
+| model_exposure | 4 | 82 s | 314 s |
+| fpn | 5 | 67 s | 303 s |
+| loop | 42 | 9 s | 253 s |
+| model_plain | 4 | 60 s | 223 s |
+| follower | 24 | 7 s | 122 s |
+| flow | 1 | 76 s | 76 s |
+| rowgain | 4 | 16 s | 59 s |
+| amplifier_ol | 4 | 5 s | 19 s |
+| sequencer | 1 | 14 s | 14 s |
+| supply | 1 | 13 s | 13 s |
+| conveyor_zx | 4 | 1 s | 3 s |
+| sampler_cds | 4 | 1 s | 3 s |
 | level_shifter_edge | 4 | 1 s | 2 s |
 | junctions | 4 | 0 s | 1 s |
 | reset | 1 | 0 s | 0 s |
