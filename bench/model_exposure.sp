@@ -1,4 +1,4 @@
-Model exposure: CDS results of row 15 after a dark exposure and two lit ones, photodiode floating
+Model exposure: CDS results of row 15 after a dark exposure, two lit ones and one under steady light, photodiode floating
 .include spice/pixel_switches.spice
 .include spice/level_shifter.spice
 .include spice/conveyor.spice
@@ -75,10 +75,14 @@ Rrst14 logic_high rst14 1k
 
 * LIGHT
 * With the row deselected, 1 us of photocurrent after the resets of the second and third cycles,
-* about 0.45 V and 0.9 V on the photodiode. The first exposure is dark.
+* about 0.45 V and 0.9 V on the photodiode. The first exposure is dark. Once the third cycle's pair
+* is held, the light stays on, so the fifth cycle reads an exposure lit from its reset to its reset
+* sample, as a scene lights a pixel.
+.param steady=6.2n
 Iph pd15 0 pwl(0 0
 + 12.400u 0 12.402u 28n 13.400u 28n 13.402u 0
 + 19.000u 0 19.002u 56n 20.000u 56n 20.002u 0
++ 25.700u 0 25.702u {steady}
 + )
 
 .include bench/lib/threshold.spice
@@ -87,17 +91,17 @@ Iph pd15 0 pwl(0 0
 set wr_singlescale
 set wr_vecnames
 save v(pd15) v(outr) v(outs)
-tran 2n 25.6u 0 10n
+tran 2n 38.8u 0 10n
 
 * EXPOSURES
 * Each exposure's drop is what the photodiode loses while its drain stays put: from the end of the
 * reset to the deselect, from the deselect to the next select, and from the next select, once the
 * drain is held again, to the signal sample. The kit diode's leakage is in all three. The select
 * kicks fall between them. The CDS result is taken once the next cycle's pair is held.
-let drop = vector(3)
-let cds = vector(3)
+let drop = vector(5)
+let cds = vector(5)
 let cycle = 0
-while cycle < 3
+while cycle < 5
   let start = 0.5u + cycle*6.6u
   let reset_end = start + 2.9u
   let before_deselect = start + 5.05u
@@ -119,10 +123,36 @@ while cycle < 3
   let cds[cycle] = outr_held - outs_held
   let cycle = cycle + 1
 end
+
+* STEADY LIGHT
+* The last exposure is lit from its reset to its read, so its photodiode also falls between the
+* read's reset and its reset sample. The drops above were taken over span, so a drop over span is
+* the discharge rate.
+let reset_end = 0.5u + 5*6.6u + 2.9u
+let reset_sample = 0.5u + 5*6.6u + 5.0u
+meas tran pd_reset_end find v(pd15) at=$&reset_end
+meas tran pd_reset_sample find v(pd15) at=$&reset_sample
+let reset_drop = pd_reset_end - pd_reset_sample
+let span = 2.15u + 1.3u + 1.2u
+echo "steady_reset_drop_v = $&reset_drop"
+echo "steady_span_s = $&span"
 set transient = $curplot
+
 setplot new
-let drop = {$transient}.drop
-let cds = {$transient}.cds
+let index = vector(3)
+let drop = {$transient}.drop[0,2]
+let cds = {$transient}.cds[0,2]
 wrdata exposure.txt drop cds
+
+* DARK AND STEADY
+setplot new
+let index = vector(2)
+let drop = vector(2)
+let cds = vector(2)
+let drop[0] = {$transient}.drop[0]
+let drop[1] = {$transient}.drop[4]
+let cds[0] = {$transient}.cds[0]
+let cds[1] = {$transient}.cds[4]
+wrdata steady.txt drop cds
 .endc
 .end

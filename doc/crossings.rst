@@ -139,3 +139,46 @@ gate 1, one held window counted). Both crossings are now held to the read-noise 
 The level shifter's worst case, 1.08 V of logic into 3.6 V at ss and -20 C, switches in under
 1.5 ns. The read noise is highest at ss_hot_bcs, where the bcs passives give the shortest time
 constant at Z, and settling is slowest at the wcs corners.
+
+Reset level tolerance
+---------------------
+
+VRST places the gate window, so a reset level off its nominal V_T + 1.47 V moves the whole window
+with it. We ran the linearity bench on row 0 with VRST and the staircase moved together
+(``vrst_shift``), at the four locked corners, outside CI, with the conveyor, the amplifier and the
+pixel switches extracted and the sampler and the level shifters as schematics
+(``signoff sim signoff/column.toml linearity --at vrst_shift=... --at row=0``). Figures are the
+deviation from the best-fit line in % of full scale, against the specification's 2%.
+
+.. list-table::
+   :header-rows: 1
+
+   * - vrst_shift
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+   * - -60 mV
+     - 1.55
+     - 1.50
+     - 1.58
+     - 1.82
+   * - -50 mV
+     -
+     -
+     - 1.42
+     - 1.67
+   * - +50 mV
+     -
+     -
+     - 1.67
+     - 1.02
+   * - +60 mV
+     - 1.41
+     - 1.45
+     - 1.75
+     - 1.08
+
+The datasheet states a tolerance of 60 mV either side, which also covers the readout bench's own
+servo (within 55 mV of the other benches' window top). CI holds the low end at ff_cold and the high
+end at ss_cold, on rows 0 and 15 (``linearity_vrst_low`` and ``linearity_vrst_high``).

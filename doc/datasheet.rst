@@ -153,6 +153,11 @@ Operating conditions
      -
      - 1.0
      - V
+   * - VRST less (V_T + 1.47 V)
+     - -60
+     - 0
+     - 60
+     - mV
    * - Column line, end to end
      -
      - 4 / 3
@@ -170,7 +175,9 @@ clock shortens the settling time below what was shown. The row-gain row holds wi
 raised 25%. The read-noise rows hold with 200 fF on each output, and a larger load raises the held
 share of the noise (about 0.028 with 200 fF) and the charge shared when a top gate opens. VRST must
 track MRD's threshold, because the window is placed from it. In the benches VRST is a reference at
-V_T + 1.47 V, with V_T found on a replica of MRD at each corner.
+V_T + 1.47 V, with V_T found on a replica of MRD at each corner. The linearity rows hold with VRST
+and the window 60 mV low at ff_cold and 60 mV high at ss_cold, where each end gave its largest
+deviation in a sweep of the four corners (``linearity_vrst_low``, ``linearity_vrst_high``).
 
 Operation
 ---------
@@ -208,9 +215,17 @@ The sequencer runs one command at a time. Times are from SEL of the row, in 50 n
      - 5.2 us
      - 2.95 us
 
-The signal sample is taken before the reset (delta-reset sampling), so the CDS result OUTR - OUTS is
-proportional to the exposure that the photodiode integrated since its last reset. The result is
-positive and grows as the photodiode discharges. A pair whose OUTS is below V_FLAG = 0.181 V has a
+The signal sample is taken before the reset (delta-reset sampling). The result OUTR - OUTS is
+positive and grows as the photodiode discharges. The photodiode keeps integrating from the end of
+RST to the reset sample, 2.2 us later, and that charge lowers the reset sample, so it is lost from
+the pair. Under steady light L the CDS result is proportional to L (T - 2.2 us), with T the time
+from the end of the previous reset to the signal sample:
+
+- a frame of 16 back-to-back reads has T = 82.6 us, and the pair keeps 97.3% of the exposure;
+- a row read back to back with itself has T = 4.6 us and keeps 52%.
+
+The model holds this case to the transistors in the ``model_exposure`` row (see Exposure and the
+select kick). A pair whose OUTS is below V_FLAG = 0.181 V has a
 saturated signal sample, and the next stage must read it as full scale (see Bright pixel under
 Application notes). out_valid falls when the next read's SHS starts
 tracking, 0.1 us after its SEL, so back to back a CDS pair is valid for 200 ns. The next stage must
@@ -731,7 +746,10 @@ Exposure and the select kick
    model). The step is the same on every row, so a flat-field gain calibration absorbs its gain
    part. The model is held to the transistors in this case by the ``model_exposure`` row, which
    reads row 15 after a dark exposure and two lit ones (about 0.45 and 0.9 V) with the photodiode
-   floating, and compares the lit results less the dark one.
+   floating, and compares the lit results less the dark one. The same row reads an exposure under
+   light that stays on through the read (about 0.1 V/us), whose reset sample falls by 0.21 V at tt,
+   and compares it with the model run in time with the read's timing at the rate that the
+   photodiode showed.
 
 Change of fb_mode
    Within one mode the select kick cancels. When fb_mode changes between frames, each row was last
@@ -776,7 +794,8 @@ Power-up
    5.7 us after the supplies are up (ff_cold). The first command must come later.
 
 References
-   VRST must track MRD's threshold, because the window is placed from it. VREF and VCM are fixed.
+   VRST must track MRD's threshold within 60 mV, because the window is placed from it. VREF and
+   VCM are fixed.
    IREFC and IREFA must be proportional to absolute temperature, which holds the amplifier's
    unity-gain frequency and the loop's margin over temperature.
 

@@ -24,6 +24,7 @@ TRANSFER_DECK = ROOT / "bench" / "model_transfer.sp"
 EXPOSURE_DECK = ROOT / "bench" / "model_exposure.sp"
 MODEL_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "transfer_tb.sv"]
 EXPOSURE_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "exposure_tb.sv"]
+STEADY_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "steady_tb.sv"]
 # Rows compared in each mode. Row 15 in plain mode carries the largest drain drop.
 CURVES = {"feedback": ((0, 1), (15, 1)), "plain": ((15, 0),), "exposure": ()}
 EXPOSURE_ROW = 15
@@ -199,7 +200,7 @@ def compare_exposure(folder, header, cells, values):
     """Row 15 exposed with its photodiode floating, on the transistors and in the model."""
     deck = folder / "model_exposure.sp"
     deck.write_text(compose(EXPOSURE_DECK.read_text(), header, cells))
-    simulate(deck)
+    output = simulate(deck)
     transistors = read_table(folder / "exposure.txt", min_rows=3)
     drops = transistors.column("drop")
     work = folder / "model_exposure"
@@ -214,7 +215,39 @@ def compare_exposure(folder, header, cells, values):
     cds = model.column("cds")
     for name, drop in zip(names, drops):
         emit(f"drop_{name.lower()}_v", drop)
-    return exposure_error_pct(drops, transistors.column("cds"), cds[:3], cds[3] - cds[4])
+    full_scale = cds[3] - cds[4]
+    pulsed = exposure_error_pct(drops, transistors.column("cds"), cds[:3], full_scale)
+    steady = compare_steady(folder, output, values, full_scale)
+    emit("error_pulsed_pct", pulsed)
+    emit("error_steady_pct", steady)
+    return max(pulsed, steady)
+
+
+def discharge_rates(drops, span):
+    """Photodiode discharge rates in V/us from the drops that the deck took over span seconds."""
+    if not span > 0:
+        raise MeasureError("steady light: the span of the drops is not positive")
+    return [drop / (span * 1e6) for drop in drops]
+
+
+def compare_steady(folder, output, values, full_scale):
+    """Row 15 read under light that stays on through its read, against the model at the same rates.
+    The model integrates the light between the reset and the reset sample too, so its result is
+    proportional to the exposure less those 2.2 us, as the transistors' is."""
+    transistors = read_table(folder / "steady.txt", min_rows=2)
+    drops = transistors.column("drop")
+    if len(drops) != 2:
+        raise MeasureError(f"steady.txt: {len(drops)} exposures, a dark and a lit one expected")
+    dark_rate, lit_rate = discharge_rates(drops, printed(output, "steady_span_s"))
+    emit("steady_rate_v_per_us", lit_rate)
+    emit("steady_reset_drop_v", printed(output, "steady_reset_drop_v"))
+    work = folder / "model_steady"
+    work.mkdir(exist_ok=True)
+    (work / "model_parameters.svh").write_text(parameter_header(values))
+    icarus(work, STEADY_SOURCES, [f"-Psteady_tb.ROW={EXPOSURE_ROW}", f"-Psteady_tb.DARK_RATE={dark_rate:.9g}",
+                                  f"-Psteady_tb.LIT_RATE={lit_rate:.9g}"])
+    model = read_table(work / "steady_model.txt", min_rows=2)
+    return exposure_error_pct(drops, transistors.column("cds"), model.column("cds"), full_scale)
 
 
 def main():

@@ -3,7 +3,7 @@ import math
 import numpy as np
 import pytest
 
-from measure.model import copy_fit, error_pct, exposure_error_pct, mirror_pole, parameter_header
+from measure.model import copy_fit, discharge_rates, error_pct, exposure_error_pct, mirror_pole, parameter_header
 from measure.table import MeasureError
 
 GATE = np.linspace(2.1, 1.1, 11)
@@ -145,3 +145,15 @@ def test_exposure_error_ignores_a_common_offset():
 def test_exposure_error_bad_input_fails(drops, full_scale, message):
     with pytest.raises(MeasureError, match=message):
         exposure_error_pct(drops, [0.0, 0.3, 0.7], [0.0, 0.3, 0.7], full_scale)
+
+
+# STEADY LIGHT
+
+def test_discharge_rates_known_answer():
+    assert discharge_rates([0.0093, 0.465], 4.65e-6) == pytest.approx([0.002, 0.1], rel=1e-9)
+
+
+@pytest.mark.parametrize("span", [0.0, -4.65e-6, float("nan")])
+def test_discharge_rates_bad_span_fails(span):
+    with pytest.raises(MeasureError, match="span"):
+        discharge_rates([0.01, 0.4], span)

@@ -22,7 +22,7 @@ Xrep repd repg 0 0 sg13_hv_nmos w=1.2u l=8u
 XLOADR outr 0 cap_cmim w=11.5u l=11.5u
 XLOADS outs 0 cap_cmim w=11.5u l=11.5u
 
-.param vt_mrd=0.68 line_hold=1 line_scale=1
+.param vt_mrd=0.68 line_hold=1 line_scale=1 vrst_shift=0
 
 * A held top plate has no DC path, which stops ngspice's operating point. A 1 Tohm shunt on
 * every node fixes that and moves a held sample by a few uV over a row.

@@ -25,6 +25,115 @@ held drain voltage set the gain directly.
                                         K2 joins (-) to X instead while FB_EN is low
 ```
 
+## Results
+
+These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
+clone of commit 37e277f with 8 cores). Later commits changed only documents. The column's rows
+simulate the conveyor, the amplifier and the pixel switches as extracted from their layouts
+(capacitance only), and the sampler, the level shifters, the pixel's MRD and MRS and the lines as
+schematics ("extracted core" below; the sign-off itself labels such a mixed run "schematic"). The
+model rows compare the real-number model with that column, the logic rows are Icarus runs of the
+RTL, and the flow rows come from the routed sequencer. Each cell is the worst value at that corner
+over the row's rows, gates or mismatch samples. The tables were written from that run's folder by
+`doc/results_table.py`. Blank cells are corners at which a row is not judged. The stretch rows gate
+nothing.
+
+Rows of the specification (`signoff/column.limits.toml`):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| linearity | at most 2 | 1.002 | 1.066 | 1.253 | 1.011 | % | extracted core | met |
+| row_gain | at most 0.5 | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
+| gain_fpn | at most 2 | 0.3737 |  |  |  | % | extracted core | met |
+| settling | at most 2 | 1.473 | 1.81 | 1.805 | 1.182 | us | extracted core | met |
+| phase_margin | at least 60 | 75.29 | 73.67 | 75.91 | 74.1 | deg | extracted core | met |
+| phase_margin_plain | at least 60 | 85.03 | 85.14 | 85.22 | 84.62 | deg | extracted core | met |
+| read_noise | at most 450 | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | met |
+| supply_current | at most 250 | 108.3 |  |  |  | uA | extracted core | met |
+| readout_typical | at most 0.5 | 0.06439 |  |  |  | % | extracted core | met |
+| readout | at most 0.5 | 0.06439 | 0.03111 | 0.0255 | 0.07053 | % | extracted core | met |
+| model | at most 1 | 0.1791 | 0.2961 | 0.2232 | 0.1355 | % | model | met |
+| sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
+| sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
+| flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
+| flow_setup_slack | at least 0 | 27.06 |  |  |  | ns | routed layout | met |
+| flow_hold_slack | at least 0 | 0.1303 |  |  |  | ns | routed layout | met |
+| read_noise_stretch | at most 300 (stretch) | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | missed |
+| row_gain_stretch | at most 0.2 (stretch) | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
+
+Rows of the project's own (`signoff/column.toml`):
+
+| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
+|---|---|---|---|---|---|---|---|---|
+| conveyor_x_impedance | at most 1.5 | 1.285 | 1.413 | 1.401 | 1.177 | kohm | extracted conveyor | met |
+| amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | extracted amplifier | met |
+| amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9145 | 0.9157 | 1.161 | MHz | extracted amplifier | met |
+| sampler_time_constant | at most 270 | 215.2 | 262.9 | 255.8 | 174.2 | ns | schematic | met |
+| level_shifter_rise | at most 20 | 0.5148 | 0.8989 | 0.7881 | 0.3348 | ns | schematic | met |
+| level_shifter_fall | at most 20 | 1.112 | 1.82 | 1.425 | 0.7602 | ns | schematic | met |
+| drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | schematic pixel | met |
+| follower_margin | at least 45 | 51.83 | 53 | 54.13 | 48.68 | deg | extracted core | met |
+| follower_margin_dark | at least 45 | 43.44 | 49.01 | 44.72 | 40.89 | deg | extracted core | missed |
+| model_plain | at most 1 | 0.1444 | 0.1286 | 0.1858 | 0.1598 | % | model | met |
+| model_exposure | at most 1 | 0.5382 | 0.5734 | 0.344 | 0.4023 | % | model | met |
+| first_read | at most 0.5 | 0.1608 | 0.2505 | 0.06219 | 0.1245 | % | extracted core | met |
+| power_up_ready | at most 8 | 4.33 | 3.24 | 5.529 | 5.744 | us | extracted core | met |
+| phase_margin_dark | at least 60 | 74.85 | 73.34 | 75.38 | 73.44 | deg | extracted core | met |
+| phase_margin_plain_dark | at least 60 | 84.7 | 84.89 | 84.82 | 84.15 | deg | extracted core | met |
+| phase_margin_dark_mismatch | at least 60 | 74.65 |  |  |  | deg | extracted core | met |
+| phase_margin_plain_dark_mismatch | at least 60 | 84.6 |  |  |  | deg | extracted core | met |
+| settling_dark | at most 2 | 1.512 | 1.865 | 1.826 | 1.192 | us | extracted core | met |
+| settling_dark_mismatch | at most 2 | 1.518 |  |  |  | us | extracted core | met |
+| bright_flagged | at least 10 | 82.65 | 50.65 | 90.7 | 106.8 | mV | extracted core | met |
+| bright_valid | at least 10 | 117.9 | 102.3 | 179.5 | 153.6 | mV | extracted core | met |
+
+The read noise at the crossings (`signoff/noise_crossings.toml`, extracted core, worst gate) was
+432 uV at ss_hot_bcs and 379 uV at ff_hot_3v0, against 450 uV. The drawn cells' own configurations
+each ended in `SIGNOFF PASS` in the same run: zero DRC errors, an LVS match and the extracted row met
+at tt, ss_hot and ff_cold. Their rows gave an X impedance at 3 MHz of 1.29, 1.41 and 1.18 kohm, an
+amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees, and an MSL on-resistance of 0.80,
+1.15 and 0.60 kohm. The readout's CDS results at tt were 527 mV on rows 0 and 15, and 527 mV on row
+15's second read. The column's mean gain at Z over the five fpn samples has a sigma of 0.27% of its
+mean. All three planted faults of the column were caught. The sign-off noted that the
+`sampler_cds` bench's operating point converged only through ngspice's transient fallback. That
+bench holds no latch, and its figures come from its transient.
+
+At ss_hot gate 1 the read noise of 345 uV splits into the follower and its current source 184 uV,
+the mirror 176 uV, MRD 140 uV, the X sink 115 uV, the amplifier 93 uV, the lines and pixel switches
+86 uV, the load 57 uV, the bench's sources 27 uV and the sampler 13 uV (CDS part 343 uV), and the
+held windows of both samples 41 uV with a held share of 0.028.
+
+### Run times
+
+The whole of `.ci/run` took 14 minutes in that run: the column's rows 631 s and its three planted
+faults 121 s, with up to eight runs at once on 8 cores, the crossings' noise 38 s, and the tests,
+the layout and the drawn cells' configurations about a minute together. Each bench's runs are timed
+from their folders' file times.
+
+| Bench | Runs | Longest run | All runs |
+|---|---|---|---|
+| readout | 4 | 548 s | 2115 s |
+| linearity | 8 | 111 s | 846 s |
+| model | 4 | 103 s | 402 s |
+| noise | 12 | 35 s | 361 s |
+| bright | 8 | 46 s | 345 s |
+| settle | 13 | 28 s | 344 s |
+| model_exposure | 4 | 82 s | 314 s |
+| fpn | 5 | 67 s | 303 s |
+| loop | 42 | 9 s | 253 s |
+| model_plain | 4 | 60 s | 223 s |
+| follower | 24 | 7 s | 122 s |
+| flow | 1 | 76 s | 76 s |
+| rowgain | 4 | 16 s | 59 s |
+| amplifier_ol | 4 | 5 s | 19 s |
+| sequencer | 1 | 14 s | 14 s |
+| supply | 1 | 13 s | 13 s |
+| conveyor_zx | 4 | 1 s | 3 s |
+| sampler_cds | 4 | 1 s | 3 s |
+| level_shifter_edge | 4 | 1 s | 2 s |
+| junctions | 4 | 0 s | 1 s |
+| reset | 1 | 0 s | 0 s |
+
 ## Blocks
 
 | Block | File | Ports |
@@ -202,7 +311,7 @@ back to the specification's 4 kohm.
 | `ron` (`bench/pixel_switches_ron.sp`) | `ron_msl_kohm`, `ron_path_kohm` | MSL and MSN on-resistance at 10 uA |
 | `model` | `error_pct` | command bench: block decks at the corner (`bench/mrd_region.sp` for MRD, `bench/model/path.sp` for the line, the select switch and the select kick at three gates, `bench/model/conveyor.sp` for the copy and the mirror pole, `sampler_cds`, `amplifier_ol`) give the model's parameters, then the transistors (`bench/model_transfer.sp`) and the model (`bench/model/transfer_tb.sv`, Icarus) read rows 0 and 15 at six gate levels with FB_EN high, largest difference in % of full scale |
 | `model_plain` | `error_pct` | command bench: the same fit, then row 15 with FB_EN low, where the model's drain sits below VREF by the line's drop |
-| `model_exposure` | `error_pct` | command bench: the same fit, then row 15 read with the read's timing after a dark exposure and two lit ones (`bench/model_exposure.sp`, photodiode floating, kit diode), against the model's settled results for the drops that the photodiode showed outside the select edges (`bench/model/exposure_tb.sv`). The lit results less the dark one are compared, so the diode's leakage in the selected phases cancels |
+| `model_exposure` | `error_pct` | command bench: the same fit, then row 15 read with the read's timing after a dark exposure and two lit ones (`bench/model_exposure.sp`, photodiode floating, kit diode), against the model's settled results for the drops that the photodiode showed outside the select edges (`bench/model/exposure_tb.sv`), and after an exposure under light that stays on through its read, against the model run in time with the read's timing at the photodiode's rate (`bench/model/steady_tb.sv`). The lit results less the dark one are compared, so the diode's leakage in the selected phases cancels |
 | `sequencer` | `failures` | command bench (Icarus): the sequencer drives the model through frames in both modes, with shuffled rows, back-to-back commands, starts while busy and resets in mid-command. Every switch level is checked against the sequence table on every clock, with busy, out_valid, out_row and busy_starts, and each CDS pair against the model's settled result within 0.1% of full scale. The first read of each row after a change of fb_mode must match the select kick that the model predicts within the same 0.1% |
 | `reset` | `x_outputs` | command bench (Icarus): inputs at X or random under reset, output bits unknown during and after reset |
 | `flow` | `violations`, `setup_slack_ns`, `hold_slack_ns` | command bench: `rtl/sequencer.sv` through the stock OpenROAD flow (ORFS, ihp-sg13g2) into `build/flow` at 20 MHz. Worst slack over the slow and fast Liberty with a 5% derate on the final layout and its RCX parasitics. Violations are detailed-route, antenna and the kit's KLayout minimal deck without its density rules |
@@ -221,115 +330,6 @@ correlation with the tracked value, which keeps it on the high side (`measure/no
 out the photodiode's reset noise. Delta-reset sampling leaves two independent resets in each CDS
 pair, sqrt(2 kT/C) on about 60 fF of gate node, which is about 341 uV rms at -20 C, 372 uV at 27 C
 and 406 uV at 85 C. The datasheet gives the total at each corner.
-
-## Results
-
-These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 37e277f with 8 cores). Later commits changed only documents. The column's rows
-simulate the conveyor, the amplifier and the pixel switches as extracted from their layouts
-(capacitance only), and the sampler, the level shifters, the pixel's MRD and MRS and the lines as
-schematics ("extracted core" below; the sign-off itself labels such a mixed run "schematic"). The
-model rows compare the real-number model with that column, the logic rows are Icarus runs of the
-RTL, and the flow rows come from the routed sequencer. Each cell is the worst value at that corner
-over the row's rows, gates or mismatch samples. The tables were written from that run's folder by
-`doc/results_table.py`. Blank cells are corners at which a row is not judged. The stretch rows gate
-nothing.
-
-Rows of the specification (`signoff/column.limits.toml`):
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
-|---|---|---|---|---|---|---|---|---|
-| linearity | at most 2 | 1.002 | 1.066 | 1.253 | 1.011 | % | extracted core | met |
-| row_gain | at most 0.5 | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
-| gain_fpn | at most 2 | 0.3737 |  |  |  | % | extracted core | met |
-| settling | at most 2 | 1.473 | 1.81 | 1.805 | 1.182 | us | extracted core | met |
-| phase_margin | at least 60 | 75.29 | 73.67 | 75.91 | 74.1 | deg | extracted core | met |
-| phase_margin_plain | at least 60 | 85.03 | 85.14 | 85.22 | 84.62 | deg | extracted core | met |
-| read_noise | at most 450 | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | met |
-| supply_current | at most 250 | 108.3 |  |  |  | uA | extracted core | met |
-| readout_typical | at most 0.5 | 0.06439 |  |  |  | % | extracted core | met |
-| readout | at most 0.5 | 0.06439 | 0.03111 | 0.0255 | 0.07053 | % | extracted core | met |
-| model | at most 1 | 0.1791 | 0.2961 | 0.2232 | 0.1355 | % | model | met |
-| sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
-| sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
-| flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
-| flow_setup_slack | at least 0 | 27.06 |  |  |  | ns | routed layout | met |
-| flow_hold_slack | at least 0 | 0.1303 |  |  |  | ns | routed layout | met |
-| read_noise_stretch | at most 300 (stretch) | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | missed |
-| row_gain_stretch | at most 0.2 (stretch) | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
-
-Rows of the project's own (`signoff/column.toml`):
-
-| Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
-|---|---|---|---|---|---|---|---|---|
-| conveyor_x_impedance | at most 1.5 | 1.285 | 1.413 | 1.401 | 1.177 | kohm | extracted conveyor | met |
-| amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | extracted amplifier | met |
-| amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9145 | 0.9157 | 1.161 | MHz | extracted amplifier | met |
-| sampler_time_constant | at most 270 | 215.2 | 262.9 | 255.8 | 174.2 | ns | schematic | met |
-| level_shifter_rise | at most 20 | 0.5148 | 0.8989 | 0.7881 | 0.3348 | ns | schematic | met |
-| level_shifter_fall | at most 20 | 1.112 | 1.82 | 1.425 | 0.7602 | ns | schematic | met |
-| drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | schematic pixel | met |
-| follower_margin | at least 45 | 51.83 | 53 | 54.13 | 48.68 | deg | extracted core | met |
-| follower_margin_dark | at least 45 | 43.44 | 49.01 | 44.72 | 40.89 | deg | extracted core | missed |
-| model_plain | at most 1 | 0.1444 | 0.1286 | 0.1858 | 0.1598 | % | model | met |
-| model_exposure | at most 1 | 0.5382 | 0.5734 | 0.344 | 0.4023 | % | model | met |
-| first_read | at most 0.5 | 0.1608 | 0.2505 | 0.06219 | 0.1245 | % | extracted core | met |
-| power_up_ready | at most 8 | 4.33 | 3.24 | 5.529 | 5.744 | us | extracted core | met |
-| phase_margin_dark | at least 60 | 74.85 | 73.34 | 75.38 | 73.44 | deg | extracted core | met |
-| phase_margin_plain_dark | at least 60 | 84.7 | 84.89 | 84.82 | 84.15 | deg | extracted core | met |
-| phase_margin_dark_mismatch | at least 60 | 74.65 |  |  |  | deg | extracted core | met |
-| phase_margin_plain_dark_mismatch | at least 60 | 84.6 |  |  |  | deg | extracted core | met |
-| settling_dark | at most 2 | 1.512 | 1.865 | 1.826 | 1.192 | us | extracted core | met |
-| settling_dark_mismatch | at most 2 | 1.518 |  |  |  | us | extracted core | met |
-| bright_flagged | at least 10 | 82.65 | 50.65 | 90.7 | 106.8 | mV | extracted core | met |
-| bright_valid | at least 10 | 117.9 | 102.3 | 179.5 | 153.6 | mV | extracted core | met |
-
-The read noise at the crossings (`signoff/noise_crossings.toml`, extracted core, worst gate) was
-432 uV at ss_hot_bcs and 379 uV at ff_hot_3v0, against 450 uV. The drawn cells' own configurations
-each ended in `SIGNOFF PASS` in the same run: zero DRC errors, an LVS match and the extracted row met
-at tt, ss_hot and ff_cold. Their rows gave an X impedance at 3 MHz of 1.29, 1.41 and 1.18 kohm, an
-amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees, and an MSL on-resistance of 0.80,
-1.15 and 0.60 kohm. The readout's CDS results at tt were 527 mV on rows 0 and 15, and 527 mV on row
-15's second read. The column's mean gain at Z over the five fpn samples has a sigma of 0.27% of its
-mean. All three planted faults of the column were caught. The sign-off noted that the
-`sampler_cds` bench's operating point converged only through ngspice's transient fallback. That
-bench holds no latch, and its figures come from its transient.
-
-At ss_hot gate 1 the read noise of 345 uV splits into the follower and its current source 184 uV,
-the mirror 176 uV, MRD 140 uV, the X sink 115 uV, the amplifier 93 uV, the lines and pixel switches
-86 uV, the load 57 uV, the bench's sources 27 uV and the sampler 13 uV (CDS part 343 uV), and the
-held windows of both samples 41 uV with a held share of 0.028.
-
-### Run times
-
-The whole of `.ci/run` took 14 minutes in that run: the column's rows 631 s and its three planted
-faults 121 s, with up to eight runs at once on 8 cores, the crossings' noise 38 s, and the tests,
-the layout and the drawn cells' configurations about a minute together. Each bench's runs are timed
-from their folders' file times.
-
-| Bench | Runs | Longest run | All runs |
-|---|---|---|---|
-| readout | 4 | 548 s | 2115 s |
-| linearity | 8 | 111 s | 846 s |
-| model | 4 | 103 s | 402 s |
-| noise | 12 | 35 s | 361 s |
-| bright | 8 | 46 s | 345 s |
-| settle | 13 | 28 s | 344 s |
-| model_exposure | 4 | 82 s | 314 s |
-| fpn | 5 | 67 s | 303 s |
-| loop | 42 | 9 s | 253 s |
-| model_plain | 4 | 60 s | 223 s |
-| follower | 24 | 7 s | 122 s |
-| flow | 1 | 76 s | 76 s |
-| rowgain | 4 | 16 s | 59 s |
-| amplifier_ol | 4 | 5 s | 19 s |
-| sequencer | 1 | 14 s | 14 s |
-| supply | 1 | 13 s | 13 s |
-| conveyor_zx | 4 | 1 s | 3 s |
-| sampler_cds | 4 | 1 s | 3 s |
-| level_shifter_edge | 4 | 1 s | 2 s |
-| junctions | 4 | 0 s | 1 s |
-| reset | 1 | 0 s | 0 s |
 
 ## Planted faults
 
