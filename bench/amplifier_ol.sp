@@ -5,7 +5,7 @@ amplifier open-loop testbench
 * SUPPLY AND BIAS
 Vdda vdda 0 {vdd}
 Vsense vdda vdda_amp 0
-Biref vdda iref I = 5u*(temper+273.15)/300.15
+Biref vdda iref I = 5u*iref_scale*(temper+273.15)/300.15
 Vref ref 0 0.4
 Rref ref inp 10
 Vfb fb_src 0 {vdd}
@@ -20,7 +20,7 @@ Xamp inp sns xs out fb fbb iref vdda_amp 0 amplifier
 * COLUMN LOAD
 * OUT drives the conveyor's Y and its wire as in the column. X carries a bottom-of-window pixel
 * current, and Z the sampler's 25 kohm.
-Birefc vdda irefc I = 5u*(temper+273.15)/300.15
+Birefc vdda irefc I = 5u*iref_scale*(temper+273.15)/300.15
 Xconveyor out x z irefc vdda 0 conveyor
 Ipixel x 0 1.5u
 XRload z 0 0 rppd w=2u l=36.45u b=4
@@ -34,6 +34,7 @@ Lservo out_shift sns 1e12
 Cservo sns drive 1
 Vdrive drive 0 dc 0 ac 1
 
+.param iref_scale=1
 .option method=gear reltol=1e-4
 
 .control

@@ -4,7 +4,7 @@ conveyor X impedance and supply current
 * SUPPLY AND REFERENCE
 Vdda vdda 0 {vdd}
 Vidd vdda vdda_block 0
-Biref vdda iref i = 5u*(temper+273.15)/300.15
+Biref vdda iref i = 5u*iref_scale*(temper+273.15)/300.15
 
 * Y SERVO
 * Holds X at 0.45 V in the operating point only. The 1 Gohm / 1 F filter opens the servo above
@@ -21,6 +21,7 @@ Ipixel x 0 1.5u
 Itest 0 x dc 0 ac 1
 XRload z 0 0 rppd w=2u l=36.45u b=4
 
+.param iref_scale=1
 .option method=gear reltol=1e-4
 
 .control

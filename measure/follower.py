@@ -98,6 +98,17 @@ def environment_number(name):
         raise MeasureError(f"{name} is not set to a number (the row gives it with at)") from None
 
 
+def with_parameter(text, name, value):
+    """The deck with .param NAME=VALUE just before its control section, after every include, so it
+    overrides a default that an included file sets."""
+    lines = text.splitlines()
+    starts = [k for k, line in enumerate(lines) if line.strip().lower().startswith(".control")]
+    if not starts:
+        raise MeasureError(f"deck: no control section to place {name} before")
+    lines.insert(starts[0], f".param {name}={value:g}")
+    return "\n".join(lines) + "\n"
+
+
 def main():
     folder = run_folder()
     netlist = environment_file("SIGNOFF_NETLIST")
@@ -106,13 +117,16 @@ def main():
     gate = environment_number("SIGNOFF_GATE")
     if row not in range(16):
         raise MeasureError(f"SIGNOFF_ROW {row:g} is not a row of the array")
+    scale = environment_number("SIGNOFF_IREF_SCALE") if "SIGNOFF_IREF_SCALE" in os.environ else 1.0
+    if not scale > 0:
+        raise MeasureError(f"SIGNOFF_IREF_SCALE {scale:g} is not positive")
 
     text = netlist.read_text()
     opened, _ = open_loop(text)
     cells = folder / "follower_cells.spice"
     cells.write_text(text + "\n" + opened)
     deck = folder / "follower.sp"
-    deck.write_text(compose(DECK.read_text(), header, cells, row=row, gate=gate))
+    deck.write_text(with_parameter(compose(DECK.read_text(), header, cells, row=row, gate=gate), "iref_scale", scale))
     for line in simulate(deck).splitlines():
         if re.fullmatch(r"follower_\w+_v = \S+", line.strip()):
             print(line.strip())

@@ -20,9 +20,18 @@ GROUPS = [
     ("load", re.compile(r"\.xsamp\.xrz\.")),
     ("sampler", re.compile(r"\.xsamp\.")),
     ("column", re.compile(r"\.xdut\.")),
+    ("vref", re.compile(r"\.rvref\.")),
+    ("vrst", re.compile(r"\.rvrst\.")),
+    ("vcm", re.compile(r"\.rvcm\.|\.rnoise_vcm\.")),
+    ("irefc", re.compile(r"\.rnoise_irefc\.")),
+    ("irefa", re.compile(r"\.rnoise_irefa\.")),
     ("bench", re.compile(r".")),
 ]
 GROUP_NAMES = [name for name, _ in GROUPS]
+
+# Every column of an imager shares these references, so their part is the same in each column of a
+# row and shows as row noise.
+SHARED = ["vref", "vrst", "vcm", "irefc", "irefa"]
 RENAMED = re.compile(r"\.xconv\.[^.]+\.")
 
 
@@ -252,6 +261,14 @@ def noise_breakdown(names, data, gain, spacing, renames=None):
     return {group: sampled_noise(frequency, density, gain, spacing) for group, density in power.items()}
 
 
+def shared_noise(groups):
+    """The references' part of the CDS noise. Their groups' spectra are independent, so they add in power."""
+    missing = [name for name in SHARED if name not in groups]
+    if missing:
+        raise MeasureError(f"shared noise: no group {', '.join(missing)}")
+    return float(np.sqrt(sum(groups[name] ** 2 for name in SHARED)))
+
+
 def main():
     folder = run_folder()
     track = read_table(folder / "noise_track.txt", min_rows=2)
@@ -276,6 +293,7 @@ def main():
     emit("held_share", share)
     for group, value in groups.items():
         emit(f"noise_{group}_uv", value * 1e6)
+    emit("noise_shared_uv", shared_noise(groups) * 1e6)
 
 
 if __name__ == "__main__":

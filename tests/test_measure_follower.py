@@ -119,6 +119,8 @@ def run_command(cases, tmp_path, netlist_name, **changes):
     ("schematic", {"SIGNOFF_GATE": None}, "SIGNOFF_GATE is not set"),
     ("schematic", {"SIGNOFF_ROW": "16"}, "not a row"),
     ("schematic", {"SIGNOFF_NETLIST": "/nonexistent/cells.spice"}, "SIGNOFF_NETLIST does not name a file"),
+    ("schematic", {"SIGNOFF_IREF_SCALE": "-1.1"}, "not positive"),
+    ("schematic", {"SIGNOFF_IREF_SCALE": "x"}, "SIGNOFF_IREF_SCALE is not set to a number"),
 ])
 def test_command_fails_before_simulating(cases, tmp_path, netlist_name, changes, message):
     result = run_command(cases, tmp_path, netlist_name, **changes)
@@ -126,3 +128,17 @@ def test_command_fails_before_simulating(cases, tmp_path, netlist_name, changes,
     assert result.stdout == ""
     assert message in result.stderr
     assert not (tmp_path / "follower.sp").exists()
+
+
+def test_reference_scale_follows_the_included_default():
+    from measure.follower import with_parameter
+    deck = "title\n.include refs.spice\n.param iref_scale=1\n.control\nop\n.endc\n.end\n"
+    lines = with_parameter(deck, "iref_scale", 1.15).splitlines()
+    assert lines.index(".param iref_scale=1.15") == lines.index(".control") - 1
+    assert lines.index(".param iref_scale=1.15") > lines.index(".param iref_scale=1")
+
+
+def test_reference_scale_needs_a_control_section():
+    from measure.follower import with_parameter
+    with pytest.raises(MeasureError, match="no control section"):
+        with_parameter("title\nR1 a 0 1k\n.end\n", "iref_scale", 0.85)

@@ -165,8 +165,28 @@ def test_breakdown_on_good_case(run_main):
     assert figures["noise_follower_uv"] == pytest.approx(breakdown_answer(3 * level), rel=1e-2)
     assert figures["noise_conveyor_uv"] == pytest.approx(breakdown_answer(0.5 * level), rel=1e-2)
     assert figures["noise_load_uv"] == pytest.approx(breakdown_answer(0.25 * level), rel=1e-2)
-    assert figures["noise_bench_uv"] == pytest.approx(breakdown_answer(0.1 * level), rel=1e-2)
+    assert figures["noise_vcm_uv"] == pytest.approx(breakdown_answer(0.1 * level), rel=1e-2)
+    assert figures["noise_vref_uv"] == pytest.approx(breakdown_answer(0.4 * level), rel=1e-2)
+    assert figures["noise_irefc_uv"] == pytest.approx(breakdown_answer(0.2 * level), rel=1e-2)
+    assert figures["noise_bench_uv"] == pytest.approx(breakdown_answer(0.05 * level), rel=1e-2)
     assert figures["noise_amplifier_uv"] == 0
+    assert figures["noise_vrst_uv"] == 0
+    assert figures["noise_irefa_uv"] == 0
+
+
+def test_shared_part_adds_the_references_in_power(run_main):
+    figures, _ = run_main(noise.main, "noise/good")
+    level = 1e-8
+    shared = breakdown_answer(np.sqrt(0.1 ** 2 + 0.4 ** 2 + 0.2 ** 2) * level)
+    assert figures["noise_shared_uv"] == pytest.approx(shared, rel=1e-2)
+
+
+def test_shared_part_needs_every_reference():
+    groups = {name: 1e-6 for name in noise.SHARED}
+    assert noise.shared_noise(groups) == pytest.approx(np.sqrt(5) * 1e-6)
+    del groups["irefa"]
+    with pytest.raises(MeasureError, match="no group irefa"):
+        noise.shared_noise(groups)
 
 
 def test_device_totals_skip_parts():
@@ -185,7 +205,14 @@ def test_device_totals_skip_parts():
     ("onoise_n.xdut.xsamp.xrz.nr1", "load"),
     ("onoise_n.xdut.xsamp.xbs.nsg13_hv_nmos", "sampler"),
     ("onoise_r.xdut.xarray.xrc3.r1", "column"),
-    ("onoise_rvref", "bench"),
+    ("onoise_rvref", "vref"),
+    ("onoise_rvrst", "vrst"),
+    ("onoise_rvcm", "vcm"),
+    ("onoise_rnoise_vcm", "vcm"),
+    ("onoise_rnoise_irefc", "irefc"),
+    ("onoise_rnoise_irefa", "irefa"),
+    ("onoise_rrst0", "bench"),
+    ("onoise_rsel15", "bench"),
 ])
 def test_groups(device, group):
     assert noise.group_of(device) == group

@@ -8,10 +8,10 @@ Bvrst vrst_src 0 V = (v(threshold) + 1.47)*min(1, time/{supply_ramp})
 Rvrst vrst_src vrst 1k
 Vvcm vcm_src 0 pwl(0 0 {supply_ramp} 0.6)
 Rvcm vcm_src vcm 1k
-Birefc vdda irefc I = 5u*(temper + 273.15)/300.15*min(1, time/{supply_ramp})
-Birefa vdda irefa I = 5u*(temper + 273.15)/300.15*min(1, time/{supply_ramp})
+Birefc vdda irefc I = 5u*iref_scale*(temper + 273.15)/300.15*min(1, time/{supply_ramp})
+Birefa vdda irefa I = 5u*iref_scale*(temper + 273.15)/300.15*min(1, time/{supply_ramp})
 
-.param supply_ramp=1u
+.param supply_ramp=1u iref_scale=1
 
 * THRESHOLD SERVO
 * d_cosim's simulator runs one analysis a load, so these decks cannot sweep the replica before

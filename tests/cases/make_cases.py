@@ -103,6 +103,9 @@ devices = {
     "onoise_n.xdut.xconv.xm7.nsg13_hv_pmos": 0.5 * level,
     "onoise_n.xdut.xsamp.xrz.nr1": 0.25 * level,
     "onoise_rvcm": 0.1 * level,
+    "onoise_rvref": 0.4 * level,
+    "onoise_rnoise_irefc": 0.2 * level,
+    "onoise_rrst0": 0.05 * level,
 }
 totals = [value for name, value in devices.items() if not name.endswith("_idid")]
 spectrum = np.full_like(f, np.sqrt(sum(value ** 2 for value in totals)))
