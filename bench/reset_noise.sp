@@ -95,10 +95,31 @@ echo pd_v = $&pd_v
 
 * SAMPLED RESET
 * The reset switch opens on a settled network, so the sample holds the whole of the PD node's noise
-* power, not a CDS-weighted band. The band runs far past the switch's RC corner.
-noise v(pd15) vprobe dec 20 1 100g 1
+* power, not a CDS-weighted band. Up to 1 GHz as in the noise bench, because the kit's MOS noise
+* keeps rising above it, and the reset edge filters that part. VRST's share has settled by then.
+* A delta-reset pair holds two independent resets.
+noise v(pd15) vprobe dec 20 1 1g 1
 setplot noise2
-display
-print all
+let reset_sample_uv = onoise_total*1e6
+let reset_vrst_uv = onoise_total_rvrst*1e6
+let reset_pair_uv = sqrt(2)*reset_sample_uv
+let reset_vrst_pair_uv = sqrt(2)*reset_vrst_uv
+echo reset_sample_uv = $&reset_sample_uv
+echo reset_vrst_uv = $&reset_vrst_uv
+echo reset_pair_uv = $&reset_pair_uv
+echo reset_vrst_pair_uv = $&reset_vrst_pair_uv
+
+* READ-TIME COUPLING
+* With the reset switch off, PD floats and sees VRST through MRS's n-well junction and its channel.
+alter vrst_high dc = 0
+op
+if v(xdut.rstb15) < 0.9*$vh
+  echo "error: reset switch of row 15 did not open"
+  quit 1
+end
+alter @vvrst[acmag] = 1
+ac lin 1 100k 100k
+let vrst_coupling = mag(v(pd15))/mag(v(vrst))
+echo vrst_coupling = $&vrst_coupling
 .endc
 .end
