@@ -139,3 +139,120 @@ gate 1, one held window counted). Both crossings are now held to the read-noise 
 The level shifter's worst case, 1.08 V of logic into 3.6 V at ss and -20 C, switches in under
 1.5 ns. The read noise is highest at ss_hot_bcs, where the bcs passives give the shortest time
 constant at Z, and settling is slowest at the wcs corners.
+
+Reference currents at both ends of their tolerance
+--------------------------------------------------
+
+The datasheet allows IREFC and IREFA 3% either side of 5 uA at 27 C (PTAT). The benches scale
+both currents together with ``iref_scale``, and we ran every bench whose figures the currents move
+at 0.97 and 1.03, at the corners where each row is tightest, outside CI (``signoff sim
+signoff/column.toml BENCH --corner CORNERS --at iref_scale=0.97``, and the same for the crossings'
+noise). The conveyor, the amplifier and the pixel switches were extracted, the rest schematic, and
+the references carried the datasheet's noise. The nominal column is the CI run that the README
+names, except the two noise rows, which are runs with the datasheet's reference noise at scale 1.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row, corners run
+     - Bound
+     - 0.97
+     - 1.00
+     - 1.03
+   * - Amplifier unity gain, four corners (MHz)
+     - 0.8 to 1.2
+     - 0.891 to 1.131
+     - 0.915 to 1.161
+     - 0.939 to 1.190 (ss_hot voided, see below)
+   * - Amplifier margin, four corners (deg)
+     - at least 82.5
+     - 85.8
+     - 85.8
+     - 85.7 (ss_hot voided)
+   * - Conveyor X impedance at 3 MHz, four corners (kohm)
+     - at most 1.5
+     - 1.429
+     - 1.413
+     - 1.398
+   * - Loop margin, ss_hot and ff_cold, every row's case (deg)
+     - at least 60
+     - 73.3
+     - 73.3
+     - 72.6
+   * - Plain loop margin, ss_hot and ff_cold (deg)
+     - at least 60
+     - 83.8
+     - 84.2
+     - 83.7
+   * - Follower margin, ff_cold, rows 0 and 15 at gates 0 and 1 (deg)
+     - at least 45
+     - 48.8
+     - 48.7
+     - 48.6
+   * - Follower margin with the pixel off, ff_cold (deg)
+     - at least 45
+     - 40.4
+     - 40.9
+     - 41.4
+   * - Settling, ss_hot, worst of the nominal run and the saturated cases (us)
+     - at most 2
+     - 1.875
+     - 1.865
+     - 1.895
+   * - Read noise, ss_hot, worst gate (uV)
+     - at most 450
+     - 350.4
+     - 350.4
+     - 350.4
+   * - Read noise, ss_hot_bcs, worst gate (uV)
+     - at most 450
+     - 439.2
+     - 439.2
+     - 439.2
+
+Every row holds at both ends except the follower's margin with the pixel off, which misses at
+ff_cold at every scale, as it does at the nominal current and stands in ``signoff/pending``. The
+amplifier's unity-gain frequency sets the tolerance, because it follows IREFA. At 1.10 it reached
+1.253 MHz at ff_cold, and at 0.90 it fell to 0.838 MHz at ss_hot, so a wider tolerance takes the
+upper end of the window first. The amplifier bench at ss_hot and 1.03 was voided, because its
+supply-current transient stopped on a time step too small at the reference diode's node. Its ac
+part had printed 0.937 MHz and 86.5 degrees before that, and the run was not repeated.
+
+Reset noise with VRST
+---------------------
+
+VRST is sampled onto PD when the reset switch opens, so its noise is reset noise. CDS does not
+remove it, because a delta-reset pair holds two independent resets, and every column of a row is
+reset from VRST at the same moment, so its part is row noise. ``bench/reset_noise.sp`` (in
+``bench/crossings.toml``) holds row 15 selected with the loop closed and its reset switch on, and
+takes the noise on PD up to 1 GHz. VRST at 10 nV/rtHz behind its resistor gave the following
+(extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+   * - Reset sample on PD, one reset (uV)
+     - 283
+     - 324
+   * - VRST's share of it (uV)
+     - 135
+     - 126
+   * - Pair of resets (uV)
+     - 400
+     - 458
+   * - VRST's share of the pair (uV)
+     - 191
+     - 178
+   * - VRST to a floating PD during the read, at 100 kHz
+     - 0.30%
+     - 0.32%
+
+VRST's resistor takes its share of the switch's kT/C rather than adding to it, so the pair's total
+stays near sqrt(2 kT / C). Its share grows with its source resistance against the reset switch's
+on-resistance, a few kohm. During the read, VRST reaches the floating gate only through MRS's
+n-well junction, 0.3% of it, which leaves well under 1 uV in the read noise. The noise bench holds
+PD with a noiseless source and shows none of it. The deck was not run at ss_cold, ff_cold or the
+crossings.

@@ -462,6 +462,18 @@ degenerated X sink. The reviewer worked the cases by hand on operating points of
      - The sink's resistor is sized for 0.15 V at ss_hot with wcs passives, and the excess stays
        1 uA.
      - ``follower_margin_dark``, ``phase_margin_dark``.
+   * - 48
+     - The benches drove VREF, VCM and VRST from ideal sources behind 1 kohm (about 4 nV/rtHz) and
+       the reference currents without noise, and the datasheet stated no reference noise. With VREF
+       behind 45 kohm (about 30 nV/rtHz at 85 C) the read noise at ss_hot_bcs gate 1 was 479 uV
+       against 432 uV. Every column of an imager shares the references, so their part is row noise.
+     - serious
+     - The datasheet states 10 nV/rtHz for VREF, VCM and VRST and 0.5 pA/rtHz with a 3% tolerance
+       for IREFC and IREFA. The benches carry that noise, and the noise bench prints each
+       reference's part and their shared part (``noise_shared_uv``). VRST's part is reset noise,
+       from the reset noise deck.
+     - ``read_noise``, ``read_noise_crossing``, ``reset_noise`` in ``bench/crossings.toml``, the
+       tolerance runs in the crossings record.
 
 The reviewer found the four output units (Z's range, the held share, charge injection, the time
 constant), the signal-following cascode bias (its margins at ss_cold, its start-up through the

@@ -331,3 +331,28 @@ Clock root over its fanout limit
    are shorter than the 100 um buffer distance, so only the root and the leaves were buffered. A
    buffer distance of 40 um buffers the branch points, and the flow's electrical violations are now
    part of ``flow.violations``.
+
+References
+----------
+
+Reference noise left out of the benches
+   The benches drove VREF, VCM and VRST from ideal sources behind 1 kohm (about 4 nV/rtHz) and the
+   reference currents without noise, and the datasheet stated no reference noise. VREF reaches the
+   gate about 6.8 times over at ss_hot_bcs, gate 1. The benches now give every reference the
+   datasheet's noise, and the noise bench prints each one's part and their shared part. The read
+   noise there rose from 432 to 439 uV (``noise_crossings``, extracted core).
+
+Noiseless source resistor
+   The first model of a voltage reference gave its resistor the value D^2 / 4kT with the
+   temperature in it. ngspice turns such a resistor into a behavioural source, which makes no
+   thermal noise, and a one-resistor deck showed no part of it in the noise plot. The resistor now
+   has a fixed value with tc1 and tc2 that hold 4kTR exactly at -20, 27 and 85 C, which the same
+   deck confirmed at all three temperatures.
+
+VCM behind its noise resistor
+   With VCM behind the 5 kohm that 10 nV/rtHz takes at 85 C, the read noise at ss_hot_bcs gate 1
+   fell from 442 to 411 uV (both with 1 pA/rtHz on each reference current). The resistor sits in
+   series with the tracking sample cap, so it narrowed the bandwidth of every other group (the
+   mirror's part fell from 211 to 200 uV) and would lengthen the time constant at Z. VCM's noise is
+   now added by a controlled source, and the pin keeps its 1 kohm. VREF and VRST drive only gates
+   and wells, and stay behind their resistors.
