@@ -253,6 +253,7 @@ takes the noise on PD up to 1 GHz. VRST at 10 nV/rtHz behind its resistor gave t
 VRST's resistor takes its share of the switch's kT/C rather than adding to it, so the pair's total
 stays near sqrt(2 kT / C). Its share grows with its source resistance against the reset switch's
 on-resistance, a few kohm. During the read, VRST reaches the floating gate only through MRS's
-n-well junction, 0.3% of it, which leaves well under 1 uV in the read noise. The noise bench holds
+n-well junction, 0.3% of it, which by estimate leaves under 0.1 uV per nV/rtHz of VRST in the
+read noise. The noise bench holds
 PD with a noiseless source and shows none of it. The deck was not run at ss_cold, ff_cold or the
 crossings.
