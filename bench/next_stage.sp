@@ -126,6 +126,12 @@ XNRS outs next_reset next_level 0 sg13_hv_nmos w=1u l=0.45u
 set noaskquit
 save v(column_outr) v(column_outs) v(outr) v(outs) v(vrst)
 
+* The threshold sweep leaves V_T at 0 when it fails.
+if $vt < 0.3
+  echo "error: no threshold from the replica sweep"
+  quit 1
+end
+
 * RUNS
 * The first transient is without the rule, the second with it, on the same circuit.
 foreach rule 0 1
@@ -231,6 +237,8 @@ foreach rule 0 1
   end
 
   * FIGURES
+  * column_memory_pct is the same comparison on the column's own outputs before the next stage
+  * samples, which shows the part of the memory that the column leaves by itself.
   let full_scale_mv = 1000*full_scale
   let memory_pct = 100*memory
   let column_memory_pct = 100*column_memory
