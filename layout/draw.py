@@ -1,7 +1,15 @@
 import dataclasses
 import os
+import sys
 
 import pya
+
+# KIT
+# Without the kit's PCell library create_cell returns None, so stop before drawing anything.
+if not os.environ.get("PDK_ROOT") or pya.Library.library_by_name("SG13_dev") is None:
+    sys.stderr.write("layout/draw.py: the IHP SG13G2 PDK's SG13_dev PCell library was not found. Set PDK_ROOT to the folder "
+                     "that holds ihp-sg13g2 and run with KLAYOUT_PATH on $PDK_ROOT/ihp-sg13g2/libs.tech/klayout (make layout does).\n")
+    sys.exit(1)
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
@@ -50,6 +58,14 @@ def pmos(nets, gate, w, l, ng=1):
     return Mos("pmosHV", nets, gate, w, l, ng)
 
 
+def lv_nmos(nets, gate, w, l, ng=1):
+    return Mos("nmos", nets, gate, w, l, ng)
+
+
+def lv_pmos(nets, gate, w, l, ng=1):
+    return Mos("pmos", nets, gate, w, l, ng)
+
+
 @dataclasses.dataclass
 class Resistor:
     nets: tuple  # first and last head, both at the bottom for an odd b
@@ -83,9 +99,14 @@ class Block:
         self.variants = {}
         self.tracks = []  # [net, y, leftmost stub, rightmost stub]
         self.right = 0.0
+        self.axis = None  # x of the mirror line while a mirrored half is drawn
 
     # SHAPES
+    def at(self, x):
+        return x if self.axis is None else 2 * self.axis - x
+
     def rect(self, layer, x1, y1, x2, y2):
+        x1, x2 = self.at(x1), self.at(x2)
         box = pya.DBox(snap(min(x1, x2)), snap(min(y1, y2)), snap(max(x1, x2)), snap(max(y1, y2)))
         self.top.shapes(self.layout.layer(*LAYERS[layer])).insert(box)
 
@@ -97,13 +118,17 @@ class Block:
         self.rect(layer, x1 - margin, y1 - margin, x2 + margin, y2 + margin)
 
     def label(self, layer, x, y, net):
-        self.top.shapes(self.layout.layer(LAYERS[layer][0], LABEL)).insert(pya.DText(net, snap(x), snap(y)))
+        self.top.shapes(self.layout.layer(LAYERS[layer][0], LABEL)).insert(pya.DText(net, snap(self.at(x)), snap(y)))
 
     def device(self, name, x, y, **params):
         key = (name, tuple(sorted(params.items())))
         if key not in self.variants:
             self.variants[key] = self.layout.create_cell(name, "SG13_dev", params)
-        self.top.insert(pya.DCellInstArray(self.variants[key].cell_index(), pya.DTrans(snap(x), snap(y))))
+        if self.axis is None:
+            trans = pya.DTrans(snap(x), snap(y))
+        else:
+            trans = pya.DTrans(pya.DTrans.M90, pya.DVector(snap(self.at(x)), snap(y)))
+        self.top.insert(pya.DCellInstArray(self.variants[key].cell_index(), trans))
         return self.variants[key]
 
     def via(self, x, y, bottom, top):
@@ -526,7 +551,195 @@ def conveyor():
     block.rect("Metal5", left + side, bottom + 3.7, supply, bottom + 4.3)
     return block
 
-CELLS = {"pixel_switches": pixel_switches, "amplifier": amplifier, "conveyor": conveyor}
+# LEVEL SHIFTER
+def level_shifter():
+    block = Block("level_shifter")
+    y, boxes = 0.0, {}
+
+    # INPUT INVERTER
+    # Thin-oxide rows of their own, with the inverter's n-well on VDDL.
+    height, boxes["inverter_n"] = block.row(y, "ptap1", "VSS", [lv_nmos(["INB", "VSS"], "IN", 0.5, 0.13)])
+    y += height
+    height, boxes["inverter_p"] = block.row(y, "ntap1", "VDDL", [lv_pmos(["INB", "VDDL"], "IN", 1, 0.13)])
+    y += height + 1.5  # clear of the thick oxide over the latch
+
+    # LATCH PULL-DOWNS AND BUFFER NMOS
+    # Each half of the latch stands beside its own buffer, mirrored about the row's middle.
+    devices = [nmos(["OUT", "VSS"], "NB", 0.6, 0.45), nmos(["NB", "VSS"], "IN", 2, 0.45), nmos(["VSS", "NA"], "INB", 2, 0.45),
+               nmos(["VSS", "OUTB"], "NA", 0.6, 0.45)]
+    height, boxes["latch_n"] = block.row(y, "ptap1", "VSS", devices)
+    y += height
+
+    # CROSS-COUPLED PMOS AND BUFFER PMOS
+    devices = [pmos(["OUT", "VDDA"], "NB", 1.5, 0.4), pmos(["NA", "VDDA"], "NB", 0.3, 1), pmos(["VDDA", "NB"], "NA", 0.3, 1),
+               pmos(["VDDA", "OUTB"], "NA", 1.5, 0.4)]
+    height, boxes["latch_p"] = block.row(y, "ntap1", "VDDA", devices)
+
+    # WELLS
+    block.cover("NWell", boxes["inverter_p"], 1.0)
+    block.cover("NWell", boxes["latch_p"], 1.0)
+    block.cover("ThickGateOx", union(boxes[name] for name in ("latch_n", "latch_p")), 0.7)
+
+    # SPINES
+    spines = block.spines(["IN", "INB", "NA", "NB", "OUT", "OUTB", "VSS"])
+    block.ports(["IN", "OUT", "OUTB", "VDDL", "VDDA", "VSS"], spines)
+    return block
+
+
+# SAMPLER
+# Both sample paths are one drawing, the reset path mirrored about x = 0 onto the left of the
+# signal path. Z, VCM and the rails cross the axis, and every other net stays on its own side.
+UNIT = 49.835      # MIM unit side, two units keep the 70.5 um cap's area and edge within 0.01%
+DUMMY = 10.0       # dummy MIM width, the same height as a unit
+CENTRE_GAP = 10.0  # between the two columns of units and between their two rows
+DUMMY_GAP = 3.0    # between a unit column and its dummy column
+LEG = 38.11        # five rppd legs in series keep the bent 25 kohm load within 0.01% at tt
+ARRAY_BOTTOM = 28.0
+
+
+def sampler_half(block, out, bottom, top_gate, top_gate_bar, bottom_gate, shared_ports):
+    """One sample path right of x = 0: its switches, its spines and its plates' lanes into the array."""
+    block.tracks, block.right = [], 0.0
+    start = 1.0
+
+    # SWITCH ROWS
+    # The top gate's NMOS and PMOS keep Z on the side facing the axis.
+    devices = [nmos(["Z", out], top_gate, 4, 0.45), nmos(["VCM", bottom, "VCM"], bottom_gate, 4, 0.45, 2)]
+    height, nmos_box = block.row(0.0, "ptap1", "VSS", devices, start)
+    _, pmos_box = block.row(height, "ntap1", "VDDA", [pmos(["Z", out], top_gate_bar, 4, 0.45)], start)
+
+    # SHARED NETS
+    # Z, VCM and both rails run to the axis, where they meet the other path's. The VSS track goes on
+    # under the spines to the dummies' strap.
+    outer = CENTRE_GAP / 2 + UNIT + DUMMY_GAP + DUMMY
+    strap = outer + 1.5
+    for entry in block.tracks:
+        if entry[0] in ("Z", "VCM", "VSS", "VDDA"):
+            entry[2] = 0.0
+        if entry[0] == "VSS":
+            entry[3] = strap
+    block.spine("Z", 0.0)
+    spines = block.spines([bottom, out])
+    block.ports([out, top_gate, top_gate_bar, bottom_gate, *shared_ports], spines)
+
+    # PLATE ROUTES
+    # Each path reaches its upper unit from outside the dummy column and over the array's top edge,
+    # so no wire of one path runs beside a unit of the other.
+    top = ARRAY_BOTTOM + 2 * UNIT + CENTRE_GAP
+    middle = CENTRE_GAP / 2 + UNIT / 2
+    lane = outer + 6.0
+    x, _, high = spines[out]
+    jog = ARRAY_BOTTOM - 6.0
+    block.rect("Metal3", x - TRACK / 2, high, x + TRACK / 2, jog)
+    block.rect("Metal3", x, jog - TRACK / 2, lane, jog + TRACK / 2)
+    block.via(lane, jog, "Metal3", "TopMetal1")
+    block.rect("TopMetal1", lane - 1.0, jog - 1.0, lane + 1.0, top + 4.0)
+    block.rect("TopMetal1", middle - 1.0, top + 2.0, lane + 1.0, top + 4.0)
+    block.rect("TopMetal1", middle - 1.0, top - 1.0, middle + 1.0, top + 4.0)
+
+    x, _, high = spines[bottom]
+    jog, lane = ARRAY_BOTTOM - 4.0, lane + 3.0
+    block.rect("Metal3", x - TRACK / 2, high, x + TRACK / 2, jog)
+    block.via(x, jog, "Metal3", "Metal4")
+    block.rect("Metal4", x, jog - 0.25, lane, jog + 0.25)
+    block.via(lane, jog, "Metal4", "Metal5")
+    block.rect("Metal5", lane - 0.5, jog - 0.5, lane + 0.5, top + 2.5)
+    block.rect("Metal5", middle - 0.5, top + 1.5, lane + 0.5, top + 2.5)
+    block.rect("Metal5", middle - 0.5, top, middle + 0.5, top + 2.5)
+
+    # DUMMY STRAPS
+    # Both plates of the column's two dummies are tied to VSS on their outer side.
+    block.rect("TopMetal1", outer - 3.0, ARRAY_BOTTOM, outer + 3.0, top)
+    block.rect("Metal5", outer, 0.5, outer + 3.0, top)
+    for level in (ARRAY_BOTTOM + UNIT / 2, top - UNIT / 2):
+        block.via(outer + 1.8, snap(level), "Metal5", "TopMetal1")
+    block.via(strap, 0.5, "Metal2", "Metal5")
+    block.square("Metal3", strap, 0.5, 0.4)  # M3.d
+    return nmos_box, pmos_box
+
+
+def sampler():
+    block = Block("sampler")
+    rows = {}
+
+    # SAMPLE PATHS
+    block.axis = 0.0
+    rows["reset"] = sampler_half(block, "OUTR", "BOTR", "SHRT", "SHRTB", "SHRB", [])
+    block.axis = None
+    rows["signal"] = sampler_half(block, "OUTS", "BOTS", "SHST", "SHSTB", "SHSB", ["VCM", "VDDA", "VSS"])
+    block.tracks = []
+
+    # WELLS
+    nmos_box, pmos_box = rows["signal"]
+    block.cover("NWell", (-pmos_box[2], pmos_box[1], pmos_box[2], pmos_box[3]), 1.0)
+    block.cover("ThickGateOx", (-nmos_box[2], nmos_box[1], nmos_box[2], pmos_box[3]), 0.7)
+
+    # SAMPLE CAPACITORS
+    # Two units each, crossed (OUTR upper left and lower right, OUTS upper right and lower left),
+    # with a dummy column at each end.
+    low, high = ARRAY_BOTTOM, ARRAY_BOTTOM + UNIT + CENTRE_GAP
+    inner, outer = CENTRE_GAP / 2, CENTRE_GAP / 2 + UNIT + DUMMY_GAP
+    for x, y in ((-inner - UNIT, low), (-inner - UNIT, high), (inner, low), (inner, high)):
+        block.device("cmim", x, y, w=f"{UNIT:g}u", l=f"{UNIT:g}u")
+    for x, y in ((-outer - DUMMY, low), (-outer - DUMMY, high), (outer, low), (outer, high)):
+        block.device("cmim", x, y, w=f"{DUMMY:g}u", l=f"{UNIT:g}u")
+
+    # CENTRE CROSSING
+    # The diagonal units of each cap meet at the array's centre. OUTR's top plates and BOTS's bottom
+    # plates join on their own metals, and OUTS dips to Metal4 and BOTR to Metal3 to cross them.
+    y = ARRAY_BOTTOM + UNIT + CENTRE_GAP / 2
+    block.rect("TopMetal1", -8.0, y - 1.0, -6.0, y + 6.0)
+    block.rect("TopMetal1", -8.0, y - 1.0, 8.0, y + 1.0)
+    block.rect("TopMetal1", 6.0, y - 6.0, 8.0, y + 1.0)
+    block.rect("Metal5", 4.0, y - 2.5, 5.0, y + 5.0)
+    block.rect("Metal5", -5.0, y - 2.5, 5.0, y - 1.5)
+    block.rect("Metal5", -5.0, y - 5.0, -4.0, y - 1.5)
+    for sign in (1, -1):
+        block.rect("TopMetal1", sign * 10.0, y + sign * 2.5, sign * 12.0, y + sign * 6.0)
+        block.via(sign * 11.0, y + sign * 3.5, "Metal4", "TopMetal1")
+        block.rect("Metal4", sign * 10.75, y + sign * 3.5, sign * 11.25, y - 1.75)
+        block.rect("Metal5", -sign * 8.0, y + sign * 2.69, -sign * 9.0, y + sign * 5.0)
+        block.via(-sign * 8.5, y + sign * 3.0, "Metal3", "Metal5")
+        block.rect("Metal3", -sign * 8.25, y + sign * 3.0, -sign * 8.75, y + 1.5)
+    block.rect("Metal4", -11.25, y - 1.75, 11.25, y - 1.25)
+    block.rect("Metal3", -8.75, y + 1.25, 8.75, y + 1.75)
+
+    # LOAD RESISTOR
+    # Five straight legs in series between two dummies, under the switch rows. Z enters at the
+    # top of the first leg, whose head is joined to the Z spine on the axis.
+    heads = -2.0
+    base = heads - 0.28 - LEG
+    pitch = BAR + BAR_SPACE
+    left = -3.5 * pitch + BAR_SPACE / 2
+    for n in range(7):
+        block.device("rppd", left + pitch * n, base, w=f"{BAR:g}u", l=f"{LEG:g}u", b="0")
+    bottom, top = base - 0.28, base + LEG + 0.28
+    for first, level in ((1, bottom), (2, top), (3, bottom), (4, top)):
+        block.rect("Metal1", left + pitch * first + 0.02, level - 0.15, left + pitch * (first + 1) + 1.98, level + 0.15)
+    centre = [left + pitch * n + BAR / 2 for n in range(7)]
+    block.via(centre[1], top, "Metal1", "Metal2")
+    block.rect("Metal2", centre[1], top - TRACK / 2, 0.0, top + TRACK / 2)
+    block.via(0.0, top, "Metal2", "Metal3")
+    block.rect("Metal3", -TRACK / 2, top, TRACK / 2, 1.5)
+
+    # load VSS
+    # The legs' last head and both dummies take VSS from a track under the bank, which rises
+    # over each dummy to the switch rows' tap track.
+    rail = bottom - 1.2
+    block.rect("Metal2", centre[0] - 0.2, rail - TRACK / 2, centre[6] + 0.2, rail + TRACK / 2)
+    for n in (0, 5, 6):
+        block.rect("Metal1", centre[n] - STRIP / 2, rail, centre[n] + STRIP / 2, bottom)
+        block.via(centre[n], rail, "Metal1", "Metal2")
+    for n in (0, 6):
+        block.via(centre[n], top, "Metal1", "Metal2")
+        block.rect("Metal2", centre[n] - TRACK / 2, rail, centre[n] + TRACK / 2, 0.5)
+
+    block.label("Metal3", 0.0, 1.0, "Z")
+    return block
+
+
+CELLS = {"pixel_switches": pixel_switches, "amplifier": amplifier, "conveyor": conveyor, "sampler": sampler,
+         "level_shifter": level_shifter}
 
 # Run as klayout -zz -r layout/draw.py [-rd cell=NAME], with KLAYOUT_PATH on the PDK's klayout folder.
 for name in (globals().get("cell") or ",".join(CELLS)).split(","):

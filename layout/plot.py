@@ -6,7 +6,7 @@ HIDDEN = {(63, 0), (51, 0), (40, 0), (32, 0)}  # text, heat and substrate marker
 SIZE = 900
 
 # Run as klayout -zz -r layout/plot.py [-rd cell=NAME] after make layout, with KLAYOUT_PATH on the PDK's klayout folder.
-for name in (globals().get("cell") or "pixel_switches,amplifier,conveyor").split(","):
+for name in (globals().get("cell") or "pixel_switches,amplifier,conveyor,sampler,level_shifter").split(","):
     view = pya.LayoutView()
     view.load_layout(f"build/gds/{name}.gds", True)
     view.load_layer_props(os.path.join(os.environ["KLAYOUT_PATH"], "tech", "sg13g2.lyp"))

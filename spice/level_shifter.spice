@@ -22,8 +22,4 @@ XPO OUT NB VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
 XNOB OUTB NA VSS VSS sg13_hv_nmos w=0.6u l=0.45u
 XPOB OUTB NA VDDA VDDA sg13_hv_pmos w=1.5u l=0.4u
 
-* WIRE LOAD
-XPOUT OUT VSS cparasitic c=2f
-XPOUTB OUTB VSS cparasitic c=2f
-
 .ends level_shifter
