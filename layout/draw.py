@@ -6,10 +6,18 @@ import pya
 
 # KIT
 # Without the kit's PCell library create_cell returns None, so stop before drawing anything.
-if not os.environ.get("PDK_ROOT") or pya.Library.library_by_name("SG13_dev") is None:
-    sys.stderr.write("layout/draw.py: the IHP SG13G2 PDK's SG13_dev PCell library was not found. Set PDK_ROOT to the folder "
-                     "that holds ihp-sg13g2 and run with KLAYOUT_PATH on $PDK_ROOT/ihp-sg13g2/libs.tech/klayout (make layout does).\n")
+# KLayout exits with 0 from sys.exit with a message, so the message goes to stderr first.
+def stop(message):
+    sys.stderr.write(f"layout/draw.py: {message}\n")
     sys.exit(1)
+
+
+if not os.environ.get("PDK_ROOT"):
+    stop("PDK_ROOT is not set. It must name the folder that holds the IHP SG13G2 PDK (ihp-sg13g2), "
+         "whose SG13_dev PCell library draws every device.")
+if pya.Library.library_by_name("SG13_dev") is None:
+    stop("the IHP SG13G2 PDK's SG13_dev PCell library did not load. Run KLayout with KLAYOUT_PATH on "
+         "$PDK_ROOT/ihp-sg13g2/libs.tech/klayout, as make layout does.")
 
 LAYERS = {
     "Activ": (1, 0), "GatPoly": (5, 0), "Cont": (6, 0), "NWell": (31, 0), "ThickGateOx": (44, 0),
