@@ -36,6 +36,15 @@ XDUT z outr outs shrt shrtb shrb shst shstb shsb vcm vdda 0 sampler
 XLR outr 0 cap_cmim w=11.55u l=11.55u ; 200f next stage
 XLS outs 0 cap_cmim w=11.55u l=11.55u
 
+* TOP GATE REPLICA
+* A top gate's NMOS and PMOS apart, each with 10 mV across it, are swept over Z's range after the
+* transient. They give the PMOS's share of the gate's conductance at the top level.
+VRZ rz 0 0.15
+VRN rn rz 0.01
+VRP rp rz 0.01
+XRN rn vdda rz 0 sg13_hv_nmos w=4u l=0.45u
+XRP rp 0 rz vdda sg13_hv_pmos w=4u l=0.45u
+
 .option method=gear reltol=1e-4
 .control
 tran 1n 30u 0 5n
@@ -82,7 +91,9 @@ while k < levels
   let hr_k = hr[k]
   let zs_k = zs[k]
   let hs_k = hs[k]
-  echo "level $&k z_reset $&zr_k held_reset $&hr_k z_signal $&zs_k held_signal $&hs_k"
+  let step_r_k = 1e3*(hr_k - zr_k)
+  let step_s_k = 1e3*(hs_k - zs_k)
+  echo "level $&k z_reset $&zr_k held_reset $&hr_k z_signal $&zs_k held_signal $&hs_k step_reset_mv $&step_r_k step_signal_mv $&step_s_k"
   let k = k + 1
 end
 
@@ -121,6 +132,17 @@ let offset_s = mean(hs) - slope_s*mean(zs)
 let inl_r = vecmax(abs(hr - slope_r*zr - offset_r))
 let inl_s = vecmax(abs(hs - slope_s*zs - offset_s))
 let inl_sampler_pct = 100*max(inl_r, inl_s)/1.3
+* TOP-GATE INJECTION
+* Each held value less the Z it tracked. The bottom plate opens first, so the bottom switch leaves a
+* step that VCM sets, and the top gate's charge reaches the held value only through the bottom
+* plate's parasitics. The span over the levels is the part that does not cancel in OUTR - OUTS.
+let step_r = 1e3*(hr - zr)
+let step_s = 1e3*(hs - zs)
+let injection_mean_mv = (mean(step_r) + mean(step_s))/2
+let injection_span_mv = max(vecmax(step_r) - vecmin(step_r), vecmax(step_s) - vecmin(step_s))
+let injection_match_mv = vecmax(abs(step_r - step_s))
+let z_top = zr[5]
+set z_top = "$&z_top"
 let iz = 6u + 10.4u*vector(6)
 let r_load = (mean(iz*zr) - mean(iz)*mean(zr))/(mean(iz*iz) - mean(iz)^2)
 let r_load_kohm = r_load/1k
@@ -137,6 +159,20 @@ else
   echo "tau_ns = $&tau_ns"
   echo "held_error_mv = $&held_error_mv"
   echo "inl_sampler_pct = $&inl_sampler_pct"
+  echo "injection_mean_mv = $&injection_mean_mv"
+  echo "injection_span_mv = $&injection_span_mv"
+  echo "injection_match_mv = $&injection_match_mv"
+end
+
+* PMOS SHARE
+dc VRZ 0.05 1.8 0.01
+let share = i(VRP)/(i(VRN) + i(VRP))
+let share_found = -1
+meas dc share_found find share at=$z_top
+if share_found < 0
+  echo "error: the PMOS share found nothing"
+else
+  echo "pmos_share_top = $&share_found"
 end
 .endc
 .end

@@ -13,11 +13,14 @@ XRZ4 load3 load4 VSS rppd w=2u l=38.11u b=0
 XRZ5 load4 VSS VSS rppd w=2u l=38.11u b=0
 
 * RESET SAMPLE
-* The PMOS has its bulk on VDDA and conducts only near the top of Z's range, so the NMOS tracks Z and
-* its channel charge is not cancelled. Bottom-plate sampling keeps most of it out of the held value.
+* The PMOS has its bulk on VDDA, so at the top of Z's range it carries only 4.5% of the gate's
+* conductance at tt, 22% at ss_hot and 0.3% at ff_cold, and less below. The NMOS tracks Z, and its
+* channel charge is not cancelled. With the bottom plate opened first, the held value sits 0.7 to
+* 1.5 mV over the tracked Z at tt, rising with the level, so 0.06% of gain is left in OUTR - OUTS
+* (sampler_cds, extracted).
 XTNR Z SHRT OUTR VSS sg13_hv_nmos w=4u l=0.45u
 XTPR Z SHRTB OUTR VDDA sg13_hv_pmos w=4u l=0.45u
-* 7.4p in two crossed units, tau at Z 217 ns at tt and 265 ns at ss_hot, noise bandwidth bought with settling margin
+* 7.4p in two crossed units, tau at Z 216 ns at tt and 264 ns at ss_hot extracted, noise bandwidth bought with settling margin
 XCR1 OUTR BOTR cap_cmim w=49.835u l=49.835u
 XCR2 OUTR BOTR cap_cmim w=49.835u l=49.835u
 XBR BOTR SHRB VCM VSS sg13_hv_nmos w=8u l=0.45u ng=2 ; wide for a short RC with the sample cap, its injection sees only VCM
