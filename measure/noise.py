@@ -9,7 +9,9 @@ from measure.table import MeasureError, emit, need_increasing, need_points, read
 # NOISE GROUPS
 # First match wins. Device paths are lower case, as ngspice names them in the noise1 plot. An
 # extracted conveyor's devices are renamed back to their schematic names first (conveyor_names), and
-# the conveyor group keeps only what matches no schematic device, such as dummies.
+# the conveyor group keeps only what matches no schematic device, such as dummies. The sampler's only
+# resistors are the load's legs, so the load is every rppd (its device nr1) in the sampler, under
+# the schematic's names or the extraction's.
 GROUPS = [
     ("mrd", re.compile(r"\.xmrd\.")),
     ("mirror", re.compile(r"\.xconv\.x(minput|moutput|rinput|routput|mleg|rleg|mreplica|rreplica|cfilter)")),
@@ -17,7 +19,7 @@ GROUPS = [
     ("follower", re.compile(r"\.xconv\.x(mfollower|mshunt|mpsource|mnsource|rnsource|rdamp|cdamp|riso|cloop)")),
     ("conveyor", re.compile(r"\.xconv\.")),
     ("amplifier", re.compile(r"\.xamp\.")),
-    ("load", re.compile(r"\.xsamp\.xrz\.")),
+    ("load", re.compile(r"\.xsamp\.[^.]+\.nr1\.")),
     ("sampler", re.compile(r"\.xsamp\.")),
     ("column", re.compile(r"\.xdut\.")),
     ("bench", re.compile(r".")),

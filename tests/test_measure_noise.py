@@ -183,7 +183,11 @@ def test_device_totals_skip_parts():
     ("onoise_n.xdut.xconv.xmpsource.nsg13_hv_pmos", "follower"),
     ("onoise_n.xdut.xconv.xriso.nr1", "follower"),
     ("onoise_n.xdut.xsamp.xrz.nr1", "load"),
+    ("onoise_n.xdut.xsamp.xrz3.nr1", "load"),
+    ("onoise_n.xdut.xsamp.x12.nr1", "load"),
     ("onoise_n.xdut.xsamp.xbs.nsg13_hv_nmos", "sampler"),
+    ("onoise_n.xdut.xsamp.x9.nsg13_hv_nmos", "sampler"),
+    ("onoise_r.xdut.xsamp.x2.r1", "sampler"),
     ("onoise_r.xdut.xarray.xrc3.r1", "column"),
     ("onoise_rvref", "bench"),
 ])
