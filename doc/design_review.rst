@@ -462,6 +462,14 @@ degenerated X sink. The reviewer worked the cases by hand on operating points of
      - The sink's resistor is sized for 0.15 V at ss_hot with wcs passives, and the excess stays
        1 uA.
      - ``follower_margin_dark``, ``phase_margin_dark``.
+   * - 48
+     - The sampler's top gates have their PMOS bulk on VDDA, so over most of Z's range they do not
+       conduct, and the schematic's claim that their injection cancels the NMOS's does not hold.
+     - minor
+     - The switch is kept, and its comment states what it does from the sampler bench: the PMOS's
+       share of the gate's conductance at the top of Z's range and the held step at each level.
+     - ``sampler_cds`` prints ``pmos_share_top``, ``injection_mean_mv``, ``injection_span_mv`` and
+       ``injection_match_mv``. No row judges them.
 
 The reviewer found the four output units (Z's range, the held share, charge injection, the time
 constant), the signal-following cascode bias (its margins at ss_cold, its start-up through the

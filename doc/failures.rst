@@ -331,3 +331,26 @@ Clock root over its fanout limit
    are shorter than the 100 um buffer distance, so only the root and the leaves were buffered. A
    buffer distance of 40 um buffers the branch points, and the flow's electrical violations are now
    part of ``flow.violations``.
+
+Sampler and level shifter layout
+--------------------------------
+
+Sample paths coupled through their plate routes
+   The first drawing of the sampler took each path's plates up the gap between its unit column and
+   its dummies, beside a unit of the other path, and along the other path's lower unit under the
+   array. The extraction gave 9.9 fF from OUTR to OUTS, so a held sample would take about 0.13%
+   of the other path's step. Each path now reaches its upper unit from outside its dummy column
+   and over the array's top edge, which left 0.65 fF (``signoff extract``, sampler).
+
+Off-grid TopVia1 at the dummy strap
+   A via centred at half a unit's height fell on a half-grid point, so the drawn TopVia1 was no
+   longer 0.42 um square and broke TV1.a. Its centre is snapped to the grid. The strap's via
+   stack down to the VSS track also needed a 0.4 um Metal3 pad (M3.d).
+
+Top gate's PMOS does not cancel the NMOS's injection
+   The schematic said that the transmission gate's equal NMOS and PMOS cancel their injection. The
+   PMOS has its bulk on VDDA, and a replica in ``sampler_cds`` shows it carrying 4.5% of the gate's
+   conductance at the top of Z's range at tt, 22% at ss_hot and 0.3% at ff_cold. The switch was
+   kept, and the comment now says what it does. The bench prints the held value less the tracked Z
+   at each level, 0.69 to 1.50 mV at tt on the extracted sampler, of which 0.81 mV changes over
+   the window (``injection_span_mv``), about 0.06% of gain in OUTR - OUTS.
