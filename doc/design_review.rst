@@ -462,6 +462,27 @@ degenerated X sink. The reviewer worked the cases by hand on operating points of
      - The sink's resistor is sized for 0.15 V at ss_hot with wcs passives, and the excess stays
        1 uA.
      - ``follower_margin_dark``, ``phase_margin_dark``.
+
+The reviewer found the four output units (Z's range, the held share, charge injection, the time
+constant), the signal-following cascode bias (its margins at ss_cold, its start-up through the
+leg, which has no cascode) and the mirror pole with the output gates sound.
+
+Findings on the column's interface
+----------------------------------
+
+A reading of the landed column as an integrator would place it, with every analog block drawn,
+found the faults below. Each was worked with a run of the landed design or by hand from its
+figures. None changed a block's architecture.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
    * - 48
      - The benches drove VREF, VCM and VRST from ideal sources behind 1 kohm (about 4 nV/rtHz) and
        the reference currents without noise, and the datasheet stated no reference noise. With VREF
@@ -474,7 +495,40 @@ degenerated X sink. The reviewer worked the cases by hand on operating points of
        from the reset noise deck.
      - ``read_noise``, ``read_noise_crossing``, ``reset_noise`` in ``bench/crossings.toml``, the
        tolerance runs in the crossings record.
-
-The reviewer found the four output units (Z's range, the held share, charge injection, the time
-constant), the signal-following cascode bias (its margins at ss_cold, its start-up through the
-leg, which has no cascode) and the mirror pole with the output gates sound.
+   * - 49
+     - The sampler's top gates have their PMOS bulk on VDDA, so over most of Z's range they do not
+       conduct, and the schematic's claim that their injection cancels the NMOS's does not hold.
+     - minor
+     - The switch is kept, and its comment states what it does from the sampler bench: the PMOS's
+       share of the gate's conductance at the top of Z's range and the held step at each level.
+     - ``sampler_cds`` prints ``pmos_share_top``, ``injection_mean_mv``, ``injection_span_mv`` and
+       ``injection_match_mv``. No row judges them.
+   * - 50
+     - A next stage that samples OUTR and OUTS onto 200 fF caps keeps the previous pair on them.
+       Closing its switch shares 0.2 / (7.46 + 0.2) of the difference, so a row read after a
+       full-scale row and after a dark row differs by about 2.7% of full scale, beyond the 2%
+       linearity row.
+     - serious
+     - The datasheet requires the next stage to reset its caps to a fixed level before each
+       sample, which leaves a gain common to both samples and an offset that cancels in the CDS
+       result.
+     - ``next_stage_memory`` at tt, ss_hot and ff_cold, with ``memory_no_reset_pct`` printed
+       beside it.
+   * - 51
+     - The photodiode integrates from the end of RST to the reset sample, 2.2 us, and that charge
+       is lost from a delta-reset pair. Under steady light the result is proportional to
+       L (T - 2.2 us), not to L T as the datasheet said: 97.3% of the exposure in a frame of 16
+       back-to-back reads and 52% for a row read back to back with itself.
+     - moderate
+     - The datasheet states the relation. The model already integrates light through the read,
+       and its exposure bench gained a case with light that stays on through the read.
+     - ``model_exposure`` (prints ``error_steady_pct`` beside ``error_pulsed_pct``).
+   * - 52
+     - VRST places the window, and the datasheet said only that it must track MRD's threshold. The
+       readout deck's servo places it up to 55 mV from the other benches, and a window 50 to 60 mV
+       off raises the deviation from the best-fit line from 1.0 to 1.3% to up to 1.8%.
+     - moderate
+     - The datasheet states a tolerance of 60 mV either side of V_T + 1.47 V, which covers the
+       readout deck's servo, and the linearity row is run at both ends where each binds.
+     - ``linearity_vrst_low`` at ff_cold, ``linearity_vrst_high`` at ss_cold, the sweep in the
+       crossings record.
