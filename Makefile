@@ -61,11 +61,12 @@ signoff: $(SETUP) $(COSIM) layout
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # CROSSINGS
-# Each block's shortest bench once at the crossings of the specification's ranges, with the noise and
-# settling benches, whose rows the passives, the supply and the temperature move. The configuration
+# Each block's shortest bench once at the crossings of the specification's ranges, with the noise,
+# settling, reset-noise and next-stage benches, whose rows the passives, the supply and the
+# temperature move. The configuration
 # sits outside signoff/ because CI must not run it whole. The record goes to build/crossings.txt.
 CROSSING_CONFIG := bench/crossings.toml
-CROSSING_BENCHES := conveyor_zx amplifier_ol sampler_cds level_shifter_edge follower ron noise settle
+CROSSING_BENCHES := conveyor_zx amplifier_ol sampler_cds level_shifter_edge follower ron noise settle reset_noise next_stage
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ff_cold_wcs,ss_hot_bcs
 CROSSING_CORES ?= 2
 

@@ -158,6 +158,26 @@ Operating conditions
      - 0
      - 60
      - mV
+   * - Noise of VREF, VCM and VRST, white
+     -
+     -
+     - 10
+     - nV/rtHz
+   * - Source impedance of VCM, up to 10 MHz
+     -
+     -
+     - 1
+     - kohm
+   * - IREFC and IREFA at 27 C (PTAT)
+     - 4.85
+     - 5
+     - 5.15
+     - uA
+   * - Noise of IREFC and IREFA, white
+     -
+     -
+     - 0.5
+     - pA/rtHz
    * - Column line, end to end
      -
      - 4 / 3
@@ -173,7 +193,17 @@ Each maximum is the value at which the rows were judged. The signal sample falls
 SEL and the reset sample 100 clocks after it, and the settling rows hold at 20 MHz only, so a faster
 clock shortens the settling time below what was shown. The row-gain row holds with the column line
 raised 25%. The read-noise rows hold with 200 fF on each output, and a larger load raises the held
-share of the noise (about 0.028 with 200 fF) and the charge shared when a top gate opens. VRST must
+share of the noise (about 0.028 with 200 fF) and the charge shared when a top gate opens. A next
+stage that samples OUTR and OUTS onto capacitors must reset each of them to a fixed level before
+every sample (see Output valid).
+
+Every bench drives the references with the noise above. VREF and VRST sit behind a resistor whose
+thermal noise is 10 nV/rtHz at the corner's temperature. VCM keeps a 1 kohm source with its noise
+added apart, because a source of several kohm would lengthen the time constant at Z and narrow the
+noise bandwidth of every other part. IREFC and IREFA carry 0.5 pA/rtHz each, and the rows that the
+currents move hold at both ends of their 3% tolerance (crossings record, outside CI). A buffered
+reference, or a bias mirror with an RC on its gate and a degenerated output device, meets these
+figures. VRST must
 track MRD's threshold, because the window is placed from it. In the benches VRST is a reference at
 V_T + 1.47 V, with V_T found on a replica of MRD at each corner. The linearity rows hold with VRST
 and the window 60 mV low at ff_cold and 60 mV high at ss_cold, where each end gave its largest
@@ -768,6 +798,18 @@ Output valid
    out_valid rises on the clock edge at which SHRB returns to VCM. The next stage must take OUTR
    and OUTS on a later clock edge while out_valid is high, because the held top plates settle within
    a few ns of that edge.
+
+   The next stage's caps must be reset to a fixed level before each sample, for example while the
+   column tracks its reset sample. When its switch closes, 200 fF against the sampler's 7.4 pF takes
+   a share of 0.026, the same at every corner because both are cap_cmim. A cap that keeps the
+   previous pair therefore moves a row's result by about 2.7% of the difference from the previous
+   row, beyond the 2% linearity row. The reset leaves a gain of about 0.974 common to both samples
+   and an offset that cancels in OUTR - OUTS. The ``next_stage`` bench reads rows 0 and 15
+   alternately at both ends of the window into a 200 fF cap_cmim behind an hv NMOS switch on each
+   output, closed from 5.15 to 5.25 us after SEL and reset to 0.6 V from 4.0 to 4.5 us. The row
+   ``next_stage_memory`` holds the change of a row's result with the previous row, under the reset,
+   to 0.1% of full scale (see Electrical characteristics for the figures, with the change without
+   the reset printed beside them).
 
 Saturated pixel
    A pixel discharged to 0 V carries no current. The conveyor's X sink takes about 1 uA more than

@@ -14,8 +14,8 @@ LIMITS = SIGNOFF / "column.limits.toml"
 OWN = SIGNOFF / "column.toml"
 USAGE = "usage: python3 doc/results_table.py build/signoff/column [--rst]"
 
-# Where each bench's figure comes from. Column benches simulate the drawn core's extracted netlists
-# with the rest of the column as schematic.
+# Where each bench's figure comes from. Column benches simulate every leaf block's extracted netlist,
+# with the pixel's MRD and MRS and the lines as schematic.
 SOURCES = {
     "model": "model",
     "model_plain": "model",
@@ -25,8 +25,8 @@ SOURCES = {
     "flow": "routed layout",
     "conveyor_zx": "extracted conveyor",
     "amplifier_ol": "extracted amplifier",
-    "sampler_cds": "schematic",
-    "level_shifter_edge": "schematic",
+    "sampler_cds": "extracted sampler",
+    "level_shifter_edge": "extracted level shifter",
     "junctions": "schematic pixel",
 }
 EXTRACTED = "extracted core"

@@ -200,6 +200,17 @@ SEL, which is 200 ns back to back. The next stage takes the pair on a clock edge
 rises. out_row holds the row of that pair, and a reset command leaves both unchanged. busy_starts
 counts starts that come while a command runs, up to 15, and reset clears it.
 
+A next stage that samples the pair onto capacitors must reset them to a fixed level before each
+sample. A cap that keeps the previous pair shares 0.2 / (7.46 + 0.2) of it with the held samples,
+about 2.7% of the difference between rows, more than the linearity row allows. The reset leaves a
+gain common to both samples and an offset that cancels in OUTR - OUTS, and the `next_stage_memory`
+row holds what remains.
+
+The photodiode keeps integrating from the end of RST to the reset sample, 2.2 us later, and that
+charge lowers the reset sample. Under steady light L the CDS result is therefore proportional to
+L (T - 2.2 us), with T from the end of the previous reset to the signal sample: 97.3% of the
+exposure in a frame of 16 back-to-back reads, and 52% for a row read back to back with itself.
+
 A pixel under strong light saturates its signal sample (MRD off) and keeps integrating from its
 reset to the reset sample, so its CDS result falls, and near 55 L0 it reads as dark. OUTS of a
 saturated pixel is Z with no pixel current, so the next stage must read a pair as full scale
@@ -243,6 +254,8 @@ each configuration at its corners and judges each figure. Its last line is the v
 | `signoff/conveyor.toml` | analog | DRC, LVS and extraction of the conveyor, its X impedance at 3 MHz |
 | `signoff/amplifier.toml` | analog | DRC, LVS and extraction of the amplifier, its margin as a follower, the planted layout fault |
 | `signoff/pixel_switches.toml` | analog | DRC, LVS and extraction of one pixel's MSL and MSN, their on-resistance |
+| `signoff/sampler.toml` | analog | DRC, LVS and extraction of the sampler, its time constant at Z |
+| `signoff/level_shifter.toml` | analog | DRC, LVS and extraction of the level shifter, its delays, with a slow corner of its own (ss, wcs, -20 C, 1.08 V of logic into 3.6 V) |
 | `signoff/noise_crossings.toml` | models | the read noise at the two crossings where it is highest, ss_hot_bcs and ff_hot_3v0, held to the specification's 450 uV, drawn blocks extracted |
 
 `make crossings` runs each block's shortest bench, the noise bench and the settling bench once at
@@ -269,19 +282,32 @@ corner and the main curves (`doc/datasheet_plots.py` draws them from a sign-off 
 
 ## Layout
 
-`layout/draw.py` draws the conveyor, the amplifier and one pixel's switches from the PDK's PCells,
-one PCell at a time, with hand-placed wiring, into `build/gds/CELL.gds`. The conveyor's input unit
-stands in the middle of its four output units, in the mirror row, the cascode row and the bank of
-their source resistors, each with dummies at both ends. The amplifier's input pair is common-centroid, and
-its folding sinks and PMOS mirror are interleaved with dummies. `layout/plot.py` draws the pictures
-in `doc/`. The schematics carry no estimated wire loads, because the column's benches simulate the
-extracted netlists.
+`layout/draw.py` draws every leaf block (the conveyor, the amplifier, one pixel's switches, the
+sampler and the level shifter) from the PDK's PCells, one PCell at a time, with hand-placed wiring,
+into `build/gds/CELL.gds`. It stops at once when `PDK_ROOT` is unset or the kit's SG13_dev PCell
+library does not load. The conveyor's input unit stands in the middle of its four output units, in
+the mirror row, the cascode row and the bank of their source resistors, each with dummies at both
+ends. The amplifier's input pair is common-centroid, and its folding sinks and PMOS mirror are
+interleaved with dummies.
+
+Each sample cap of the sampler is two 49.835 um MIM units, and the four units are crossed, so both
+caps share one centroid, with a dummy column at each end tied to VSS. The reset path is the signal
+path mirrored about the cell's centre line, and only Z, VCM and the rails cross it. Each path
+reaches its upper unit from outside its dummy column, so no wire of one path runs beside a unit of
+the other (0.65 fF from OUTR to OUTS, extracted). The 25 kohm load is five straight rppd legs in
+series between two dummies. The level shifter is one cell, placed 37 times in the column, with its
+input inverter in thin-oxide rows on VDDL.
+
+`layout/plot.py` draws the pictures in `doc/`. The schematics carry no estimated wire loads, because
+the column's benches simulate the extracted netlists.
 
 | Cell | Size | Extracted wiring | Picture |
 |---|---|---|---|
 | conveyor | 134.0 x 206.7 um | 1263 fF, about 460 fF of it on the rppd bodies' unconnected nodes | `doc/layout_conveyor.png` |
 | amplifier | 205 x 124 um (mostly its 22 pF MIM) | 496 fF | `doc/layout_amplifier.png` |
 | pixel_switches | 28.7 um2 | 2 fF | `doc/layout_pixel_switches.png` |
+| sampler | 154.7 x 183.7 um | 337 fF, mostly the bottom plates to VSS (65 fF each) and the resistor bodies | `doc/layout_sampler.png` |
+| level_shifter | 14.0 x 29.8 um | 32 fF | `doc/layout_level_shifter.png` |
 
 ## Benches
 
@@ -298,14 +324,15 @@ back to the specification's 4 kohm.
 | `fpn` | `gain_fpn_pct` | DC gain at Z of all 16 pixels in each of 5 fixed-seed mismatch samples |
 | `settle` | `settle_us` | row 0 at the bottom of the window (or saturated, `low = -1.2`) to row 15 at the top and back, SHS tracking for 10 us |
 | `loop` | `pm_deg`, `pm_plain_deg` | loop broken at the amplifier output, both modes, unity-gain frequencies printed beside the margins |
-| `noise` | `noise_uv` | .noise from 1 Hz across the signal sample cap with CDS weighting for 2.8 us, plus the held windows of both samples (`noise_held_uv`) with the held share measured at the corner from OUTS's capacitance (`held_share`), and the CDS part split by device group (`noise_mrd_uv`, `noise_mirror_uv`, `noise_sink_uv`, `noise_follower_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`). An extracted conveyor's devices are mapped back to their schematic names by their nets, and `noise_conveyor_uv` keeps what maps to none (dummies) |
+| `noise` | `noise_uv` | .noise from 1 Hz across the signal sample cap with CDS weighting for 2.8 us, plus the held windows of both samples (`noise_held_uv`) with the held share measured at the corner from OUTS's capacitance (`held_share`), and the CDS part split by device group (`noise_mrd_uv`, `noise_mirror_uv`, `noise_sink_uv`, `noise_follower_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`), and one group for each reference (`noise_vref_uv`, `noise_vcm_uv`, `noise_vrst_uv`, `noise_irefc_uv`, `noise_irefa_uv`) with their sum in power as `noise_shared_uv`, the part that every column sharing the references sees alike. An extracted conveyor's devices are mapped back to their schematic names by their nets, and `noise_conveyor_uv` keeps what maps to none (dummies) |
 | `supply` | `idd_ua` | transient, row 15 at the top of the window, mean supply and reference currents over 1 us |
+| `next_stage` | `memory_reset_pct`, `memory_no_reset_pct` | rows 0 and 15 read alternately at both ends of the window with the read's timing into a next stage of a 200 fF cap_cmim behind an hv NMOS switch on each output, sampling 5.15 to 5.25 us after SEL, once without and once with its caps reset to 0.6 V before each sample. The change of a row's CDS result with the previous row, in % of a full scale taken in the same run, with the held share and the column's own part printed |
 | `bright` | `flagged_margin_mv`, `valid_margin_mv` | one transient with the read's timing: row 15 saturated under continuous light of 20 or 100 L0 (L0 = 0.72 nA fills the window in one back-to-back frame of 16 reads), read after a row 0 at the bottom of the window, each OUTS against V_FLAG |
 | `readout` | `row_match_pct`, `first_read_pct`, `ready_us` | whole column with the sequencer in d_cosim (Icarus), power-up from zero, rows 0 and 15 reset by reset commands, exposed alike and read, then row 15 read again after its own reset |
 | `follower` | `follower_pm_deg` | command bench: the conveyor's flipped-follower loop opened at the shunt gate in an edited copy of the netlist, Middlebrook's double injection, column line on X |
 | `conveyor_zx` | `zx_3mhz_kohm` | conveyor X impedance at 3 MHz at the bottom of the window |
 | `amplifier_ol` | `pm_deg`, `ugf_mhz` | amplifier alone into a conveyor's Y |
-| `sampler_cds` | `tau_ns`, `inl_sampler_pct` | sampler time constant and held-value linearity |
+| `sampler_cds` | `tau_ns`, `inl_sampler_pct`, `injection_span_mv`, `pmos_share_top` | sampler time constant, held-value linearity, the held step against the tracked Z at each level and its span, and the top gate's PMOS share of the conductance at the top of Z's range |
 | `level_shifter_edge` | `delay_rise_ns`, `delay_fall_ns` | level shifter edges from a real logic gate |
 | `junctions` | `mrd_ad_um2` | one pixel's drain node, showing the PDK's computed junction areas |
 | `ron` (`bench/pixel_switches_ron.sp`) | `ron_msl_kohm`, `ron_path_kohm` | MSL and MSN on-resistance at 10 uA |
