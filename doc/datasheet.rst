@@ -811,6 +811,14 @@ Output valid
    to 0.1% of full scale (see Electrical characteristics for the figures, with the change without
    the reset printed beside them).
 
+Sample switches
+   The sampler's top gates are transmission gates whose PMOS has its bulk on VDDA. At the top of
+   Z's range the PMOS carries 4.5% of the gate's conductance at tt, 22% at ss_hot and 0.3% at
+   ff_cold, so the NMOS tracks Z and its channel charge is not cancelled. The bottom plate opens
+   first, and the held value sits 0.69 to 1.50 mV above the tracked Z at tt, of which 0.81 mV
+   changes over the window. That is about 0.06% of gain in OUTR - OUTS, and the two paths agree
+   within 0.034 mV at equal levels (``sampler_cds``, extracted sampler, tt).
+
 Saturated pixel
    A pixel discharged to 0 V carries no current. The conveyor's X sink takes about 1 uA more than
    its follower, so X keeps its local feedback and the drain loop keeps at least 73 degrees of
@@ -844,11 +852,11 @@ References
 Layout
 ------
 
-The conveyor, the amplifier and one pixel's select and sense switches are drawn from the PDK's
-PCells by ``layout/draw.py``. Each passes DRC and LVS in its own sign-off configuration, and the
-column's benches simulate their extracted netlists (capacitance only). The sampler, the level
-shifters, MRD with its reset switch, and the lines are simulated as schematics with estimated wire
-loads. The sequencer is placed and routed by the stock OpenROAD flow on a 151 um square die.
+Every leaf block (the conveyor, the amplifier, one pixel's select and sense switches, the sampler
+and the level shifter) is drawn from the PDK's PCells by ``layout/draw.py``. Each passes DRC and LVS
+in its own sign-off configuration, and the column's benches simulate their extracted netlists
+(capacitance only). MRD with its reset switch and the lines are simulated as schematics. The
+sequencer is placed and routed by the stock OpenROAD flow on a 151 um square die.
 
 .. list-table::
    :header-rows: 1
@@ -865,6 +873,12 @@ loads. The sequencer is placed and routed by the stock OpenROAD flow on a 151 um
    * - pixel switches
      - 28.7 um2
      - 2 fF
+   * - sampler
+     - 154.7 x 183.7 um
+     - 337 fF, mostly the bottom plates to VSS (65 fF each) and the resistor bodies
+   * - level shifter
+     - 14.0 x 29.8 um
+     - 32 fF
 
 .. figure:: layout_conveyor.png
 
@@ -880,6 +894,16 @@ loads. The sequencer is placed and routed by the stock OpenROAD flow on a 151 um
 .. figure:: layout_pixel_switches.png
 
    One pixel's MSL and MSN.
+
+.. figure:: layout_sampler.png
+
+   Sampler. Each sample cap is two MIM units, and the four units are crossed so both caps share one
+   centroid, with a dummy column at each end. The reset path mirrors the signal path about the
+   centre line. The load's five rppd legs stand between two dummies.
+
+.. figure:: layout_level_shifter.png
+
+   Level shifter, placed 37 times in the column.
 
 Real-number model
 -----------------
