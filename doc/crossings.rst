@@ -41,9 +41,10 @@ that the specification's ranges allow, outside CI. The corners are defined in
 
 The command is ``make crossings``, which writes ``build/crossings.txt``. It runs each block's
 shortest bench and, because the passives, the supply and the temperature move their rows, the
-column's noise and settling benches. The run below was made on the second conveyor (drawn and
-extracted), with the amplifier and the pixel switches extracted and the sampler, the level
-shifters and the pixel schematic, on 3 cores in 9 minutes.
+column's noise, settling and next-stage benches, with the reset-noise deck. The run below was made
+with every leaf block drawn and extracted (the conveyor, the amplifier, the pixel switches, the
+sampler and the level shifter), the pixel's MRD and MRS and the lines as schematics, and the
+references carrying the datasheet's noise, on 7 cores in 17 minutes.
 
 .. list-table::
    :header-rows: 1
@@ -56,22 +57,40 @@ shifters and the pixel schematic, on 3 cores in 9 minutes.
      - ss_hot_bcs
    * - Read noise, worst gate (uV)
      - at most 450
-     - 215
-     - 380
-     - 183
-     - 432
+     - 220
+     - 387
+     - 188
+     - 440
+   * - Its part shared by every column, worst gate (uV)
+     -
+     - 46
+     - 75
+     - 41
+     - 84
    * - Settling, row 0 bottom to row 15 top and back (us)
      - at most 2
-     - 1.79
-     - 1.09
-     - 1.81
-     - 1.06
+     - 1.80
+     - 1.10
+     - 1.82
+     - 1.07
    * - Settling from a saturated row 0, worst of the nominal run and five mismatch samples (us)
      - at most 2
-     - 1.81
-     - 1.35
-     - 1.83
-     - 1.44
+     - 1.82
+     - 1.36
+     - 1.84
+     - 1.45
+   * - Next stage's memory with its caps reset (%)
+     - at most 0.1
+     - 0.017
+     - 0.005
+     - 0.020
+     - 0.010
+   * - Next stage's memory without the reset (%)
+     -
+     - 2.69
+     - 2.67
+     - 2.69
+     - 2.67
    * - Conveyor X impedance at 3 MHz (kohm)
      - at most 1.5
      - 1.38
@@ -92,16 +111,16 @@ shifters and the pixel schematic, on 3 cores in 9 minutes.
      - 1.11
    * - Sampler time constant (ns)
      - at most 270
-     - 255
-     - 180
-     - 254
-     - 180
+     - 256
+     - 181
+     - 256
+     - 182
    * - Level shifter rise and fall (ns)
      - at most 20
-     - 0.91, 1.43
-     - 0.55, 1.31
-     - 0.34, 0.76
-     - 0.90, 1.82
+     - 1.90, 3.59
+     - 0.98, 3.01
+     - 0.55, 1.68
+     - 1.73, 4.46
    * - Follower loop margin, worst of rows 0 and 15 at gates 0 and 1 (deg)
      - at least 45
      - 54.0
@@ -126,18 +145,25 @@ shifters and the pixel schematic, on 3 cores in 9 minutes.
      - 2.33
      - 1.40
      - 2.70
+   * - VRST's part of the reset noise, per pair (uV)
+     -
+     - 186
+     - failed
+     - 198
+     - 179
 
 The follower loop's margin with the pixel off misses 45 degrees on row 0 at ss_cold_3v6 and
 ff_cold_wcs, as it does at the locked corners. That row stands unmet in ``signoff/pending`` with
-its attempts in the design failures. Everything else holds.
+its attempts in the design failures. Every other row holds. The reset-noise deck failed at
+ff_hot_3v0 with a time step too small in its transient's operating point and gave no figure
+there. It is outside CI and was not repeated.
 
 An earlier run of this target, on the first conveyor, ran only the block benches and showed no
 failure. The read noise was then 555 uV at ss_hot_bcs and 491 uV at ff_hot_3v0 (``noise`` bench,
 gate 1, one held window counted). Both crossings are now held to the read-noise limit in CI by
 ``signoff/noise_crossings.toml``, and the second conveyor meets it there.
 
-The level shifter's worst case, 1.08 V of logic into 3.6 V at ss and -20 C, switches in under
-1.5 ns. The read noise is highest at ss_hot_bcs, where the bcs passives give the shortest time
+The drawn level shifter's worst case is 4.5 ns (falling, ss_hot_bcs), far inside its 20 ns. The read noise is highest at ss_hot_bcs, where the bcs passives give the shortest time
 constant at Z, and settling is slowest at the wcs corners.
 
 Reset level tolerance
@@ -297,6 +323,6 @@ VRST's resistor takes its share of the switch's kT/C rather than adding to it, s
 stays near sqrt(2 kT / C). Its share grows with its source resistance against the reset switch's
 on-resistance, a few kohm. During the read, VRST reaches the floating gate only through MRS's
 n-well junction, 0.3% of it, which by estimate leaves under 0.1 uV per nV/rtHz of VRST in the
-read noise. The noise bench holds
-PD with a noiseless source and shows none of it. The deck was not run at ss_cold, ff_cold or the
-crossings.
+read noise. The noise bench holds PD with a noiseless source and shows none of it. The deck was
+not run at ss_cold or ff_cold. At the crossings it gave 186, 198 and 179 uV of VRST's share per
+pair at ss_cold_3v6, ff_cold_wcs and ss_hot_bcs, and failed at ff_hot_3v0 (see the table above).
