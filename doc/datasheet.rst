@@ -193,7 +193,7 @@ Each maximum is the value at which the rows were judged. The signal sample falls
 SEL and the reset sample 100 clocks after it, and the settling rows hold at 20 MHz only, so a faster
 clock shortens the settling time below what was shown. The row-gain row holds with the column line
 raised 25%. The read-noise rows hold with 200 fF on each output, and a larger load raises the held
-share of the noise (about 0.028 with 200 fF) and the charge shared when a top gate opens. A next
+share of the noise (about 0.04 with 200 fF) and the charge shared when a top gate opens. A next
 stage that samples OUTR and OUTS onto capacitors must reset each of them to a fixed level before
 every sample (see Output valid).
 
@@ -711,19 +711,75 @@ Read noise
    weighted by 4 sin^2(pi f T) for the 2.8 us between the two samples and referred to the
    photodiode by the column's gain. Each held sample also keeps a share s of the change of OUTS in
    the clock between its bottom plate opening and its top gate opening, and the windows of both
-   samples are added. s is measured at each corner from OUTS's capacitance (0.028 with 200 fF on
-   each output). The estimate covers the column's own devices and the bench's reference sources.
-   At ss_hot, gate 1, the CDS part of 343 uV splits into the follower and its current source
-   184 uV, the mirror 176 uV, MRD 140 uV, the X sink 115 uV, the amplifier 93 uV, the lines and
-   pixel switches 86 uV, the load 57 uV, the bench's sources 27 uV and the sampler 13 uV, with
-   41 uV from the held windows.
+   samples are added. s is measured at each corner from OUTS's capacitance (0.041 at tt with 200 fF on
+   each output, 0.040 at ss_hot with the sampler extracted). The estimate covers the column's own
+   devices and the references at the noise that the operating conditions state. At ss_hot, gate 1,
+   the CDS part of 347 uV splits into the follower and its current source 184 uV, the mirror
+   175 uV, MRD 140 uV, the X sink 115 uV, the amplifier 92 uV, the lines and pixel switches 86 uV,
+   the load 56 uV, VREF 52 uV, VCM 29 uV, IREFC 22 uV, the sampler 13 uV and IREFA 2 uV, with
+   52 uV from the held windows.
+
+   Every column of an imager shares VREF, VCM and the reference currents, so their part is the same
+   in every column of a row and shows as row noise. The table gives each reference's gain to the
+   read noise where the read noise is highest, and the shared part at each corner (``noise`` bench,
+   worst gate, extracted core; the crossings from ``signoff/noise_crossings.toml`` and the
+   crossings record). VRST is sampled onto PD at the end of RST, so its noise belongs to the reset
+   noise below. The IREFC and IREFA parts are counted whole as shared, which is the high side.
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Reference
+        - Gain at ss_hot_bcs, gate 1
+        - Part at the stated noise (uV rms)
+      * - VREF
+        - 6.8 uV per nV/rtHz
+        - 68
+      * - VCM
+        - 4.3 uV per nV/rtHz
+        - 43
+      * - IREFC
+        - 53 uV per pA/rtHz
+        - 26
+      * - IREFA
+        - 7.0 uV per pA/rtHz
+        - 3.5
+
+   .. list-table::
+      :header-rows: 1
+
+      * - Corner
+        - Read noise (uV rms)
+        - Shared part (uV rms)
+      * - tt
+        - 285
+        - 56
+      * - ss_hot
+        - 351
+        - 64
+      * - ss_cold
+        - 218
+        - 46
+      * - ff_cold
+        - 237
+        - 52
+      * - ss_hot_bcs (crossing)
+        - 440
+        - 84
+      * - ff_hot_3v0 (crossing)
+        - 387
+        - 75
 
 Reset noise
    Delta-reset sampling leaves two independent photodiode resets in each CDS pair, the one before
    the exposure and the one before the reset sample, so each pair carries sqrt(2 kT/C) of reset
    noise on about 60 fF of gate node. No circuit in the column removes it. The table adds it to the
-   read noise at the worst gate (CI run above, extracted core). Photon shot noise and the noise of
-   the chip's references beyond the bench's own sources are not included.
+   read noise at the worst gate (CI run above, extracted core). Photon shot noise is not included.
+   VRST's own noise is sampled with each reset. At 10 nV/rtHz behind its resistor it takes
+   191 uV of the pair at tt and 178 uV at ss_hot (reset noise deck in ``bench/crossings.toml``,
+   outside CI), as a share of the reset switch's kT/C rather than in addition to it, because the
+   pair's total stays near sqrt(2 kT/C). It is row noise, and it falls as VRST's impedance at the
+   array falls below the reset switch's on-resistance.
 
    .. list-table::
       :header-rows: 1

@@ -379,3 +379,14 @@ Top gate's PMOS does not cancel the NMOS's injection
    kept, and the comment now says what it does. The bench prints the held value less the tracked Z
    at each level, 0.69 to 1.50 mV at tt on the extracted sampler, of which 0.81 mV changes over
    the window (``injection_span_mv``), about 0.06% of gain in OUTR - OUTS.
+
+Readout
+-------
+
+Power-up stalled at ss_hot
+   With the sampler and the level shifters extracted, the readout bench stopped at ss_hot with a
+   time step too small 0.44 us into its 1 us supply ramp, on the threshold servo's replica branch.
+   A 3 pF servo cap, a transient iteration limit of 100, a 5 ns maximum step and 100 ohm in the
+   replica's drain each stopped at the same instant. A 1.1 us ramp ran through (0.27% first read,
+   3.06 us to ready at ss_hot), as did trapezoidal integration and a gmin of 1e-10. The ramp is now
+   1.1 us, which keeps the kit's gear integration that every other bench uses.

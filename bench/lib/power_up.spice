@@ -11,7 +11,10 @@ Rvcm vcm_src vcm 1k
 Birefc vdda irefc I = 5u*iref_scale*(temper + 273.15)/300.15*min(1, time/{supply_ramp})
 Birefa vdda irefa I = 5u*iref_scale*(temper + 273.15)/300.15*min(1, time/{supply_ramp})
 
-.param supply_ramp=1u iref_scale=1
+* With the sampler and the level shifters extracted, a 1 us ramp stopped the transient at ss_hot on a
+* time step too small 0.44 us in, whatever the servo cap, iteration limit or time step. A 1.1 us
+* ramp runs through.
+.param supply_ramp=1.1u iref_scale=1
 
 * THRESHOLD SERVO
 * d_cosim's simulator runs one analysis a load, so these decks cannot sweep the replica before
