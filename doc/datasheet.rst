@@ -9,8 +9,9 @@ double sampling (CDS). A 20 MHz sequencer orders reset, select, feedback enable 
 
 - 16 rows, a 1 V photodiode window and 0.64 to 1.09 V of CDS output for full scale over the corners
 - transfer curve within 1.3% of full scale of its best-fit line, rows within 0.05% of each other in gain
-- read noise at most 345 uV rms referred to the photodiode after CDS over the four corners (432 uV
-  at the worst crossing), estimated from .noise, and sqrt(2 kT/C) of photodiode reset noise on top
+- read noise at most 351 uV rms referred to the photodiode after CDS over the four corners (440 uV
+  at the worst crossing) with the references' stated noise, estimated from .noise, and sqrt(2 kT/C)
+  of photodiode reset noise on top
 - one row read every 5.2 us back to back, 108 uA from 3.3 V at tt
 - analog supply 3.0 to 3.6 V, logic supply 1.08 to 1.32 V, -20 to 85 C
 
@@ -272,18 +273,20 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit 37e277f, on 8 cores, in 14 minutes. Later commits changed only documents.
+a clean clone of commit e7f1c2d, on 8 cores, in 36 minutes. Later commits changed only
+documents.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
 cell is a corner at which the row is not judged. The read noise at the two crossings in
 ``signoff/noise_crossings.toml`` and the reset noise are in the application notes.
 
 The From column gives the netlist behind each figure:
 
-- extracted core: the whole column with the conveyor, the amplifier and the pixel switches
-  extracted from their layouts (capacitance only), and the sampler, the level shifters, MRD with
-  its reset switch and the lines as schematics with estimated wire loads. The sign-off labels such
-  a mixed run "schematic".
-- extracted conveyor, extracted amplifier: the block's own bench on its extracted netlist.
+- extracted core: the whole column with every leaf block (the conveyor, the amplifier, the pixel
+  switches, the sampler and the level shifters) extracted from its layout (capacitance only), and
+  MRD with its reset switch and the lines as schematics. The references carry the noise that the
+  operating conditions state. The sign-off labels such a mixed run "schematic".
+- extracted conveyor, extracted amplifier, extracted sampler, extracted level shifter: the block's
+  own bench on its extracted netlist.
 - schematic, schematic pixel: the block's own bench on its schematic.
 - model: the real-number model against the extracted core.
 - RTL, RTL with model: logic simulations in Icarus.
@@ -307,9 +310,9 @@ nothing.
    * - linearity
      - at most 2
      - 1.002
-     - 1.066
-     - 1.253
-     - 1.011
+     - 1.065
+     - 1.254
+     - 1.01
      - %
      - extracted core
      - met
@@ -333,37 +336,37 @@ nothing.
      - met
    * - settling
      - at most 2
-     - 1.473
-     - 1.81
-     - 1.805
-     - 1.182
+     - 1.483
+     - 1.818
+     - 1.813
+     - 1.166
      - us
      - extracted core
      - met
    * - phase_margin
      - at least 60
-     - 75.29
-     - 73.67
-     - 75.91
-     - 74.1
+     - 75.12
+     - 73.56
+     - 75.74
+     - 73.86
      - deg
      - extracted core
      - met
    * - phase_margin_plain
      - at least 60
-     - 85.03
-     - 85.14
-     - 85.22
-     - 84.62
+     - 84.86
+     - 85.02
+     - 85.05
+     - 84.37
      - deg
      - extracted core
      - met
    * - read_noise
      - at most 450
-     - 278.9
-     - 345.3
-     - 212.8
-     - 230.7
+     - 284.7
+     - 351.2
+     - 217.8
+     - 236.9
      - uV
      - extracted core
      - met
@@ -378,7 +381,7 @@ nothing.
      - met
    * - readout_typical
      - at most 0.5
-     - 0.06439
+     - 0.05869
      -
      -
      -
@@ -387,19 +390,19 @@ nothing.
      - met
    * - readout
      - at most 0.5
-     - 0.06439
-     - 0.03111
-     - 0.0255
-     - 0.07053
+     - 0.05869
+     - 0.0429
+     - 0.006199
+     - 0.0604
      - %
      - extracted core
      - met
    * - model
      - at most 1
-     - 0.1791
-     - 0.2961
-     - 0.2232
-     - 0.1355
+     - 0.1754
+     - 0.3032
+     - 0.2175
+     - 0.1339
      - %
      - model
      - met
@@ -450,10 +453,10 @@ nothing.
      - met
    * - read_noise_stretch
      - at most 300 (stretch)
-     - 278.9
-     - 345.3
-     - 212.8
-     - 230.7
+     - 284.7
+     - 351.2
+     - 217.8
+     - 236.9
      - uV
      - extracted core
      - missed
@@ -508,30 +511,30 @@ nothing.
      - met
    * - sampler_time_constant
      - at most 270
-     - 215.2
-     - 262.9
-     - 255.8
-     - 174.2
+     - 216.4
+     - 264
+     - 257
+     - 175.5
      - ns
-     - schematic
+     - extracted sampler
      - met
    * - level_shifter_rise
      - at most 20
-     - 0.5148
      - 0.8989
-     - 0.7881
-     - 0.3348
+     - 1.732
+     - 1.514
+     - 0.5546
      - ns
-     - schematic
+     - extracted level shifter
      - met
    * - level_shifter_fall
      - at most 20
-     - 1.112
-     - 1.82
-     - 1.425
-     - 0.7602
+     - 2.576
+     - 4.46
+     - 3.472
+     - 1.681
      - ns
-     - schematic
+     - extracted level shifter
      - met
    * - drain_junction_area
      - at least 0.1
@@ -553,70 +556,88 @@ nothing.
      - met
    * - follower_margin_dark
      - at least 45
-     - 43.44
-     - 49.01
-     - 44.72
-     - 40.89
+     - 43.46
+     - 49.02
+     - 44.73
+     - 40.92
      - deg
      - extracted core
      - missed
    * - model_plain
      - at most 1
-     - 0.1444
-     - 0.1286
-     - 0.1858
-     - 0.1598
+     - 0.1509
+     - 0.1215
+     - 0.1924
+     - 0.1614
      - %
      - model
      - met
    * - model_exposure
      - at most 1
-     - 0.5382
-     - 0.5734
-     - 0.344
-     - 0.4023
+     - 0.5396
+     - 0.5758
+     - 0.3436
+     - 0.3979
      - %
      - model
      - met
+   * - linearity_vrst_low
+     - at most 2
+     -
+     -
+     -
+     - 1.819
+     - %
+     - extracted core
+     - met
+   * - linearity_vrst_high
+     - at most 2
+     -
+     -
+     - 1.751
+     -
+     - %
+     - extracted core
+     - met
    * - first_read
      - at most 0.5
-     - 0.1608
-     - 0.2505
-     - 0.06219
-     - 0.1245
+     - 0.1647
+     - 0.2655
+     - 0.04859
+     - 0.1256
      - %
      - extracted core
      - met
    * - power_up_ready
      - at most 8
-     - 4.33
-     - 3.24
-     - 5.529
-     - 5.744
+     - 4.164
+     - 3.059
+     - 4.951
+     - 5.621
      - us
      - extracted core
      - met
    * - phase_margin_dark
      - at least 60
-     - 74.85
-     - 73.34
-     - 75.38
-     - 73.44
+     - 74.68
+     - 73.23
+     - 75.2
+     - 73.19
      - deg
      - extracted core
      - met
    * - phase_margin_plain_dark
      - at least 60
-     - 84.7
-     - 84.89
-     - 84.82
-     - 84.15
+     - 84.53
+     - 84.78
+     - 84.64
+     - 83.89
      - deg
      - extracted core
      - met
    * - phase_margin_dark_mismatch
      - at least 60
-     - 74.65
+     - 74.48
      -
      -
      -
@@ -625,7 +646,7 @@ nothing.
      - met
    * - phase_margin_plain_dark_mismatch
      - at least 60
-     - 84.6
+     - 84.42
      -
      -
      -
@@ -634,16 +655,16 @@ nothing.
      - met
    * - settling_dark
      - at most 2
-     - 1.512
-     - 1.865
-     - 1.826
-     - 1.192
+     - 1.522
+     - 1.876
+     - 1.835
+     - 1.203
      - us
      - extracted core
      - met
    * - settling_dark_mismatch
      - at most 2
-     - 1.518
+     - 1.528
      -
      -
      -
@@ -652,20 +673,29 @@ nothing.
      - met
    * - bright_flagged
      - at least 10
-     - 82.65
-     - 50.65
-     - 90.7
-     - 106.8
+     - 83.51
+     - 51.42
+     - 91.39
+     - 107.9
      - mV
      - extracted core
      - met
    * - bright_valid
      - at least 10
-     - 117.9
-     - 102.3
-     - 179.5
-     - 153.6
+     - 117.2
+     - 101.4
+     - 178.9
+     - 153
      - mV
+     - extracted core
+     - met
+   * - next_stage_memory
+     - at most 0.1
+     - 0.003363
+     -
+     -
+     - 0.01249
+     - %
      - extracted core
      - met
 
@@ -791,34 +821,34 @@ Reset noise
         - Total (uV rms)
       * - tt
         - 27
-        - 279
+        - 285
         - 372
-        - 465
+        - 469
       * - ss_hot
         - 85
-        - 345
+        - 351
         - 406
-        - 533
+        - 537
       * - ss_cold
         - -20
-        - 213
+        - 218
         - 341
-        - 402
+        - 405
       * - ff_cold
         - -20
-        - 231
+        - 237
         - 341
-        - 412
+        - 415
       * - ss_hot_bcs (crossing)
         - 85
-        - 432
+        - 440
         - 406
-        - 593
+        - 599
       * - ff_hot_3v0 (crossing)
         - 85
-        - 379
+        - 387
         - 406
-        - 555
+        - 561
 
 Exposure and the select kick
    Selecting a row lifts its drain from 0 V to the held voltage, and MRD's channel charge couples
@@ -903,7 +933,11 @@ References
    VRST must track MRD's threshold within 60 mV, because the window is placed from it. VREF and
    VCM are fixed.
    IREFC and IREFA must be proportional to absolute temperature, which holds the amplifier's
-   unity-gain frequency and the loop's margin over temperature.
+   unity-gain frequency and the loop's margin over temperature. Their tolerance of 3% is set by the
+   amplifier's unity-gain frequency, which follows IREFA and reached 1.19 MHz at ff_cold and 1.03,
+   against the 1.2 MHz that the loop's budget allows. At 1.10 it reached 1.25 MHz, and the rows that
+   the currents move were not run there (crossings record, outside CI). Each reference's noise and
+   its part in the read noise are under Read noise.
 
 Layout
 ------

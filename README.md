@@ -28,13 +28,14 @@ held drain voltage set the gain directly.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 37e277f with 8 cores). Later commits changed only documents. The column's rows
-simulate the conveyor, the amplifier and the pixel switches as extracted from their layouts
-(capacitance only), and the sampler, the level shifters, the pixel's MRD and MRS and the lines as
-schematics ("extracted core" below; the sign-off itself labels such a mixed run "schematic"). The
-model rows compare the real-number model with that column, the logic rows are Icarus runs of the
-RTL, and the flow rows come from the routed sequencer. Each cell is the worst value at that corner
-over the row's rows, gates or mismatch samples. The tables were written from that run's folder by
+clone of commit e7f1c2d with 8 cores). Later commits changed only documents. The column's rows
+simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
+level shifter) as extracted from its layout (capacitance only), and the pixel's MRD and MRS and the
+lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
+"schematic"). The references carry the noise that the datasheet states. The model rows compare the
+real-number model with that column, the logic rows are Icarus runs of the RTL, and the flow rows
+come from the routed sequencer. Each cell is the worst value at that corner over the row's rows,
+gates or mismatch samples. The tables were written from that run's folder by
 `doc/results_table.py`. Blank cells are corners at which a row is not judged. The stretch rows gate
 nothing.
 
@@ -42,23 +43,23 @@ Rows of the specification (`signoff/column.limits.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| linearity | at most 2 | 1.002 | 1.066 | 1.253 | 1.011 | % | extracted core | met |
+| linearity | at most 2 | 1.002 | 1.065 | 1.254 | 1.01 | % | extracted core | met |
 | row_gain | at most 0.5 | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
 | gain_fpn | at most 2 | 0.3737 |  |  |  | % | extracted core | met |
-| settling | at most 2 | 1.473 | 1.81 | 1.805 | 1.182 | us | extracted core | met |
-| phase_margin | at least 60 | 75.29 | 73.67 | 75.91 | 74.1 | deg | extracted core | met |
-| phase_margin_plain | at least 60 | 85.03 | 85.14 | 85.22 | 84.62 | deg | extracted core | met |
-| read_noise | at most 450 | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | met |
+| settling | at most 2 | 1.483 | 1.818 | 1.813 | 1.166 | us | extracted core | met |
+| phase_margin | at least 60 | 75.12 | 73.56 | 75.74 | 73.86 | deg | extracted core | met |
+| phase_margin_plain | at least 60 | 84.86 | 85.02 | 85.05 | 84.37 | deg | extracted core | met |
+| read_noise | at most 450 | 284.7 | 351.2 | 217.8 | 236.9 | uV | extracted core | met |
 | supply_current | at most 250 | 108.3 |  |  |  | uA | extracted core | met |
-| readout_typical | at most 0.5 | 0.06439 |  |  |  | % | extracted core | met |
-| readout | at most 0.5 | 0.06439 | 0.03111 | 0.0255 | 0.07053 | % | extracted core | met |
-| model | at most 1 | 0.1791 | 0.2961 | 0.2232 | 0.1355 | % | model | met |
+| readout_typical | at most 0.5 | 0.05869 |  |  |  | % | extracted core | met |
+| readout | at most 0.5 | 0.05869 | 0.0429 | 0.006199 | 0.0604 | % | extracted core | met |
+| model | at most 1 | 0.1754 | 0.3032 | 0.2175 | 0.1339 | % | model | met |
 | sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
 | sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
 | flow_setup_slack | at least 0 | 27.06 |  |  |  | ns | routed layout | met |
 | flow_hold_slack | at least 0 | 0.1303 |  |  |  | ns | routed layout | met |
-| read_noise_stretch | at most 300 (stretch) | 278.9 | 345.3 | 212.8 | 230.7 | uV | extracted core | missed |
+| read_noise_stretch | at most 300 (stretch) | 284.7 | 351.2 | 217.8 | 236.9 | uV | extracted core | missed |
 | row_gain_stretch | at most 0.2 (stretch) | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
 
 Rows of the project's own (`signoff/column.toml`):
@@ -68,71 +69,85 @@ Rows of the project's own (`signoff/column.toml`):
 | conveyor_x_impedance | at most 1.5 | 1.285 | 1.413 | 1.401 | 1.177 | kohm | extracted conveyor | met |
 | amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | extracted amplifier | met |
 | amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9145 | 0.9157 | 1.161 | MHz | extracted amplifier | met |
-| sampler_time_constant | at most 270 | 215.2 | 262.9 | 255.8 | 174.2 | ns | schematic | met |
-| level_shifter_rise | at most 20 | 0.5148 | 0.8989 | 0.7881 | 0.3348 | ns | schematic | met |
-| level_shifter_fall | at most 20 | 1.112 | 1.82 | 1.425 | 0.7602 | ns | schematic | met |
+| sampler_time_constant | at most 270 | 216.4 | 264 | 257 | 175.5 | ns | extracted sampler | met |
+| level_shifter_rise | at most 20 | 0.8989 | 1.732 | 1.514 | 0.5546 | ns | extracted level shifter | met |
+| level_shifter_fall | at most 20 | 2.576 | 4.46 | 3.472 | 1.681 | ns | extracted level shifter | met |
 | drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | schematic pixel | met |
 | follower_margin | at least 45 | 51.83 | 53 | 54.13 | 48.68 | deg | extracted core | met |
-| follower_margin_dark | at least 45 | 43.44 | 49.01 | 44.72 | 40.89 | deg | extracted core | missed |
-| model_plain | at most 1 | 0.1444 | 0.1286 | 0.1858 | 0.1598 | % | model | met |
-| model_exposure | at most 1 | 0.5382 | 0.5734 | 0.344 | 0.4023 | % | model | met |
-| first_read | at most 0.5 | 0.1608 | 0.2505 | 0.06219 | 0.1245 | % | extracted core | met |
-| power_up_ready | at most 8 | 4.33 | 3.24 | 5.529 | 5.744 | us | extracted core | met |
-| phase_margin_dark | at least 60 | 74.85 | 73.34 | 75.38 | 73.44 | deg | extracted core | met |
-| phase_margin_plain_dark | at least 60 | 84.7 | 84.89 | 84.82 | 84.15 | deg | extracted core | met |
-| phase_margin_dark_mismatch | at least 60 | 74.65 |  |  |  | deg | extracted core | met |
-| phase_margin_plain_dark_mismatch | at least 60 | 84.6 |  |  |  | deg | extracted core | met |
-| settling_dark | at most 2 | 1.512 | 1.865 | 1.826 | 1.192 | us | extracted core | met |
-| settling_dark_mismatch | at most 2 | 1.518 |  |  |  | us | extracted core | met |
-| bright_flagged | at least 10 | 82.65 | 50.65 | 90.7 | 106.8 | mV | extracted core | met |
-| bright_valid | at least 10 | 117.9 | 102.3 | 179.5 | 153.6 | mV | extracted core | met |
+| follower_margin_dark | at least 45 | 43.46 | 49.02 | 44.73 | 40.92 | deg | extracted core | missed |
+| model_plain | at most 1 | 0.1509 | 0.1215 | 0.1924 | 0.1614 | % | model | met |
+| model_exposure | at most 1 | 0.5396 | 0.5758 | 0.3436 | 0.3979 | % | model | met |
+| linearity_vrst_low | at most 2 |  |  |  | 1.819 | % | extracted core | met |
+| linearity_vrst_high | at most 2 |  |  | 1.751 |  | % | extracted core | met |
+| first_read | at most 0.5 | 0.1647 | 0.2655 | 0.04859 | 0.1256 | % | extracted core | met |
+| power_up_ready | at most 8 | 4.164 | 3.059 | 4.951 | 5.621 | us | extracted core | met |
+| phase_margin_dark | at least 60 | 74.68 | 73.23 | 75.2 | 73.19 | deg | extracted core | met |
+| phase_margin_plain_dark | at least 60 | 84.53 | 84.78 | 84.64 | 83.89 | deg | extracted core | met |
+| phase_margin_dark_mismatch | at least 60 | 74.48 |  |  |  | deg | extracted core | met |
+| phase_margin_plain_dark_mismatch | at least 60 | 84.42 |  |  |  | deg | extracted core | met |
+| settling_dark | at most 2 | 1.522 | 1.876 | 1.835 | 1.203 | us | extracted core | met |
+| settling_dark_mismatch | at most 2 | 1.528 |  |  |  | us | extracted core | met |
+| bright_flagged | at least 10 | 83.51 | 51.42 | 91.39 | 107.9 | mV | extracted core | met |
+| bright_valid | at least 10 | 117.2 | 101.4 | 178.9 | 153 | mV | extracted core | met |
+| next_stage_memory | at most 0.1 | 0.003363 |  |  | 0.01249 | % | extracted core | met |
 
 The read noise at the crossings (`signoff/noise_crossings.toml`, extracted core, worst gate) was
-432 uV at ss_hot_bcs and 379 uV at ff_hot_3v0, against 450 uV. The drawn cells' own configurations
-each ended in `SIGNOFF PASS` in the same run: zero DRC errors, an LVS match and the extracted row met
-at tt, ss_hot and ff_cold. Their rows gave an X impedance at 3 MHz of 1.29, 1.41 and 1.18 kohm, an
-amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees, and an MSL on-resistance of 0.80,
-1.15 and 0.60 kohm. The readout's CDS results at tt were 527 mV on rows 0 and 15, and 527 mV on row
-15's second read. The column's mean gain at Z over the five fpn samples has a sigma of 0.27% of its
-mean. All three planted faults of the column were caught. The sign-off noted that the
-`sampler_cds` bench's operating point converged only through ngspice's transient fallback. That
-bench holds no latch, and its figures come from its transient.
+440 uV at ss_hot_bcs and 387 uV at ff_hot_3v0, against 450 uV. The drawn cells' own
+configurations each ended in `SIGNOFF PASS` in the same run: zero DRC errors, an LVS match and the
+extracted row met at tt and two extremes. Their rows gave an X impedance at 3 MHz of 1.29, 1.41 and
+1.18 kohm, an amplifier margin as a follower of 86.2, 86.5 and 85.8 degrees, an MSL on-resistance
+of 0.80, 1.15 and 0.60 kohm, a sampler time constant at Z of 216, 264 and 176 ns (tt, ss_hot,
+ff_cold), and level shifter delays of at most 0.90 and 2.58 ns at tt and 1.90 and 3.59 ns with
+1.08 V of logic into 3.6 V at ss and -20 C (rise and fall). The readout's CDS results at tt were 527 mV on row 0, 526 mV on row 15 and 527 mV on row 15's
+second read. The column's mean
+gain at Z over the five fpn samples has a sigma of 0.21% of its mean. All three planted faults of
+the column were caught. The sign-off noted that the `sampler_cds` bench's operating point
+converged only through ngspice's transient fallback. That bench holds no latch, and its figures
+come from its transient.
 
-At ss_hot gate 1 the read noise of 345 uV splits into the follower and its current source 184 uV,
-the mirror 176 uV, MRD 140 uV, the X sink 115 uV, the amplifier 93 uV, the lines and pixel switches
-86 uV, the load 57 uV, the bench's sources 27 uV and the sampler 13 uV (CDS part 343 uV), and the
-held windows of both samples 41 uV with a held share of 0.028.
+At ss_hot gate 1 the read noise of 351 uV splits into the follower and its current source 184 uV,
+the mirror 175 uV, MRD 140 uV, the X sink 115 uV, the amplifier 92 uV, the lines and pixel switches
+86 uV, the load 56 uV, VREF 52 uV, VCM 29 uV, IREFC 22 uV, the sampler 13 uV and IREFA 2 uV (CDS
+part 347 uV), and the held windows of both samples 52 uV with a held share of 0.040. The
+references' part, which every column sharing them sees alike, is 64 uV there, and 56, 46 and
+52 uV at tt, ss_cold and ff_cold. The next stage's memory without its reset was 2.67% of full scale at tt and 2.68% at ff_cold
+(`memory_no_reset_pct`).
 
 ### Run times
 
-The whole of `.ci/run` took 14 minutes in that run: the column's rows 631 s and its three planted
-faults 121 s, with up to eight runs at once on 8 cores, the crossings' noise 38 s, and the tests,
-the layout and the drawn cells' configurations about a minute together. Each bench's runs are timed
-from their folders' file times.
+The whole of `.ci/run` took 36 minutes in that run, over the 30 minutes that CI aims at: the
+column's rows 1848 s and its three planted faults 172 s, with up to eight runs at once on 8 cores,
+the crossings' noise 62 s, and the tests, the layout and the drawn cells' configurations about two
+minutes together. With the sampler and the level shifters extracted, every column run takes about
+two and a half times as long as with their schematics (linearity's longest run went from 111 to
+270 s), and the new rows added the next-stage bench, four linearity runs and a longer exposure
+bench. The overrun is listed in `signoff/pending`. Each bench's runs are timed from their folders'
+file times.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 548 s | 2115 s |
-| linearity | 8 | 111 s | 846 s |
-| model | 4 | 103 s | 402 s |
-| noise | 12 | 35 s | 361 s |
-| bright | 8 | 46 s | 345 s |
-| settle | 13 | 28 s | 344 s |
-| model_exposure | 4 | 82 s | 314 s |
-| fpn | 5 | 67 s | 303 s |
-| loop | 42 | 9 s | 253 s |
-| model_plain | 4 | 60 s | 223 s |
-| follower | 24 | 7 s | 122 s |
-| flow | 1 | 76 s | 76 s |
-| rowgain | 4 | 16 s | 59 s |
-| amplifier_ol | 4 | 5 s | 19 s |
-| sequencer | 1 | 14 s | 14 s |
-| supply | 1 | 13 s | 13 s |
-| conveyor_zx | 4 | 1 s | 3 s |
-| sampler_cds | 4 | 1 s | 3 s |
-| level_shifter_edge | 4 | 1 s | 2 s |
-| junctions | 4 | 0 s | 1 s |
-| reset | 1 | 0 s | 0 s |
+| linearity | 12 | 270 s | 2989 s |
+| readout | 4 | 579 s | 2238 s |
+| next_stage | 2 | 446 s | 880 s |
+| model_exposure | 4 | 221 s | 854 s |
+| bright | 8 | 120 s | 847 s |
+| settle | 13 | 72 s | 822 s |
+| noise | 12 | 80 s | 770 s |
+| model | 4 | 185 s | 715 s |
+| fpn | 5 | 138 s | 658 s |
+| loop | 42 | 14 s | 443 s |
+| model_plain | 4 | 115 s | 422 s |
+| follower | 24 | 11 s | 214 s |
+| rowgain | 4 | 37 s | 143 s |
+| flow | 1 | 122 s | 122 s |
+| amplifier_ol | 4 | 9 s | 33 s |
+| supply | 1 | 27 s | 27 s |
+| sequencer | 1 | 24 s | 24 s |
+| sampler_cds | 4 | 4 s | 11 s |
+| conveyor_zx | 4 | 2 s | 5 s |
+| level_shifter_edge | 4 | 1 s | 3 s |
+| reset | 1 | 1 s | 1 s |
+| junctions | 4 | 1 s | 1 s |
 
 ## Blocks
 
