@@ -274,7 +274,7 @@ Electrical characteristics
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
 a clean clone of commit e7f1c2d, on 8 cores, in 36 minutes. Later commits changed only
-documents.
+documents and the open-items list.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
 cell is a corner at which the row is not judged. The read noise at the two crossings in
 ``signoff/noise_crossings.toml`` and the reset noise are in the application notes.

@@ -28,8 +28,8 @@ held drain voltage set the gain directly.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit e7f1c2d with 8 cores). Later commits changed only documents. The column's rows
-simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
+clone of commit e7f1c2d with 8 cores). Later commits changed only documents and the open-items
+list. The column's rows simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
 level shifter) as extracted from its layout (capacitance only), and the pixel's MRD and MRS and the
 lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
 "schematic"). The references carry the noise that the datasheet states. The model rows compare the
