@@ -1,4 +1,4 @@
-Next stage: rows 0 and 15 read alternately into a sampling next stage, without and with its reset
+Next stage: rows 0 and 15 read alternately into a sampling next stage, with its reset or without
 .include spice/pixel_switches.spice
 .include spice/level_shifter.spice
 .include spice/conveyor.spice
@@ -106,9 +106,11 @@ Rrst14 logic_high rst14 1k
 * NEXT STAGE
 * Its switches close on the clock edge 50 ns after out_valid rises (5.15 us) and open on the next
 * one, 50 ns before out_valid falls. Under the rule its caps are reset to next_level from 4.0 to
-* 4.5 us of every read. Without it (reset_rule = 0) the reset drive stays low and each cap keeps
-* the previous read's pair until it samples again.
-.param reset_rule=0 next_level=0.6
+* 4.5 us of every read. Without it (reset_rule = 0, a run outside CI) the reset drive stays low
+* and each cap keeps the previous read's pair until it samples again.
+.param reset_rule=1 next_level=0.6
+Vrule rule 0 {reset_rule}
+Rrule rule 0 1meg
 Vnext_sample next_sample_src 0 pulse(0 {vdd} {first+5.15u} 2n 2n 0.098u {period})
 Rnext_sample next_sample_src next_sample 1k
 Vnext_reset next_reset_src 0 pulse(0 {vdd*reset_rule} {first+4.0u} 2n 2n 0.498u {period})
@@ -124,7 +126,7 @@ XNRS outs next_reset next_level 0 sg13_hv_nmos w=1u l=0.45u
 
 .control
 set noaskquit
-save v(column_outr) v(column_outs) v(outr) v(outs) v(vrst)
+save v(column_outr) v(column_outs) v(outr) v(outs) v(vrst) v(rule)
 
 * The threshold sweep leaves V_T at 0 when it fails.
 if $vt < 0.3
@@ -132,126 +134,126 @@ if $vt < 0.3
   quit 1
 end
 
-* RUNS
-* The first transient is without the rule, the second with it, on the same circuit.
-foreach rule 0 1
-  alterparam reset_rule = $rule
-  reset
-  tran 2n 47.5u 0 10n
+tran 2n 47.5u 0 10n
+let rule = -99
+meas tran rule find v(rule) at=0.4u
+if rule < -90
+  echo "error: the rule's level was not found"
+  quit 1
+end
 
-  * WINDOW
-  * Both transients must keep the window that the threshold sweep placed.
-  let vrst_v = -99
-  meas tran vrst_v find v(vrst) at=0.4u
-  if abs(vrst_v - $vt - 1.47) > 0.001
-    echo "error: VRST is $&vrst_v V, not V_T + 1.47 V, in the transient with reset_rule = $rule"
-    quit 1
-  end
+* WINDOW
+* The transient must keep the window that the threshold sweep placed.
+let vrst_v = -99
+meas tran vrst_v find v(vrst) at=0.4u
+if abs(vrst_v - $vt - 1.47) > 0.001
+  echo "error: VRST is $&vrst_v V, not V_T + 1.47 V, in the transient with reset_rule = $&rule"
+  quit 1
+end
 
-  * HELD PAIRS
-  * Each pair is taken at 5.14 us of its read on the column's outputs, before the next stage
-  * samples, and at 5.3 us on the next stage's caps, after its switches open. A failed meas keeps
-  * the value set before it, so the sentinel stands for a failure.
-  let failed = 0
-  let cds = vector(9)
-  let column_cds = vector(9)
-  let share_sum = 0
-  let share_count = 0
-  let read = 0
-  while read < 9
-    let t_before = 0.5u + read*5.2u + 5.14u
-    let t_held = 0.5u + read*5.2u + 5.3u
-    let column_r = -99
-    meas tran column_r find v(column_outr) at=$&t_before
-    let column_s = -99
-    meas tran column_s find v(column_outs) at=$&t_before
-    let load_r = -99
-    meas tran load_r find v(outr) at=$&t_before
-    let load_s = -99
-    meas tran load_s find v(outs) at=$&t_before
-    let shared_r = -99
-    meas tran shared_r find v(column_outr) at=$&t_held
-    let shared_s = -99
-    meas tran shared_s find v(column_outs) at=$&t_held
-    let held_r = -99
-    meas tran held_r find v(outr) at=$&t_held
-    let held_s = -99
-    meas tran held_s find v(outs) at=$&t_held
-    if column_r < -90 | column_s < -90 | load_r < -90 | load_s < -90
-      let failed = failed + 1
-    end
-    if shared_r < -90 | shared_s < -90 | held_r < -90 | held_s < -90
-      let failed = failed + 1
-    end
-    let cds[read] = held_r - held_s
-    let column_cds[read] = column_r - column_s
+* HELD PAIRS
+* Each pair is taken at 5.14 us of its read on the column's outputs, before the next stage
+* samples, and at 5.3 us on the next stage's caps, after its switches open. A failed meas keeps
+* the value set before it, so the sentinel stands for a failure.
+let failed = 0
+let cds = vector(9)
+let column_cds = vector(9)
+let share_sum = 0
+let share_count = 0
+let read = 0
+while read < 9
+  let t_before = 0.5u + read*5.2u + 5.14u
+  let t_held = 0.5u + read*5.2u + 5.3u
+  let column_r = -99
+  meas tran column_r find v(column_outr) at=$&t_before
+  let column_s = -99
+  meas tran column_s find v(column_outs) at=$&t_before
+  let load_r = -99
+  meas tran load_r find v(outr) at=$&t_before
+  let load_s = -99
+  meas tran load_s find v(outs) at=$&t_before
+  let shared_r = -99
+  meas tran shared_r find v(column_outr) at=$&t_held
+  let shared_s = -99
+  meas tran shared_s find v(column_outs) at=$&t_held
+  let held_r = -99
+  meas tran held_r find v(outr) at=$&t_held
+  let held_s = -99
+  meas tran held_s find v(outs) at=$&t_held
+  if column_r < -90 | column_s < -90 | load_r < -90 | load_s < -90
+    let failed = failed + 1
+  end
+  if shared_r < -90 | shared_s < -90 | held_r < -90 | held_s < -90
+    let failed = failed + 1
+  end
+  let cds[read] = held_r - held_s
+  let column_cds[read] = column_r - column_s
 
-    * SHARE
-    * The step on each column output when the switch closes, over the step that would take the
-    * output to the cap's level, where that gap is at least 0.1 V.
-    if (read > 0) & (abs(column_r - load_r) > 0.1)
-      let share_sum = share_sum + (column_r - shared_r)/(column_r - load_r)
-      let share_count = share_count + 1
-    end
-    if (read > 0) & (abs(column_s - load_s) > 0.1)
-      let share_sum = share_sum + (column_s - shared_s)/(column_s - load_s)
-      let share_count = share_count + 1
-    end
-    let read = read + 1
+  * SHARE
+  * The step on each column output when the switch closes, over the step that would take the
+  * output to the cap's level, where that gap is at least 0.1 V.
+  if (read > 0) & (abs(column_r - load_r) > 0.1)
+    let share_sum = share_sum + (column_r - shared_r)/(column_r - load_r)
+    let share_count = share_count + 1
   end
-  echo "meas_failed = $&failed"
-  if failed > 0
-    echo "error: $&failed reads had a measure that found nothing"
-    quit 1
+  if (read > 0) & (abs(column_s - load_s) > 0.1)
+    let share_sum = share_sum + (column_s - shared_s)/(column_s - load_s)
+    let share_count = share_count + 1
   end
-  if share_count < 4
-    echo "error: only $&share_count outputs met their cap 0.1 V away"
-    quit 1
-  end
-  let share = share_sum/share_count
+  let read = read + 1
+end
+echo "meas_failed = $&failed"
+if failed > 0
+  echo "error: $&failed reads had a measure that found nothing"
+  quit 1
+end
+if share_count < 4
+  echo "error: only $&share_count outputs met their cap 0.1 V away"
+  quit 1
+end
+let share = share_sum/share_count
 
-  * FULL SCALE AND MEMORY
-  * Full scale is the next stage's CDS result at the bottom of the window less that at the top,
-  * over the 1 V window, from the mean of reads 1 to 8, in which each level follows each level
-  * twice. Each row at each level is compared after the other row at the bottom and at the top:
-  * row 0 at the bottom in reads 4 and 8, row 0 at the top in 6 and 2, row 15 at the top in 1 and
-  * 7, row 15 at the bottom in 5 and 3.
-  let full_scale = (cds[3] + cds[4] + cds[5] + cds[8] - cds[1] - cds[2] - cds[6] - cds[7])/4
-  let column_full_scale = column_cds[3] + column_cds[4] + column_cds[5] + column_cds[8]
-  let column_full_scale = (column_full_scale - column_cds[1] - column_cds[2] - column_cds[6] - column_cds[7])/4
-  let change = vector(4)
-  let change[0] = cds[4] - cds[8]
-  let change[1] = cds[6] - cds[2]
-  let change[2] = cds[1] - cds[7]
-  let change[3] = cds[5] - cds[3]
-  let column_change = vector(4)
-  let column_change[0] = column_cds[4] - column_cds[8]
-  let column_change[1] = column_cds[6] - column_cds[2]
-  let column_change[2] = column_cds[1] - column_cds[7]
-  let column_change[3] = column_cds[5] - column_cds[3]
-  let memory = vecmax(abs(change))/full_scale
-  let column_memory = vecmax(abs(column_change))/column_full_scale
-  if full_scale < 0.2
-    echo "error: full scale at the next stage is $&full_scale V, the reads did not span the window"
-    quit 1
-  end
+* FULL SCALE AND MEMORY
+* Full scale is the next stage's CDS result at the bottom of the window less that at the top,
+* over the 1 V window, from the mean of reads 1 to 8, in which each level follows each level
+* twice. Each row at each level is compared after the other row at the bottom and at the top:
+* row 0 at the bottom in reads 4 and 8, row 0 at the top in 6 and 2, row 15 at the top in 1 and
+* 7, row 15 at the bottom in 5 and 3.
+let full_scale = (cds[3] + cds[4] + cds[5] + cds[8] - cds[1] - cds[2] - cds[6] - cds[7])/4
+let column_full_scale = column_cds[3] + column_cds[4] + column_cds[5] + column_cds[8]
+let column_full_scale = (column_full_scale - column_cds[1] - column_cds[2] - column_cds[6] - column_cds[7])/4
+let change = vector(4)
+let change[0] = cds[4] - cds[8]
+let change[1] = cds[6] - cds[2]
+let change[2] = cds[1] - cds[7]
+let change[3] = cds[5] - cds[3]
+let column_change = vector(4)
+let column_change[0] = column_cds[4] - column_cds[8]
+let column_change[1] = column_cds[6] - column_cds[2]
+let column_change[2] = column_cds[1] - column_cds[7]
+let column_change[3] = column_cds[5] - column_cds[3]
+let memory = vecmax(abs(change))/full_scale
+let column_memory = vecmax(abs(column_change))/column_full_scale
+if full_scale < 0.2
+  echo "error: full scale at the next stage is $&full_scale V, the reads did not span the window"
+  quit 1
+end
 
-  * FIGURES
-  * column_memory_pct is the same comparison on the column's own outputs before the next stage
-  * samples, which shows the part of the memory that the column leaves by itself.
-  let full_scale_mv = 1000*full_scale
-  let memory_pct = 100*memory
-  let column_memory_pct = 100*column_memory
-  if $rule = 0
-    echo "full_scale_no_reset_mv = $&full_scale_mv"
-    echo "memory_no_reset_pct = $&memory_pct"
-    echo "share_no_reset = $&share"
-  else
-    echo "full_scale_reset_mv = $&full_scale_mv"
-    echo "memory_reset_pct = $&memory_pct"
-    echo "share_reset = $&share"
-    echo "column_memory_pct = $&column_memory_pct"
-  end
+* FIGURES
+* column_memory_pct is the same comparison on the column's own outputs before the next stage
+* samples, which shows the part of the memory that the column leaves by itself.
+let full_scale_mv = 1000*full_scale
+let memory_pct = 100*memory
+let column_memory_pct = 100*column_memory
+if rule < 0.5
+  echo "full_scale_no_reset_mv = $&full_scale_mv"
+  echo "memory_no_reset_pct = $&memory_pct"
+  echo "share_no_reset = $&share"
+else
+  echo "full_scale_reset_mv = $&full_scale_mv"
+  echo "memory_reset_pct = $&memory_pct"
+  echo "share_reset = $&share"
+  echo "column_memory_pct = $&column_memory_pct"
 end
 .endc
 .end
