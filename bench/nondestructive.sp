@@ -115,11 +115,12 @@ Vshrb shrb_src 0 dc {vddl} pwl(0 {vddl}
 Rshrb shrb_src shrb 1k
 
 * RESET LEVELS
-* Each reset finds VRST moved by its own amount, which stands in for the reset's kT/C noise (about
-* 3 mV rms on 60 fF). The amounts are numpy.random.default_rng(16).normal(0, 3e-3, 4), drawn once
-* for the reset command and the three reads. Each step falls 30 ns after the signal sample's top
-* gate opens, before the RST that it is for.
-.param shift0=-1.7842m shift1=1.8924m shift2=3.1181m shift3=3.0928m
+* Each reset finds VRST moved by its own amount, which stands in for the reset's kT/C noise. The
+* amounts are numpy.random.default_rng(16).normal(0, 5e-3, 4), drawn once for the reset command
+* and the three reads. They are far above kT/C (0.26 mV rms on 60 fF), so that a result which
+* followed them would stand out of the simulator's error. Each step falls 30 ns after the signal
+* sample's top gate opens, before the RST that it is for.
+.param shift0=-2.9736m shift1=3.1539m shift2=5.1968m shift3=5.1546m
 Vreset_level vrst vrst_stepped pwl(0 {-shift0}
 + {read1+2.28u} {-shift0} {read1+2.282u} {-shift1}
 + {read2+2.28u} {-shift1} {read2+2.282u} {-shift2}

@@ -13,8 +13,16 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
 .include bench/lib/references.spice
-.include bench/lib/photodiodes.spice
 .include bench/lib/column_instance.spice
+
+* PHOTODIODES
+* Rows 14 and 15 get a cap_cmim of the kit diode's 20 fF in place of the diode. The kit diode leaks
+* about 0.2 nA at 27 C and 0.6 nA at 85 C, orders above a photodiode's dark current, and the 0.1 V
+* select kick changes that leakage for the 2.3 us of a sample: 0.65 mV at tt and 1.8 mV at ss_hot
+* with the kit diode, 0.01 mV with the cap. This bench holds the column's own share. The rows held in
+* reset need no photodiode.
+XPD14 pd14 0 cap_cmim w=3.65u l=3.65u
+XPD15 pd15 0 cap_cmim w=3.65u l=3.65u
 
 * SAMPLE COMMANDS
 * Row 15 is sampled twice with the sequencer's timing from SEL: FB_EN at 0.1 us, SHS tracking, the
@@ -45,8 +53,8 @@ Rshrb logic_high shrb 1k
 * ROWS 14 AND 15
 * Both are reset for the first 0.3 us with their drains held, as a read or a reset command resets
 * a row, and deselected together at 0.35 us. They then float with the same light, so that row 14
-* carries the leakage and the light that row 15 sees without its select. The kit diode leaks
-* several mV/us, so the difference of the two rows is the figure, not row 15 alone.
+* carries the reset switch's leakage and the light that row 15 sees without its select. The
+* difference of the two rows is the figure.
 Vrst_start rst_src 0 pwl(0 {vddl} 0.3u {vddl} 0.302u 0)
 Rrst14 rst_src rst14 1k
 Rrst15 rst_src rst15 1k
