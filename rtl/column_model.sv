@@ -49,6 +49,7 @@ module column_model #(
     input  logic        shrb,
     input  logic        shrt,
     input  real         light [16],     // photodiode discharge rate, V/us
+    input  real         reset_offset [16],  // a reset's departure from V_RESET, kT/C noise in benches, V
     output real         outr,
     output real         outs,
     output real         gate [16]       // photodiode, the readout transistor's gate, V
@@ -165,7 +166,7 @@ module column_model #(
             if (!started)
                 previous = drain[row];
             if (rst[row])
-                gate[row] = V_RESET;
+                gate[row] = V_RESET + reset_offset[row];
             else
                 gate[row] = gate[row] + kick(gate[row]) * (drain[row] - previous) - light[row] * STEP_NS * 1.0e-3;
             if (gate[row] < 0.0)

@@ -5,7 +5,7 @@ module sequencer (
     input  logic        rst_n,
     input  logic        start,     // one-cycle command strobe, taken while idle
     input  logic [3:0]  row,
-    input  logic        op,        // 0 read, 1 reset only
+    input  logic [1:0]  op,        // 00 read, 01 reset command, 10 sample command, 11 not taken
     input  logic        fb_mode,   // 1 drain feedback, 0 plain conveyor
     output logic [15:0] sel,
     output logic [15:0] rst,
@@ -15,8 +15,9 @@ module sequencer (
     output logic        shrb,
     output logic        shrt,
     output logic        busy,         // a command runs, or reset is not yet released
-    output logic        out_valid,    // OUTR and OUTS hold the CDS pair of a read
-    output logic [3:0]  out_row,      // row of that pair
+    output logic        out_valid,    // OUTR and OUTS hold a read's CDS pair, or OUTS a sample
+    output logic [3:0]  out_row,      // row of that result
+    output logic        out_single,   // OUTS alone holds a sample command's sample, OUTR is stale
     output logic [3:0]  busy_starts   // starts ignored while busy, saturates at 15
 );
 
@@ -38,10 +39,21 @@ module sequencer (
     // leaves it. A reset with the row unselected would put the select kick into the next read.
     localparam int unsigned ONLY_DESELECT = 57;  // 2.85 us, one clock after RST
 
+    // SAMPLE-COMMAND TIMELINE
+    // The read's signal sample alone. The row deselects on the clock that SHSB returns, as a read
+    // deselects on the clock that SHRB returns.
+    localparam int unsigned SAMPLE_DESELECT = 46;  // 2.3 us
+
+    // COMMANDS
+    localparam logic [1:0] READ   = 2'b00;
+    localparam logic [1:0] RESET  = 2'b01;
+    localparam logic [1:0] SAMPLE = 2'b10;
+
     logic       running;
     logic [6:0] count;
     logic [3:0] row_held;
-    logic       op_held;
+    logic [1:0] op_held;
+    logic [6:0] last_count;
     logic       fb_held;
 
     // RESET RELEASE
@@ -63,22 +75,31 @@ module sequencer (
     assign busy = running || !reset_n;
 
     // COMMAND COUNTER
+    // A start with op 2'b11 is no command and is dropped while idle.
+    always_comb begin
+        case (op_held)
+            RESET:   last_count = 7'(ONLY_DESELECT);
+            SAMPLE:  last_count = 7'(SAMPLE_DESELECT);
+            default: last_count = 7'(DESELECT);
+        endcase
+    end
+
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
             running  <= 1'b0;
             count    <= '0;
             row_held <= '0;
-            op_held  <= 1'b0;
+            op_held  <= READ;
             fb_held  <= 1'b0;
         end else if (!running) begin
-            if (start) begin
+            if (start && op != 2'b11) begin
                 running  <= 1'b1;
                 count    <= '0;
                 row_held <= row;
                 op_held  <= op;
                 fb_held  <= fb_mode;
             end
-        end else if ((op_held && count == 7'(ONLY_DESELECT)) || (!op_held && count == 7'(DESELECT))) begin
+        end else if (count == last_count) begin
             running  <= 1'b0;
             count    <= '0;
         end else begin
@@ -103,10 +124,15 @@ module sequencer (
         shst_next = 1'b0;
         shrb_next = 1'b1;
         shrt_next = 1'b0;
-        if (running && op_held) begin
+        if (running && op_held == RESET) begin
             sel_next = count < 7'(ONLY_DESELECT);
             fb_next  = fb_held && count >= 7'(FB_ON) && count < 7'(ONLY_DESELECT);
             rst_next = count >= 7'(RST_ON) && count < 7'(RST_OFF);
+        end else if (running && op_held == SAMPLE) begin
+            sel_next  = count < 7'(SAMPLE_DESELECT);
+            fb_next   = fb_held && count >= 7'(FB_ON) && count < 7'(SAMPLE_DESELECT);
+            shst_next = count >= 7'(SIG_TRACK) && count < 7'(SIG_TOP);
+            shsb_next = !(count >= 7'(SIG_BOTTOM) && count < 7'(SIG_HOLD));
         end else if (running) begin
             sel_next  = count < 7'(DESELECT);
             fb_next   = fb_held && count >= 7'(FB_ON) && count < 7'(DESELECT);
@@ -141,17 +167,20 @@ module sequencer (
     end
 
     // OUTPUT VALID
-    // The pair is complete once SHRB is back on VCM and stays so until the next read's SHS starts
-    // tracking. A reset command leaves the sampler holding, so it leaves the flag as it is.
+    // A read's pair is complete once SHRB is back on VCM, a sample once SHSB is. Either stays valid
+    // until the next read or sample command's SHS starts tracking. A reset command leaves the
+    // sampler holding, so it leaves the flags as they are.
     always_ff @(posedge clk or negedge reset_n) begin
         if (!reset_n) begin
-            out_valid <= 1'b0;
-            out_row   <= '0;
-        end else if (running && !op_held && count == 7'(DESELECT)) begin
-            out_valid <= 1'b1;
-            out_row   <= row_held;
-        end else if (running && !op_held && count == 7'(SIG_TRACK)) begin
-            out_valid <= 1'b0;
+            out_valid  <= 1'b0;
+            out_row    <= '0;
+            out_single <= 1'b0;
+        end else if (running && op_held != RESET && count == last_count) begin
+            out_valid  <= 1'b1;
+            out_row    <= row_held;
+            out_single <= op_held == SAMPLE;
+        end else if (running && op_held != RESET && count == 7'(SIG_TRACK)) begin
+            out_valid  <= 1'b0;
         end
     end
 

@@ -9,13 +9,14 @@ module reset_tb;
     logic        rst_n;
     logic        start;
     logic [3:0]  row;
-    logic        op;
+    logic [1:0]  op;
     logic        fb_mode;
     logic [15:0] sel;
     logic [15:0] rst;
     logic        fb_en, shsb, shst, shrb, shrt, busy, out_valid;
     logic [3:0]  out_row;
     logic [3:0]  busy_starts;
+    logic        out_single;
 
     sequencer dut (.*);
 

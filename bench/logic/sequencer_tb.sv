@@ -43,14 +43,16 @@ module sequencer_tb;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
     logic [3:0]  row = '0;
-    logic        op = 1'b0;
+    logic [1:0]  op = 2'b00;
     logic        fb_mode = 1'b1;
     logic [15:0] sel;
     logic [15:0] rst;
     logic        fb_en, shsb, shst, shrb, shrt, busy, out_valid;
     logic [3:0]  out_row;
     logic [3:0]  busy_starts;
+    logic        out_single;
     real         light [16];
+    real         reset_offset [16];
     real         outr, outs;
     real         gate [16];
 
@@ -508,8 +510,10 @@ module sequencer_tb;
 
     initial begin
         // Each row's own light, so that a read of the wrong row shows
-        foreach (light[r])
+        foreach (light[r]) begin
             light[r] = 1.0e-3 * (0.4 + 0.21 * ((r * 7) % 16));
+            reset_offset[r] = 0.0;
+        end
 
         // Reset with the clock running, released between edges
         fb_mode = 1'b1;

@@ -11,17 +11,21 @@ module exposure_tb;
     logic [15:0] sel = '0;
     logic [15:0] rst = '0;
     real light [16];
+    real reset_offset [16];
     real outr, outs;
     real gate [16];
     integer table_file;
 
     column_model #(`MODEL_PARAMETERS) model (
         .sel(sel), .rst(rst), .fb_en(1'b1), .shsb(1'b1), .shst(1'b0), .shrb(1'b1), .shrt(1'b0),
-        .light(light), .outr(outr), .outs(outs), .gate(gate)
+        .light(light), .reset_offset(reset_offset), .outr(outr), .outs(outs), .gate(gate)
     );
 
     initial begin
-        foreach (light[index]) light[index] = 0.0;
+        foreach (light[index]) begin
+            light[index] = 0.0;
+            reset_offset[index] = 0.0;
+        end
         table_file = $fopen("exposure_model.txt", "w");
         $fdisplay(table_file, "drop cds");
         $fdisplay(table_file, "%.9f %.9f", DARK, model.settled_cds(ROW, DARK, 1'b1));

@@ -9,13 +9,15 @@ module frame_tb;
     logic        clk = 1'b0;
     logic        rst_n = 1'b0;
     logic        start = 1'b0;
-    logic        op = 1'b0;
+    logic [1:0]  op = 2'b00;
     logic        fb_mode = 1'b1;
     logic [3:0]  row = '0;
     logic [15:0] sel, rst;
     logic        fb_en, shsb, shst, shrb, shrt, busy, out_valid;
     logic [3:0]  out_row, busy_starts;
+    logic        out_single;
     real         light [16];
+    real         reset_offset [16];
     real         outr, outs;
     real         gate [16];
     real         drop;
@@ -30,7 +32,7 @@ module frame_tb;
     task automatic command(input logic [3:0] target, input logic reset_only);
         @(negedge clk);
         row = target;
-        op = reset_only;
+        op = reset_only ? 2'b01 : 2'b00;
         start = 1'b1;
         @(negedge clk);
         start = 1'b0;
@@ -51,7 +53,10 @@ module frame_tb;
     initial begin
         table_file = $fopen("frame.txt", "w");
         $fdisplay(table_file, "mode row drop cds settled");
-        foreach (light[index]) light[index] = 0.0;
+        foreach (light[index]) begin
+            light[index] = 0.0;
+            reset_offset[index] = 0.0;
+        end
         #500 rst_n = 1'b1;
         #500;
         for (int mode = 1; mode >= 0; mode--) begin

@@ -16,6 +16,7 @@ module steady_tb;
     logic fb_en = 1'b0, shsb = 1'b1, shst = 1'b0, shrb = 1'b1, shrt = 1'b0;
     real dark_light [16];
     real lit_light [16];
+    real reset_offset [16];
     real dark_outr, dark_outs, lit_outr, lit_outs;
     real dark_gate [16];
     real lit_gate [16];
@@ -24,12 +25,12 @@ module steady_tb;
     // TWO PIXELS UNDER ONE SEQUENCE
     column_model #(`MODEL_PARAMETERS) dark (
         .sel(sel), .rst(rst), .fb_en(fb_en), .shsb(shsb), .shst(shst), .shrb(shrb), .shrt(shrt),
-        .light(dark_light), .outr(dark_outr), .outs(dark_outs), .gate(dark_gate)
+        .light(dark_light), .reset_offset(reset_offset), .outr(dark_outr), .outs(dark_outs), .gate(dark_gate)
     );
 
     column_model #(`MODEL_PARAMETERS) lit (
         .sel(sel), .rst(rst), .fb_en(fb_en), .shsb(shsb), .shst(shst), .shrb(shrb), .shrt(shrt),
-        .light(lit_light), .outr(lit_outr), .outs(lit_outs), .gate(lit_gate)
+        .light(lit_light), .reset_offset(reset_offset), .outr(lit_outr), .outs(lit_outs), .gate(lit_gate)
     );
 
     // READ CYCLES
@@ -40,6 +41,7 @@ module steady_tb;
         foreach (dark_light[index]) begin
             dark_light[index] = 0.0;
             lit_light[index] = 0.0;
+            reset_offset[index] = 0.0;
         end
         dark_light[ROW] = DARK_RATE;
         lit_light[ROW] = LIT_RATE;

@@ -15,6 +15,7 @@ module transfer_tb;
     logic [15:0] sel, rst;
     logic fb_en, shsb, shst, shrb, shrt;
     real light [16];
+    real reset_offset [16];
     real outr, outs;
     real gate [16];
     integer table_file;
@@ -24,7 +25,10 @@ module transfer_tb;
     // RESET SAMPLE
     // Row selected and FB_EN held throughout, photodiode held at the reset level for 1 us.
     initial begin
-        foreach (light[row]) light[row] = 0.0;
+        foreach (light[row]) begin
+            light[row] = 0.0;
+            reset_offset[row] = 0.0;
+        end
         sel = 16'(1) << ROW;
         fb_en = FEEDBACK;
         rst = 16'(1) << ROW;
