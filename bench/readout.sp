@@ -30,6 +30,7 @@ Vstart start 0 pwl(0 0
 Vrow row_high 0 pwl(0 0 {t_first+5.25u} 0 {t_first+5.251u} 1.2 {t_first+8.25u} 1.2
 + {t_first+8.251u} 0 {t_first+13.65u} 0 {t_first+13.651u} 1.2)
 Vop op 0 pwl(0 1.2 {t_first+8.25u} 1.2 {t_first+8.251u} 0)
+Vop1 op1 0 0
 
 * EXPOSURE
 * Every read gets the same 40 nA for 1 us, 2.35 us after the end of the RST pulse before it. A read

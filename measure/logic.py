@@ -10,7 +10,8 @@ from measure.table import MeasureError, emit, run, run_folder
 # Sources with the bench first, for its timescale, and the figures that every run must print
 BENCHES = {
     "sequencer": (["bench/logic/sequencer_tb.sv", "rtl/column_model.sv", "rtl/sequencer.sv"],
-                  ["failures", "reads", "checked_reads", "marked_reads", "cds_error_pct"]),
+                  ["failures", "reads", "checked_reads", "marked_reads", "cds_error_pct", "samples",
+                   "sample_gate_checks", "compared_samples", "sample_outs_error_pct"]),
     "reset": (["bench/logic/reset_tb.sv", "rtl/sequencer.sv"],
               ["x_outputs", "reset_checks"]),
 }

@@ -101,3 +101,13 @@ def test_reset_test_finds_uninitialised_output(cases, tmp_path):
     assert clean["x_outputs"] == 0
     assert broken["x_outputs"] == 4
     assert broken["reset_checks"] == clean["reset_checks"] > 100
+
+
+# FIGURES OF THE SEQUENCER BENCH
+
+@pytest.mark.parametrize("name", ["samples", "sample_gate_checks", "compared_samples", "sample_outs_error_pct"])
+def test_sequencer_without_sample_figure_fails(name):
+    _, required = BENCHES["sequencer"]
+    transcript = "".join(f"{figure} = 0\n" for figure in required if figure != name)
+    with pytest.raises(MeasureError, match=f"no figure {name}"):
+        figures_from(transcript, required)

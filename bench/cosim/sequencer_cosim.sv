@@ -1,7 +1,7 @@
 // Sequencer behind one input vector and two output vectors, for ngspice's d_cosim.
 `timescale 1ns/1ps
 module sequencer_cosim (
-    input  wire [8:0]  inputs,   // fb_mode op row[3:0] start rst_n clk
+    input  wire [9:0]  inputs,   // fb_mode op[1:0] row[3:0] start rst_n clk
     output wire [31:0] rows,     // rst[15:0] sel[15:0]
     output wire [5:0]  control   // busy shrt shrb shst shsb fb_en
 );
@@ -17,8 +17,8 @@ module sequencer_cosim (
         .rst_n       (inputs[1]),
         .start       (inputs[2]),
         .row         (inputs[6:3]),
-        .op          (inputs[7]),
-        .fb_mode     (inputs[8]),
+        .op          (inputs[8:7]),
+        .fb_mode     (inputs[9]),
         .sel         (sel),
         .rst         (rst),
         .fb_en       (fb_en),
@@ -29,7 +29,8 @@ module sequencer_cosim (
         .busy        (busy),
         .out_valid   (),
         .out_row     (),
-        .busy_starts ()
+        .busy_starts (),
+        .out_single  ()
     );
 
     assign rows    = {rst, sel};

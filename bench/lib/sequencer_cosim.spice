@@ -1,6 +1,6 @@
 * SEQUENCER IN D_COSIM
-* 20 MHz clock, rst_n released at 1.5 us, drain feedback on. The deck drives start, op and
-* row_high. Only rows 0 and 15 are read, so one node drives all four row bits.
+* 20 MHz clock, rst_n released at 1.5 us, drain feedback on. The deck drives start, row_high, op1
+* and op (op[1] and op[0]). Only rows 0 and 15 are read, so one node drives all four row bits.
 Vclk clk 0 pulse(0 1.2 0 1n 1n 24n 50n)
 Vrstn rstn 0 pwl(0 0 1.5u 0 1.501u 1.2)
 Vfbmode fbmode 0 1.2
@@ -10,9 +10,9 @@ Vfbmode fbmode 0 1.2
 .model sequencer_model d_cosim simulation="ivlng" sim_args=["$ROOT/build/rtl/sequencer_cosim.vvp"]
 
 * d_cosim maps the nodes onto the module's ports in order, each port's most significant bit first.
-Ain [fbmode op row_high row_high row_high row_high start rstn clk]
-+ [d_fbmode d_op d_row3 d_row2 d_row1 d_row0 d_start d_rstn d_clk] logic_in
-Aseq [d_fbmode d_op d_row3 d_row2 d_row1 d_row0 d_start d_rstn d_clk]
+Ain [fbmode op1 op row_high row_high row_high row_high start rstn clk]
++ [d_fbmode d_op1 d_op d_row3 d_row2 d_row1 d_row0 d_start d_rstn d_clk] logic_in
+Aseq [d_fbmode d_op1 d_op d_row3 d_row2 d_row1 d_row0 d_start d_rstn d_clk]
 + [d_rst15 d_rst14 d_rst13 d_rst12 d_rst11 d_rst10 d_rst9 d_rst8 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_busy d_shrt d_shrb d_shst d_shsb d_fb] sequencer_model
 Aout [d_rst15 d_rst14 d_rst13 d_rst12 d_rst11 d_rst10 d_rst9 d_rst8 d_rst7 d_rst6 d_rst5 d_rst4 d_rst3 d_rst2 d_rst1 d_rst0 d_sel15 d_sel14 d_sel13 d_sel12 d_sel11 d_sel10 d_sel9 d_sel8 d_sel7 d_sel6 d_sel5 d_sel4 d_sel3 d_sel2 d_sel1 d_sel0 d_busy d_shrt d_shrb d_shst d_shsb d_fb]
 + [q_rst15 q_rst14 q_rst13 q_rst12 q_rst11 q_rst10 q_rst9 q_rst8 q_rst7 q_rst6 q_rst5 q_rst4 q_rst3 q_rst2 q_rst1 q_rst0 q_sel15 q_sel14 q_sel13 q_sel12 q_sel11 q_sel10 q_sel9 q_sel8 q_sel7 q_sel6 q_sel5 q_sel4 q_sel3 q_sel2 q_sel1 q_sel0 q_busy q_shrt q_shrb q_shst q_shsb q_fb] logic_out

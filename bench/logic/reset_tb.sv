@@ -3,7 +3,7 @@
 module reset_tb;
 
     localparam real HALF_PERIOD = 25.0;   // 20 MHz
-    localparam int  WIDTH = 47;
+    localparam int  WIDTH = 48;
 
     logic        clk;
     logic        rst_n;
@@ -21,19 +21,20 @@ module reset_tb;
     sequencer dut (.*);
 
     // OUTPUT BITS
-    wire [WIDTH-1:0] outputs = {sel, rst, fb_en, shsb, shst, shrb, shrt, busy, out_valid, out_row, busy_starts};
+    wire [WIDTH-1:0] outputs = {sel, rst, fb_en, shsb, shst, shrb, shrt, busy, out_valid, out_single, out_row, busy_starts};
 
     function automatic string bit_name(int position);
-        if (position >= 31) return $sformatf("sel[%0d]", position - 31);
-        if (position >= 15) return $sformatf("rst[%0d]", position - 15);
+        if (position >= 32) return $sformatf("sel[%0d]", position - 32);
+        if (position >= 16) return $sformatf("rst[%0d]", position - 16);
         case (position)
-            14: return "fb_en";
-            13: return "shsb";
-            12: return "shst";
-            11: return "shrb";
-            10: return "shrt";
-            9:  return "busy";
-            8:  return "out_valid";
+            15: return "fb_en";
+            14: return "shsb";
+            13: return "shst";
+            12: return "shrb";
+            11: return "shrt";
+            10: return "busy";
+            9:  return "out_valid";
+            8:  return "out_single";
             default: ;
         endcase
         if (position >= 4) return $sformatf("out_row[%0d]", position - 4);
@@ -73,14 +74,14 @@ module reset_tb;
     task automatic random_inputs();
         start   = 1'($urandom(seed));
         row     = 4'($urandom(seed));
-        op      = 1'($urandom(seed));
+        op      = 2'($urandom(seed));
         fb_mode = 1'($urandom(seed));
     endtask
 
     task automatic unknown_inputs();
         start   = 1'bx;
         row     = 4'bx;
-        op      = 1'bx;
+        op      = 2'bx;
         fb_mode = 1'bx;
     endtask
 
@@ -101,7 +102,7 @@ module reset_tb;
         end
     endtask
 
-    task automatic command(logic [3:0] command_row, logic command_op, logic command_fb);
+    task automatic command(logic [3:0] command_row, logic [1:0] command_op, logic command_fb);
         start = 1'b1;
         row = command_row;
         op = command_op;
@@ -134,7 +135,7 @@ module reset_tb;
 
         // Reset asserted in the middle of each command kind
         for (int kind = 0; kind < 4; kind++) begin
-            command(4'(5 * kind + 3), 1'(kind % 2), 1'(kind / 2));
+            command(4'(5 * kind + 3), 2'(kind % 2), 1'(kind / 2));
             clocks(47 + 3 * kind, "command", 1'b0);
             #(HALF_PERIOD / 2) rst_n = 1'b0;
             #1 check("reset asserted during a command");
@@ -144,13 +145,33 @@ module reset_tb;
             clocks(6, "after release", 1'b0);
         end
 
+        // The same in sample commands, while SHS tracks and while its bottom plate is open
+        for (int kind = 0; kind < 2; kind++) begin
+            command(4'(7 * kind + 2), 2'b10, 1'(kind));
+            clocks(20 + 24 * kind, "sample command", 1'b0);
+            #(HALF_PERIOD / 2) rst_n = 1'b0;
+            #1 check("reset asserted during a sample command");
+            clocks(4, "reset held after a command", 1'b1);
+            idle_inputs();
+            #(HALF_PERIOD / 3) rst_n = 1'b1;
+            clocks(6, "after release", 1'b0);
+        end
+
         // Starts while busy, then a whole read
-        command(4'd15, 1'b0, 1'b0);
+        command(4'd15, 2'b00, 1'b0);
         for (int k = 0; k < 3; k++) begin
             clocks(5, "read", 1'b0);
-            command(4'(k), 1'b1, 1'b1);
+            command(4'(k), 2'b01, 1'b1);
         end
         clocks(110, "read", 1'b0);
+
+        // A whole sample command, a start with op 2'b11, and a reset command after it
+        command(4'd9, 2'b10, 1'b1);
+        clocks(50, "sample command", 1'b0);
+        command(4'd9, 2'b11, 1'b1);
+        clocks(3, "refused start", 1'b0);
+        command(4'd9, 2'b01, 1'b1);
+        clocks(60, "reset command", 1'b0);
 
         $display("reset_checks = %0d", checks);
         $display("unknown_checks = %0d", unknown_checks);
