@@ -62,11 +62,12 @@ signoff: $(SETUP) $(COSIM) layout
 
 # CROSSINGS
 # Each block's shortest bench once at the crossings of the specification's ranges, with the noise,
-# settling, reset-noise and next-stage benches, whose rows the passives, the supply and the
-# temperature move. The configuration
+# settling, reset-noise, next-stage and sample-command benches, whose rows the passives, the supply
+# and the temperature move. The configuration
 # sits outside signoff/ because CI must not run it whole. The record goes to build/crossings.txt.
 CROSSING_CONFIG := bench/crossings.toml
-CROSSING_BENCHES := conveyor_zx amplifier_ol sampler_cds level_shifter_edge follower ron noise settle reset_noise next_stage
+CROSSING_BENCHES := conveyor_zx amplifier_ol sampler_cds level_shifter_edge follower ron noise settle reset_noise next_stage \
+    pd_disturb nondestructive
 CROSSING_CORNERS := ss_cold_3v6,ff_hot_3v0,ff_cold_wcs,ss_hot_bcs
 CROSSING_CORES ?= 2
 
@@ -74,6 +75,15 @@ crossings: $(SETUP)
 	mkdir -p build
 	$(SIGNOFF) sim $(CROSSING_CONFIG) $(CROSSING_BENCHES) --corner $(CROSSING_CORNERS) -j $(CROSSING_CORES) \
 	    > build/crossings.txt 2>&1; status=$$?; cat build/crossings.txt; exit $$status
+
+# NEXT STAGE WITHOUT ITS RESET
+# CI runs the next-stage bench with the reset rule alone. The pair that a next stage keeps without
+# the rule is printed by this run, at tt and ff_cold, into build/next_stage_no_reset.txt.
+.PHONY: next-stage-no-reset
+next-stage-no-reset: $(SETUP) layout
+	mkdir -p build
+	$(SIGNOFF) sim $(CONFIG) next_stage --corner tt,ff_cold -j 2 --at reset_rule=0 \
+	    > build/next_stage_no_reset.txt 2>&1; status=$$?; cat build/next_stage_no_reset.txt; exit $$status
 
 # DESIGN NOTE
 # MRD's curves at the four corners into runs/mrd_region, then the note's pictures from those tables.

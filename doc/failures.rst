@@ -390,3 +390,26 @@ Power-up stalled at ss_hot
    replica's drain each stopped at the same instant. A 1.1 us ramp ran through (0.27% first read,
    3.06 us to ready at ss_hot), as did trapezoidal integration and a gmin of 1e-10. The ramp is now
    1.1 us, which keeps the kit's gear integration that every other bench uses.
+
+Non-destructive read
+--------------------
+
+Photodiode disturbed by its own leakage
+   The first PD disturbance bench used the kit's antenna diode as the photodiode, as the other
+   benches do, and compared row 15 across one sample command with an unselected twin. It gave
+   0.065% of full scale at tt and 0.177% at ss_hot, over the 0.1% row. A run with a cap_cmim of the
+   same 20 fF in place of both diodes gave 0.001% at ss_hot. The select kick raises PD by about
+   0.1 V for the 2.3 us of a sample, and the antenna diode's leakage, 0.6 nA at 85 C and orders
+   above a photodiode's dark current, changes with that bias. The bench now holds the column's own
+   share with the linear stand-in, and the datasheet gives the dark-current term for the chip's
+   photodiode. An earlier version also reset both rows unselected, which left PD 0.1 V above VRST
+   at the select and forward-biased the reset switch's drain. The rows are now reset selected, as
+   every reset of the sequencer is.
+
+Mode's error read through the delta-reset gain
+   The first mode bench referred the two samples' difference to the gate with the gain of the
+   delta-reset pairs in the same run. The errors came out at -5.6, 4.0 and 2.7 mV (0.56% of full
+   scale) at tt, the column's own curvature between a span near the window's top and the pairs'
+   wider span. The bench now sweeps OUTS against PD with the row tracking after its transient, and
+   every held output is referred to the gate through that curve. The errors fell to 0.13, -0.26 and
+   -0.17 mV.
