@@ -414,3 +414,49 @@ assert len(broken) == len(source) - 1
     "Deliberate test bug: a test applies it to a copy of the sequencer, never to the product.\n"
     "out_row is left out of the reset, so the reset test must find its four bits unknown.\n\n"
     + "".join(difflib.unified_diff(source, broken, "a/rtl/sequencer.sv", "b/rtl/sequencer.sv")))
+
+
+# nondestructive read, four resets and three cycles under steady light of 0.08 V/us
+def ndr_cycles(levels, waits, mode_errors, gain=0.6, rate=0.08e6):
+    columns = {name: [] for name in ["reset_v", "first_v", "second_v", "signal_v", "reset_sample_v",
+                                     "next_reset_v", "first_out", "second_out", "cds", "t_reset_end",
+                                     "t_first", "t_second", "t_signal", "t_reset_sample", "t_next_reset_end"]}
+    start = 3e-6
+    for cycle, (wait, error) in enumerate(zip(waits, mode_errors)):
+        level, next_level = levels[cycle], levels[cycle + 1]
+        times = {"t_reset_end": start, "t_first": start + 2.4e-6, "t_second": start + 2.4e-6 + wait}
+        times["t_signal"] = times["t_second"] + 2.45e-6
+        times["t_next_reset_end"] = times["t_signal"] + 0.6e-6
+        times["t_reset_sample"] = times["t_next_reset_end"] + 2.2e-6
+        first = level - rate * (times["t_first"] - start)
+        second = level - rate * (times["t_second"] - start)
+        signal = level - rate * (times["t_signal"] - start)
+        reset_sample = next_level - rate * (times["t_reset_sample"] - times["t_next_reset_end"])
+        values = dict(times, reset_v=level, first_v=first, second_v=second, signal_v=signal,
+                      reset_sample_v=reset_sample, next_reset_v=next_level,
+                      first_out=0.2 + gain * (first + error), second_out=0.2 + gain * second,
+                      cds=gain * (reset_sample - signal))
+        for name, value in values.items():
+            columns[name].append(value)
+        start = times["t_next_reset_end"]
+    return list(columns), list(columns.values())
+
+
+LEVELS = 2.15 + np.array([0.0, 3e-3, -2e-3, 4e-3])
+WAITS = [3.125e-6, 4.5e-6, 6e-6]
+for case, levels, waits, errors in [
+        ("good", LEVELS, WAITS, [2e-3, 2e-3, 2e-3]),
+        ("worst_first", LEVELS, WAITS, [3e-3, -1e-3, 0.5e-3]),
+        ("worst_last", LEVELS, WAITS, [0.5e-3, -1e-3, -3e-3]),
+        ("follows", LEVELS, WAITS, list(0.25 * np.diff(LEVELS))),
+        ("two_cycles", LEVELS[:3], WAITS[:2], [2e-3, 2e-3]),
+        ("no_spread", 2.15 + np.array([0.0, 0.3e-3, 0.0, 0.3e-3]), WAITS, [2e-3, 2e-3, 2e-3])]:
+    names, columns = ndr_cycles(levels, waits, errors)
+    write(f"nondestructive/{case}/ndr.txt", ["index"] + names, [np.arange(len(waits), dtype=float)] + columns)
+names, columns = ndr_cycles(LEVELS, WAITS, [2e-3, 2e-3, 2e-3])
+write("nondestructive/no_column/ndr.txt", names[:7] + names[8:], columns[:7] + columns[8:])
+text = (ROOT / "nondestructive/good/ndr.txt").read_text().splitlines()
+text[2] = text[2].replace("e+00", "e+0O", 1)
+(ROOT / "nondestructive/garbled").mkdir(exist_ok=True)
+(ROOT / "nondestructive/garbled/ndr.txt").write_text("\n".join(text) + "\n")
+write("nondestructive/missing/frame.txt", ["mode", "row", "drop", "cds"], [[1.0], [15.0], [0.5], [0.3]])

@@ -1,0 +1,64 @@
+import numpy as np
+import pytest
+
+from measure import nondestructive
+from measure.nondestructive import follow_pct, worst
+from measure.table import MeasureError
+
+# Steady light of 0.08 V/us, the first cycle's samples 3.125 us apart, its first sample 2.4 us and
+# the read's reset sample 2.2 us after their RST
+EXPECTED = 3.125 / 3.325
+
+
+def test_known_answer(run_main):
+    figures, error = run_main(nondestructive.main, "nondestructive/good")
+    assert figures == pytest.approx({
+        "pair_gain": 0.6,
+        "ndr_error_pct": 0.2,
+        "dr_error_pct": 18.1,
+        "ndr_reset_follow_pct": 0.0,
+        "dr_reset_follow_pct": 100.0,
+        "rate_ratio": 1.008,
+        "gain_ratio": 1.008 * EXPECTED,
+        "gain_ratio_expected": EXPECTED,
+    }, rel=1e-6, abs=1e-6)
+    assert error == ""
+
+
+def test_mode_error_that_follows_the_reset(run_main):
+    figures, _ = run_main(nondestructive.main, "nondestructive/follows")
+    assert figures["ndr_reset_follow_pct"] == pytest.approx(25.0, rel=1e-6)
+    assert figures["ndr_error_pct"] == pytest.approx(0.15, rel=1e-6)
+
+
+@pytest.mark.parametrize("case, ratio", [("nondestructive/worst_first", 1 + 0.003 / 0.25),
+                                         ("nondestructive/worst_last", 1 - 0.003 / 0.48)])
+def test_worst_cycle_in_either_order(run_main, case, ratio):
+    figures, _ = run_main(nondestructive.main, case)
+    assert figures["ndr_error_pct"] == pytest.approx(0.3, rel=1e-6)
+    assert figures["rate_ratio"] == pytest.approx(ratio, rel=1e-5)
+    assert figures["gain_ratio"] == pytest.approx(ratio * EXPECTED, rel=1e-5)
+
+
+def test_worst_keeps_its_sign():
+    assert worst([0.1, -0.3, 0.2]) == -0.3
+    assert worst([-0.1, 0.3, -0.2]) == 0.3
+
+
+def test_follow_known_slope_with_an_offset():
+    steps = np.array([-4e-3, 1e-3, 5e-3])
+    assert follow_pct(0.02 - 0.5 * steps, steps, "test") == pytest.approx(-50.0, rel=1e-9)
+
+
+@pytest.mark.parametrize("case, reason", [
+    ("nondestructive/two_cycles", "2 cycles, at least 3 needed"),
+    ("nondestructive/no_spread", "spread over 0.6 mV"),
+    ("nondestructive/no_column", "no column 'second_out'"),
+    ("nondestructive/garbled", "is not a number"),
+    ("nondestructive/missing", "ndr.txt: file missing"),
+])
+def test_script_fails_on_bad_input(run_script, case, reason):
+    result = run_script("nondestructive", case)
+    assert result.returncode != 0
+    assert reason in result.stderr
+    assert "ndr_error_pct" not in result.stdout
