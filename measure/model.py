@@ -5,7 +5,7 @@ from pathlib import Path
 
 import numpy as np
 
-from measure import mrd
+from measure import mrd, nondestructive
 from measure.linearity import line_fit
 from measure.loop import loop_figures, read_loop
 from measure.spice import ROOT, compose, environment_file, printed, simulate
@@ -25,6 +25,8 @@ EXPOSURE_DECK = ROOT / "bench" / "model_exposure.sp"
 MODEL_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "transfer_tb.sv"]
 EXPOSURE_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "exposure_tb.sv"]
 STEADY_SOURCES = [ROOT / "rtl" / "column_model.sv", ROOT / "bench" / "model" / "steady_tb.sv"]
+SAMPLE_PAIR_SOURCES = [ROOT / "rtl" / "sequencer.sv", ROOT / "rtl" / "column_model.sv",
+                       ROOT / "bench" / "model" / "nondestructive_tb.sv"]
 # Rows compared in each mode. Row 15 in plain mode carries the largest drain drop.
 CURVES = {"feedback": ((0, 1), (15, 1)), "plain": ((15, 0),), "exposure": ()}
 EXPOSURE_ROW = 15
@@ -250,6 +252,16 @@ def compare_steady(folder, output, values, full_scale):
     return exposure_error_pct(drops, transistors.column("cds"), model.column("cds"), full_scale)
 
 
+def model_sample_pairs(folder, values):
+    """The model's sample pairs and delta-reset reads under the sequencer, with the mode's figures."""
+    work = folder / "model_nondestructive"
+    work.mkdir(exist_ok=True)
+    (work / "model_parameters.svh").write_text(parameter_header(values))
+    icarus(work, SAMPLE_PAIR_SOURCES, [])
+    for name, value in nondestructive.figures(nondestructive.read_cycles(work / "ndr.txt")).items():
+        emit(f"model_{name}", value)
+
+
 def main():
     mode = sys.argv[1] if len(sys.argv) > 1 else "feedback"
     if mode not in CURVES or len(sys.argv) > 2:
@@ -270,6 +282,7 @@ def main():
 
     if mode == "exposure":
         emit("error_pct", compare_exposure(folder, header, cells, values))
+        model_sample_pairs(folder, values)
         return
 
     errors = []

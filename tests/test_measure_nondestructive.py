@@ -1,13 +1,17 @@
+import re
+
 import numpy as np
 import pytest
 
 from measure import nondestructive
+from measure.spice import ROOT
 from measure.nondestructive import follow_pct, worst
 from measure.table import MeasureError
 
 # Steady light of 0.08 V/us, the first cycle's samples 3.125 us apart, its first sample 2.4 us and
 # the read's reset sample 2.2 us after their RST
 EXPECTED = 3.125 / 3.325
+BENCH = ROOT / "bench" / "model" / "nondestructive_tb.sv"
 
 
 def test_known_answer(run_main):
@@ -62,3 +66,12 @@ def test_script_fails_on_bad_input(run_script, case, reason):
     assert result.returncode != 0
     assert reason in result.stderr
     assert "ndr_error_pct" not in result.stdout
+
+
+def test_reset_offsets_are_the_generator_values():
+    text = BENCH.read_text()
+    assert "numpy.random.default_rng(RESET_SEED).normal(0, 3e-3, 4)" in text
+    seed = int(re.search(r"RESET_SEED = (\d+);", text).group(1))
+    written = re.search(r"RESET_OFFSETS \[4\] = '\{([^}]*)\}", text).group(1)
+    values = [float(value) for value in written.split(",")]
+    assert values == pytest.approx(np.random.default_rng(seed).normal(0, 3e-3, 4), rel=1e-8, abs=0)

@@ -1,0 +1,142 @@
+// Sample pairs and delta-reset reads of one row of the column model under the sequencer and steady light.
+`timescale 1ns/1ps
+`include "model_parameters.svh"
+module nondestructive_tb;
+
+    parameter int ROW = 15;
+    parameter real RATE = 0.05;          // photodiode discharge rate, V/us
+
+    localparam int CYCLES = 3;
+    localparam int MAX_CLOCKS = 2000;
+    localparam logic [1:0] READ = 2'b00, RESET = 2'b01, SAMPLE = 2'b10;
+
+    // Reset level of each reset, the reset command's and every read's, against V_RESET.
+    // numpy.random.default_rng(RESET_SEED).normal(0, 3e-3, 4)
+    localparam int RESET_SEED = 1;
+    real reset_offsets [4] = '{1.03675258e-3, 2.46485443e-3, 9.91311229e-4, -3.90947169e-3};
+
+    // Waits between the two sample commands, ns
+    real waits [CYCLES] = '{5600.0, 7200.0, 3600.0};
+
+    // CLOCK, DESIGN AND MODEL
+    logic        clk = 1'b0;
+    logic        rst_n = 1'b0;
+    logic        start = 1'b0;
+    logic [3:0]  row = 4'(ROW);
+    logic [1:0]  op = READ;
+    logic        fb_mode = 1'b1;
+    logic [15:0] sel, rst;
+    logic        fb_en, shsb, shst, shrb, shrt, busy, out_valid, out_single;
+    logic [3:0]  out_row, busy_starts;
+    real         light [16];
+    real         reset_offset [16];
+    real         outr, outs;
+    real         gate [16];
+
+    sequencer sequencer (.*);
+
+    column_model #(`MODEL_PARAMETERS) model (.*);
+
+    always #25 clk = ~clk;  // edges on the 5 ns grid, half a step from the model's
+
+    int clocks = 0;
+    always @(posedge clk) begin
+        clocks++;
+        if (clocks > MAX_CLOCKS)
+            $fatal(1, "bench ran past %0d clocks", MAX_CLOCKS);
+    end
+
+    task automatic command(input logic [1:0] kind);
+        @(negedge clk);
+        op = kind;
+        start = 1'b1;
+        @(negedge clk);
+        start = 1'b0;
+        wait (!busy);
+    endtask
+
+    // RECORDS
+    real reset_level [CYCLES + 1], reset_time [CYCLES + 1];
+    real sample_level [2 * CYCLES], sample_time [2 * CYCLES], sample_out [2 * CYCLES];
+    real signal_level [CYCLES], signal_time [CYCLES];
+    real reset_sample_level [CYCLES], reset_sample_time [CYCLES];
+    real cds [CYCLES];
+    int  resets = 0, samples = 0, signals = 0, reset_samples = 0, singles = 0, pairs = 0;
+
+    // PD is taken 50 ns after RST opens, on the model's last step before the reset command deselects.
+    always @(negedge rst[ROW]) if (rst_n) begin
+        reset_time[resets] = $realtime;
+        #50 reset_level[resets] = gate[ROW];
+        resets++;
+    end
+
+    always @(negedge shsb) begin
+        if (op == SAMPLE) begin
+            sample_level[samples] = gate[ROW];
+            sample_time[samples++] = $realtime;
+        end else begin
+            signal_level[signals] = gate[ROW];
+            signal_time[signals++] = $realtime;
+        end
+    end
+
+    always @(negedge shrb) begin
+        reset_sample_level[reset_samples] = gate[ROW];
+        reset_sample_time[reset_samples++] = $realtime;
+    end
+
+    // Held results are taken on the clock after out_valid rises, as a next stage on clk would take them.
+    always @(posedge out_valid) begin
+        @(posedge clk);
+        if (out_single)
+            sample_out[singles++] = outs;
+        else
+            cds[pairs++] = outr - outs;
+    end
+
+    // CYCLES
+    // One reset command, then per cycle two sample commands around a wait and a read, whose RST
+    // resets the next cycle. The reset level moves before every reset.
+    initial begin
+        foreach (light[index]) begin
+            light[index] = 0.0;
+            reset_offset[index] = 0.0;
+        end
+        light[ROW] = RATE;
+        #500 rst_n = 1'b1;
+        #500;
+        reset_offset[ROW] = reset_offsets[0];
+        command(RESET);
+        for (int cycle = 0; cycle < CYCLES; cycle++) begin
+            command(SAMPLE);
+            #(waits[cycle]);
+            command(SAMPLE);
+            reset_offset[ROW] = reset_offsets[cycle + 1];
+            command(READ);
+        end
+        repeat (2) @(posedge clk);
+        if (resets != CYCLES + 1 || samples != 2 * CYCLES || singles != 2 * CYCLES || signals != CYCLES
+                || reset_samples != CYCLES || pairs != CYCLES)
+            $fatal(1, "counted %0d resets, %0d samples, %0d held samples, %0d signal samples, %0d reset samples, %0d pairs",
+                   resets, samples, singles, signals, reset_samples, pairs);
+        write_table();
+        $finish;
+    end
+
+    // TABLE
+    task automatic write_table;
+        integer table_file;
+        table_file = $fopen("ndr.txt", "w");
+        $fdisplay(table_file, "reset_v first_v second_v signal_v reset_sample_v next_reset_v first_out second_out cds %s",
+                  "t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end");
+        for (int cycle = 0; cycle < CYCLES; cycle++)
+            $fdisplay(table_file, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e",
+                      reset_level[cycle], sample_level[2 * cycle], sample_level[2 * cycle + 1], signal_level[cycle],
+                      reset_sample_level[cycle], reset_level[cycle + 1], sample_out[2 * cycle],
+                      sample_out[2 * cycle + 1], cds[cycle], reset_time[cycle] * 1e-9,
+                      sample_time[2 * cycle] * 1e-9, sample_time[2 * cycle + 1] * 1e-9, signal_time[cycle] * 1e-9,
+                      reset_sample_time[cycle] * 1e-9, reset_time[cycle + 1] * 1e-9);
+        $fclose(table_file);
+    endtask
+
+endmodule
