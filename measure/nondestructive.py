@@ -53,19 +53,26 @@ def positive(values, what):
     return values
 
 
+def results(cycles):
+    """Reset steps, and each mode's result and error in gate volts, by the pair's gain."""
+    gain = pair_gain(cycles)
+    mode = (cycles["first_out"] - cycles["second_out"]) / gain
+    delta = cycles["cds"] / gain
+    return {
+        "steps": cycles["next_reset_v"] - cycles["reset_v"],
+        "mode": mode,
+        "mode_error": mode - (cycles["first_v"] - cycles["second_v"]),
+        "delta": delta,
+        "delta_error": delta - (cycles["reset_v"] - cycles["signal_v"]),
+    }
+
+
 def figures(cycles):
     """The mode's figures from the cycles' table, in gate volts with a 1 V full scale."""
     gain = pair_gain(cycles)
-    steps = cycles["next_reset_v"] - cycles["reset_v"]
-
-    # SAMPLE PAIR
-    mode = (cycles["first_out"] - cycles["second_out"]) / gain
-    mode_exposure = cycles["first_v"] - cycles["second_v"]
-    mode_error = mode - mode_exposure
-
-    # DELTA-RESET READ
-    delta = cycles["cds"] / gain
-    delta_error = delta - (cycles["reset_v"] - cycles["signal_v"])
+    found = results(cycles)
+    steps, mode, mode_error = found["steps"], found["mode"], found["mode_error"]
+    delta, delta_error = found["delta"], found["delta_error"]
 
     # STEADY LIGHT
     # The delta-reset read loses the light between its own RST and its reset sample.
@@ -92,6 +99,22 @@ def figures(cycles):
         "rate_ratio": rate_ratio,
         "gain_ratio": expected * rate_ratio,
         "gain_ratio_expected": expected,
+    }
+
+
+def paired_follow(cycles, level):
+    """Each mode's follow of the reset steps against a run of the same cycles with other steps.
+    The difference drops what the transfer curve's bend puts into the errors, which three cycles
+    of different exposures cannot part from the steps."""
+    if len(cycles["reset_v"]) != len(level["reset_v"]):
+        raise MeasureError("paired follow: the two runs have different numbers of cycles")
+    stepped, reference = results(cycles), results(level)
+    steps = stepped["steps"] - reference["steps"]
+    return {
+        "ndr_reset_follow_paired_pct": follow_pct(stepped["mode_error"] - reference["mode_error"], steps,
+                                                  "paired sample pair"),
+        "dr_reset_follow_paired_pct": follow_pct(stepped["delta_error"] - reference["delta_error"], steps,
+                                                 "paired delta-reset"),
     }
 
 

@@ -5,7 +5,7 @@ import pytest
 
 from measure import nondestructive
 from measure.spice import ROOT
-from measure.nondestructive import follow_pct, worst
+from measure.nondestructive import follow_pct, paired_follow, read_cycles, worst
 from measure.table import MeasureError
 
 # Steady light of 0.08 V/us, the first cycle's samples 3.125 us apart, its first sample 2.4 us and
@@ -54,6 +54,25 @@ def test_follow_known_slope_with_an_offset():
     assert follow_pct(0.02 - 0.5 * steps, steps, "test") == pytest.approx(-50.0, rel=1e-9)
 
 
+@pytest.mark.parametrize("case, follow", [("bent", 0.0), ("bent_follows", 25.0)])
+def test_paired_follow_known_answer(cases, case, follow):
+    folder = cases / "nondestructive"
+    found = paired_follow(read_cycles(folder / case / "ndr.txt"), read_cycles(folder / "level" / "ndr.txt"))
+    assert found == pytest.approx({"ndr_reset_follow_paired_pct": follow, "dr_reset_follow_paired_pct": 100.0},
+                                  rel=1e-6, abs=1e-6)
+
+
+def test_bent_curve_spoils_the_plain_follow(run_main):
+    figures, _ = run_main(nondestructive.main, "nondestructive/bent")
+    assert abs(figures["ndr_reset_follow_pct"]) > 10
+
+
+def test_paired_follow_needs_the_same_cycles(cases):
+    folder = cases / "nondestructive"
+    with pytest.raises(MeasureError, match="different numbers of cycles"):
+        paired_follow(read_cycles(folder / "good" / "ndr.txt"), read_cycles(folder / "two_cycles" / "ndr.txt"))
+
+
 @pytest.mark.parametrize("case, reason", [
     ("nondestructive/two_cycles", "2 cycles, at least 3 needed"),
     ("nondestructive/no_spread", "spread over 0.6 mV"),
@@ -72,6 +91,6 @@ def test_reset_offsets_are_the_generator_values():
     text = BENCH.read_text()
     assert "numpy.random.default_rng(RESET_SEED).normal(0, 3e-3, 4)" in text
     seed = int(re.search(r"RESET_SEED = (\d+);", text).group(1))
-    written = re.search(r"RESET_OFFSETS \[4\] = '\{([^}]*)\}", text).group(1)
+    written = re.search(r"reset_offsets \[4\] = '\{([^}]*)\}", text).group(1)
     values = [float(value) for value in written.split(",")]
     assert values == pytest.approx(np.random.default_rng(seed).normal(0, 3e-3, 4), rel=1e-8, abs=0)

@@ -5,6 +5,7 @@ module nondestructive_tb;
 
     parameter int ROW = 15;
     parameter real RATE = 0.05;          // photodiode discharge rate, V/us
+    parameter bit RESET_STEPS = 1'b1;    // 0: every reset at V_RESET, for a reference run
 
     localparam int CYCLES = 3;
     localparam int MAX_CLOCKS = 2000;
@@ -105,6 +106,8 @@ module nondestructive_tb;
         light[ROW] = RATE;
         #500 rst_n = 1'b1;
         #500;
+        if (!RESET_STEPS)
+            foreach (reset_offsets[index]) reset_offsets[index] = 0.0;
         reset_offset[ROW] = reset_offsets[0];
         command(RESET);
         for (int cycle = 0; cycle < CYCLES; cycle++) begin

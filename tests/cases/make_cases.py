@@ -408,7 +408,7 @@ write_bench("fatal", ['$display("failures = 0");', '$display("reads = 40");', '$
 
 # The reset test must find out_row unknown when its reset is left out
 source = (ROOT.parents[1] / "rtl/sequencer.sv").read_text().splitlines(keepends=True)
-broken = [line for line in source if line.strip() != "out_row   <= '0;"]
+broken = [line for line in source if line.split() != ["out_row", "<=", "'0;"]]
 assert len(broken) == len(source) - 1
 (ROOT / "logic/uninitialised.patch").write_text(
     "Deliberate test bug: a test applies it to a copy of the sequencer, never to the product.\n"
@@ -444,13 +444,17 @@ def ndr_cycles(levels, waits, mode_errors, gain=0.6, rate=0.08e6):
 
 LEVELS = 2.15 + np.array([0.0, 3e-3, -2e-3, 4e-3])
 WAITS = [3.125e-6, 4.5e-6, 6e-6]
+BENT = [1e-3, 3e-3, -2e-3]     # mode errors that a bent transfer curve leaves, the same in both runs
 for case, levels, waits, errors in [
         ("good", LEVELS, WAITS, [2e-3, 2e-3, 2e-3]),
         ("worst_first", LEVELS, WAITS, [3e-3, -1e-3, 0.5e-3]),
         ("worst_last", LEVELS, WAITS, [0.5e-3, -1e-3, -3e-3]),
         ("follows", LEVELS, WAITS, list(0.25 * np.diff(LEVELS))),
         ("two_cycles", LEVELS[:3], WAITS[:2], [2e-3, 2e-3]),
-        ("no_spread", 2.15 + np.array([0.0, 0.3e-3, 0.0, 0.3e-3]), WAITS, [2e-3, 2e-3, 2e-3])]:
+        ("no_spread", 2.15 + np.array([0.0, 0.3e-3, 0.0, 0.3e-3]), WAITS, [2e-3, 2e-3, 2e-3]),
+        ("level", np.full(4, 2.15), WAITS, BENT),
+        ("bent", LEVELS, WAITS, BENT),
+        ("bent_follows", LEVELS, WAITS, list(np.array(BENT) + 0.25 * np.diff(LEVELS)))]:
     names, columns = ndr_cycles(levels, waits, errors)
     write(f"nondestructive/{case}/ndr.txt", ["index"] + names, [np.arange(len(waits), dtype=float)] + columns)
 names, columns = ndr_cycles(LEVELS, WAITS, [2e-3, 2e-3, 2e-3])
