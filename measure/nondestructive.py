@@ -59,6 +59,7 @@ def results(cycles):
     mode = (cycles["first_out"] - cycles["second_out"]) / gain
     delta = cycles["cds"] / gain
     return {
+        "gain": gain,
         "steps": cycles["next_reset_v"] - cycles["reset_v"],
         "mode": mode,
         "mode_error": mode - (cycles["first_v"] - cycles["second_v"]),
@@ -69,9 +70,8 @@ def results(cycles):
 
 def figures(cycles):
     """The mode's figures from the cycles' table, in gate volts with a 1 V full scale."""
-    gain = pair_gain(cycles)
     found = results(cycles)
-    steps, mode, mode_error = found["steps"], found["mode"], found["mode_error"]
+    gain, steps, mode, mode_error = found["gain"], found["steps"], found["mode"], found["mode_error"]
     delta, delta_error = found["delta"], found["delta_error"]
 
     # STEADY LIGHT
@@ -97,8 +97,8 @@ def figures(cycles):
         "ndr_reset_follow_pct": follow_pct(mode_error, steps, "sample pair"),
         "dr_reset_follow_pct": follow_pct(delta_error, steps, "delta-reset"),
         "rate_ratio": rate_ratio,
-        "gain_ratio": expected * rate_ratio,
-        "gain_ratio_expected": expected,
+        "gain_ratio": float(expected * rate_ratio),
+        "gain_ratio_expected": float(expected),
     }
 
 
