@@ -16,7 +16,9 @@ module nondestructive_tb;
     localparam int RESET_SEED = 1;
     real reset_offsets [4] = '{1.03675258e-3, 2.46485443e-3, 9.91311229e-4, -3.90947169e-3};
 
-    // Waits between the two sample commands, ns
+    // Waits between the two sample commands, ns. With RATE they give pairs of 0.30 to 0.49 V. The
+    // light is kept low because a cycle after a read starts its first sample 4.6 us after the
+    // read's RST, and its signal sample must stay inside the 1 V window.
     real waits [CYCLES] = '{5600.0, 7200.0, 3600.0};
 
     // CLOCK, DESIGN AND MODEL
