@@ -57,6 +57,13 @@ Rpd12 pd_src pd12 1k
 Rpd13 pd_src pd13 1k
 Rpd14 pd_src pd14 1k
 
+* DC HOLD OF ROW 15'S GATE
+* With the reset switch off, PD15 has no DC path but junction leakage, and the operating point put
+* it near 0 V at tt and failed at ff_hot_3v0. The inductor holds its DC level at the reset level
+* and is open in every analysis here (6 Gohm at 1 Hz).
+Vpd_hold pd_hold 0 {vt_mrd + vrst_shift + 1.47}
+Lpd_hold pd_hold pd15 1g
+
 * NOISE INPUT
 * .noise needs an input source. This one drives nothing that the output sees.
 Vprobe probe 0 dc 0 ac 1
@@ -92,6 +99,7 @@ if v(xdut.fbh) < 0.9*$vh
 end
 let pd_v = v(pd15)
 echo pd_v = $&pd_v
+set pd_level = "$&pd_v"
 
 * SAMPLED RESET
 * The reset switch opens on a settled network, so the sample holds the whole of the PD node's noise
@@ -115,6 +123,12 @@ alter vrst_high dc = 0
 op
 if v(xdut.rstb15) < 0.9*$vh
   echo "error: reset switch of row 15 did not open"
+  quit 1
+end
+let pd_read_v = v(pd15)
+echo pd_read_v = $&pd_read_v
+if abs(pd_read_v - $pd_level) > 1e-3
+  echo "error: PD15 is not held at its reset level for the coupling"
   quit 1
 end
 alter @vvrst[acmag] = 1
