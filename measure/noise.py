@@ -115,6 +115,132 @@ def total_noise(cds, held):
     return float(np.hypot(cds, held))
 
 
+# SAMPLES OF THE SAMPLE COMMAND
+# A sample command holds one sample alone, so the next stage forms its own differences, and their
+# noise depends on the times between the samples that it combines. The variance of a combination
+# sum a_k V(t_k) is sum a_k a_l R(t_k - t_l), with R(tau) the integral of the one-sided spectrum
+# times cos(2 pi f tau). Each R is integrated exactly over every interval of the grid with the
+# density linear between points, so a lag far longer than the grid's spacing needs no averaging.
+# The band is the deck's, from 1 Hz, and noise below it is left out.
+FRAME_TIME = 1 / 30  # s, 30 frames a second
+SHORT_FRAME_TIME = 1e-3  # s
+SAMPLE_PERIOD = 2.4e-6  # s, the sample command's 47 clocks and one idle clock
+SAMPLES_AVERAGED = 4
+
+# The frame difference keeps the column's noise below LOW_BAND_TOP, where a CDS pair 2.8 us apart
+# weighs it by less than 0.031. The tracking spectrum's 1/f part falls to its white floor near
+# 10 kHz at tt, so this splits the two.
+LOW_BAND_TOP = 10e3  # Hz
+
+
+def check_spectrum(f, psd, what):
+    f = np.asarray(f, dtype=float)
+    psd = np.asarray(psd, dtype=float)
+    need_points(f, 2, what)
+    need_increasing(f, f"{what} frequency axis")
+    if len(psd) != len(f):
+        raise MeasureError(f"{what}: {len(f)} frequencies against {len(psd)} densities")
+    if not (np.all(np.isfinite(f)) and np.all(np.isfinite(psd))):
+        raise MeasureError(f"{what}: a frequency or density is not finite")
+    if np.any(psd < 0):
+        raise MeasureError(f"{what}: negative power density")
+    return f, psd
+
+
+def correlation(f, psd, lag):
+    """Integral of psd cos(2 pi f lag) df over the grid, the density linear on each interval."""
+    f, psd = check_spectrum(f, psd, "correlation")
+    omega = 2 * np.pi * abs(lag)
+    middle = 0.5 * (f[1:] + f[:-1])
+    half = 0.5 * np.diff(f)
+    level = 0.5 * (psd[1:] + psd[:-1])
+    tilt = 0.5 * (psd[1:] - psd[:-1])
+    x = omega * half
+
+    # sin(x)/x and (sin x - x cos x)/x^2, the latter by its series where it would cancel
+    even = np.sinc(x / np.pi)
+    small = np.abs(x) < 1e-3
+    safe = np.where(small, 1.0, x)
+    odd = np.where(small, x / 3 - x ** 3 / 30, (np.sin(safe) - safe * np.cos(safe)) / safe ** 2)
+
+    parts = 2 * half * (level * np.cos(omega * middle) * even - tilt * np.sin(omega * middle) * odd)
+    return float(np.sum(parts))
+
+
+def combination_power(f, psd, times, weights):
+    """Variance of sum weights[k] V(times[k]) for a stationary V with the one-sided density psd."""
+    times = np.asarray(times, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    if times.ndim != 1 or len(times) == 0 or times.shape != weights.shape:
+        raise MeasureError(f"sample combination: {times.size} times against {weights.size} weights")
+    lags = np.round(np.abs(times[:, None] - times[None, :]), 15)
+    products = weights[:, None] * weights[None, :]
+    power = 0.0
+    for lag in np.unique(lags):
+        power += np.sum(products[lags == lag]) * correlation(f, psd, lag)
+    return max(power, 0.0)
+
+
+def band_below(f, psd, top):
+    """The spectrum up to top, with a point added at top by linear interpolation."""
+    f, psd = check_spectrum(f, psd, "low band")
+    if not f[0] < top <= f[-1]:
+        raise MeasureError(f"low band: {top:g} Hz is outside the spectrum's {f[0]:g} to {f[-1]:g} Hz")
+    inside = f < top
+    return (np.append(f[inside], top), np.append(psd[inside], np.interp(top, f, psd)))
+
+
+def averaged_ends(spacing, count, period):
+    """Times and weights of the difference of two means of count samples, period apart, ends spacing apart."""
+    if count < 1 or count != int(count):
+        raise MeasureError(f"multiple sampling: {count} samples is not a positive whole number")
+    if not (spacing > 0 and period > 0):
+        raise MeasureError(f"multiple sampling: spacing {spacing:g} s and period {period:g} s must be positive")
+    if (count - 1) * period >= spacing:
+        raise MeasureError(f"multiple sampling: {count} samples {period:g} s apart overlap the next end")
+    first = np.arange(count) * period
+    times = np.concatenate((first, first + spacing))
+    weights = np.concatenate((np.full(count, 1 / count), np.full(count, -1 / count)))
+    return times, weights
+
+
+def sample_noise(track, window, gain, tw, share, times, weights):
+    """RMS of a combination of held samples, referred back through gain, each sample's held window
+    counted as in the CDS pair (held_noise)."""
+    if gain == 0:
+        raise MeasureError("sample noise: gain is zero")
+    if share < 0:
+        raise MeasureError(f"sample noise: share factor {share:g} is negative")
+    if not tw > 0:
+        raise MeasureError(f"sample noise: window {tw:g} s is not positive")
+    times = np.asarray(times, dtype=float)
+    weights = np.asarray(weights, dtype=float)
+    tracked = combination_power(*track, times, weights)
+    held = share ** 2 * combination_power(*window, np.concatenate((times, times + tw)),
+                                          np.concatenate((-weights, weights)))
+    return float(np.sqrt(tracked + held) / abs(gain))
+
+
+def mode_noise(track, window, gain, tw, share, dt):
+    """The sample command's figures, in V at the gate."""
+    def below(spectrum):
+        return band_below(*spectrum, LOW_BAND_TOP)
+
+    def pair(spacing):
+        return [0.0, spacing], [1.0, -1.0]
+
+    figures = {
+        "noise_single": sample_noise(track, window, gain, tw, share, [0.0], [1.0]),
+        "noise_frame": sample_noise(track, window, gain, tw, share, *pair(FRAME_TIME)),
+        "noise_frame_1ms": sample_noise(track, window, gain, tw, share, *pair(SHORT_FRAME_TIME)),
+        "noise_frame_low": sample_noise(below(track), below(window), gain, tw, share, *pair(FRAME_TIME)),
+        "noise_frame_n4": sample_noise(track, window, gain, tw, share,
+                                       *averaged_ends(FRAME_TIME, SAMPLES_AVERAGED, SAMPLE_PERIOD)),
+        "noise_cds_low": sample_noise(below(track), below(window), gain, tw, share, *pair(dt)),
+    }
+    return figures
+
+
 def read_raw(path):
     """Names and a points-by-vectors array from an ngspice binary rawfile of real vectors."""
     path = Path(path)
@@ -296,6 +422,10 @@ def main():
     for group, value in groups.items():
         emit(f"noise_{group}_uv", value * 1e6)
     emit("noise_shared_uv", shared_noise(groups) * 1e6)
+
+    spectra = [(table.column("frequency"), table.column("psd")) for table in (track, window)]
+    for name, value in mode_noise(*spectra, gain, params.column("tw")[0], share, spacing).items():
+        emit(f"{name}_uv", value * 1e6)
 
 
 if __name__ == "__main__":

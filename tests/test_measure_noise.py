@@ -259,3 +259,202 @@ def test_breakdown_bad_inputs_fail(run_script, case, message):
     result = run_script("noise", case)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+# SAMPLE COMMAND
+
+def one_pole(level, corner):
+    return level / (1 + (FREQUENCY / corner) ** 2)
+
+
+def one_pole_correlation(level, corner, lag):
+    return level * np.pi * corner / 2 * np.exp(-2 * np.pi * corner * abs(lag))
+
+
+SILENT = (FREQUENCY, np.zeros_like(FREQUENCY))
+
+
+def track_only(psd, times, weights, gain=1.0):
+    return noise.sample_noise((FREQUENCY, psd), SILENT, gain, 50e-9, 0.0, times, weights)
+
+
+@pytest.mark.parametrize("lag", [0.0, 50e-9, 2.8e-6, -2.8e-6, 20e-6])
+def test_correlation_of_one_pole(lag):
+    # Where the correlation has nearly died out, the grid's linear segments leave about 1e-4 of R(0)
+    psd = one_pole(1e-12, 1e5)
+    whole = one_pole_correlation(1e-12, 1e5, 0)
+    expected = one_pole_correlation(1e-12, 1e5, lag)
+    assert noise.correlation(FREQUENCY, psd, lag) == pytest.approx(expected, rel=1e-2, abs=1e-3 * whole)
+
+
+def test_correlation_at_zero_lag_is_the_trapezoid():
+    psd = one_pole(1e-12, 3e4)
+    trapezoid = np.sum(0.5 * (psd[1:] + psd[:-1]) * np.diff(FREQUENCY))
+    assert noise.correlation(FREQUENCY, psd, 0.0) == pytest.approx(trapezoid, rel=1e-12)
+
+
+def test_single_sample_keeps_the_whole_band():
+    psd = one_pole(1e-12, 1e5)
+    expected = np.sqrt(one_pole_correlation(1e-12, 1e5, 0)) / 0.8
+    assert track_only(psd, [0.0], [1.0], gain=0.8) == pytest.approx(expected, rel=1e-2)
+    assert track_only(psd, [0.0], [1.0], gain=-0.8) == pytest.approx(expected, rel=1e-2)
+
+
+def test_frame_difference_of_one_pole_is_twice_a_sample_in_power():
+    psd = one_pole(1e-12, 1e5)
+    single = track_only(psd, [0.0], [1.0])
+    assert track_only(psd, [0.0, noise.FRAME_TIME], [1.0, -1.0]) == pytest.approx(np.sqrt(2) * single, rel=1e-2)
+
+
+def test_pair_matches_the_cds_estimate():
+    psd = one_pole(1e-12, 7e5)
+    assert track_only(psd, [0.0, 2.8e-6], [1.0, -1.0]) == pytest.approx(cds_noise(FREQUENCY, psd, 1.0, 2.8e-6), rel=1e-2)
+
+
+def flicker_answer(level, spacing, low=1.0, high=1e9):
+    # Integral of level / f * 4 sin^2(pi f T) from low to high, 2 level [ln(high/low) - Ci(2 pi high T) + Ci(2 pi low T)]
+    from scipy.special import sici
+    return 2 * level * (np.log(high / low) - sici(2 * np.pi * high * spacing)[1] + sici(2 * np.pi * low * spacing)[1])
+
+
+@pytest.mark.parametrize("spacing", [2.8e-6, 1e-3, 1 / 30])
+def test_frame_difference_of_flicker_noise(spacing):
+    psd = 1e-10 / FREQUENCY
+    expected = np.sqrt(flicker_answer(1e-10, spacing))
+    assert track_only(psd, [0.0, spacing], [1.0, -1.0]) == pytest.approx(expected, rel=1e-2)
+
+
+def test_flicker_part_grows_with_log_of_frame_time():
+    # Between 1 ms and 33.3 ms the difference's power grows by 2 A ln(33.3), whatever the band's top
+    psd = 1e-10 / FREQUENCY
+    short = track_only(psd, [0.0, 1e-3], [1.0, -1.0])
+    long = track_only(psd, [0.0, 1 / 30], [1.0, -1.0])
+    assert long ** 2 - short ** 2 == pytest.approx(2e-10 * np.log(1 / 30 / 1e-3), rel=2e-2)
+
+
+def test_frame_far_longer_than_the_lowest_point():
+    # With 1/T far below 1 Hz the weight is 2 over the whole band
+    psd = 1e-10 / FREQUENCY + WHITE
+    single = track_only(psd, [0.0], [1.0])
+    assert track_only(psd, [0.0, 100.0], [1.0, -1.0]) == pytest.approx(np.sqrt(2) * single, rel=1e-3)
+
+
+def test_averaged_ends_of_one_pole():
+    # Four samples 2.4 us apart with a correlation of exp(-2 pi fc Ts) between neighbours
+    corner = 2e4
+    rho = np.exp(-2 * np.pi * corner * noise.SAMPLE_PERIOD)
+    mean_power = one_pole_correlation(1e-12, corner, 0) * (4 + 2 * (3 * rho + 2 * rho ** 2 + rho ** 3)) / 16
+    times, weights = noise.averaged_ends(noise.FRAME_TIME, 4, noise.SAMPLE_PERIOD)
+    result = track_only(one_pole(1e-12, corner), times, weights)
+    assert result == pytest.approx(np.sqrt(2 * mean_power), rel=1e-2)
+
+
+def test_averaged_ends_leave_flicker_noise():
+    # Averaging four samples 2.4 us apart quarters the white power and keeps the slow part
+    white = np.full_like(FREQUENCY, WHITE)
+    times, weights = noise.averaged_ends(noise.FRAME_TIME, 4, noise.SAMPLE_PERIOD)
+    single = track_only(white, [0.0, noise.FRAME_TIME], [1.0, -1.0])
+    assert track_only(white, times, weights) == pytest.approx(single / 2, rel=1e-2)
+    slow = np.where(FREQUENCY < 1e3, 1e-10, 0.0)
+    assert track_only(slow, times, weights) == pytest.approx(track_only(slow, [0.0, noise.FRAME_TIME], [1.0, -1.0]), rel=1e-2)
+
+
+def test_averaged_ends_times():
+    times, weights = noise.averaged_ends(1e-3, 3, 2e-6)
+    np.testing.assert_allclose(times, [0, 2e-6, 4e-6, 1e-3, 1e-3 + 2e-6, 1e-3 + 4e-6])
+    np.testing.assert_allclose(weights, [1 / 3, 1 / 3, 1 / 3, -1 / 3, -1 / 3, -1 / 3])
+
+
+@pytest.mark.parametrize("count, period, message", [
+    (0, 2.4e-6, "positive whole"),
+    (2.5, 2.4e-6, "positive whole"),
+    (4, 0.0, "must be positive"),
+    (4, 1e-3, "overlap"),
+])
+def test_averaged_ends_reject(count, period, message):
+    with pytest.raises(MeasureError, match=message):
+        noise.averaged_ends(1e-3, count, period)
+
+
+def test_held_windows_of_a_sample_and_a_frame_pair():
+    window = (FREQUENCY, one_pole(WINDOW_LEVEL, WINDOW_CORNER))
+    one = 0.25 * np.sqrt(pair_answer(WINDOW_LEVEL, WINDOW_CORNER, 50e-9, 1.0) / 2) / 0.8
+    zero = (FREQUENCY, np.zeros_like(FREQUENCY))
+    single = noise.sample_noise(zero, window, 0.8, 50e-9, 0.25, [0.0], [1.0])
+    frame = noise.sample_noise(zero, window, 0.8, 50e-9, 0.25, [0.0, noise.FRAME_TIME], [1.0, -1.0])
+    assert single == pytest.approx(one, rel=1e-2)
+    assert frame == pytest.approx(np.sqrt(2) * one, rel=1e-2)
+
+
+def test_low_band_interpolates_its_top():
+    f = np.array([1.0, 10.0, 100.0])
+    band_f, band_psd = noise.band_below(f, np.array([4.0, 2.0, 0.0]), 55.0)
+    np.testing.assert_allclose(band_f, [1.0, 10.0, 55.0])
+    np.testing.assert_allclose(band_psd, [4.0, 2.0, 1.0])
+    band_f, _ = noise.band_below(f, np.array([4.0, 2.0, 0.0]), 10.0)
+    np.testing.assert_allclose(band_f, [1.0, 10.0])
+
+
+def test_low_band_of_white_noise():
+    top = noise.LOW_BAND_TOP
+    low = noise.band_below(FREQUENCY, np.full_like(FREQUENCY, WHITE), top)
+    span = 2 * np.pi * noise.FRAME_TIME
+    expected = WHITE * (2 * (top - 1) - 2 * (np.sin(span * top) - np.sin(span)) / span)
+    result = noise.sample_noise(low, low, 1.0, 50e-9, 0.0, [0.0, noise.FRAME_TIME], [1.0, -1.0])
+    assert result == pytest.approx(np.sqrt(expected), rel=1e-2)
+
+
+@pytest.mark.parametrize("top", [0.5, 2e9])
+def test_low_band_outside_the_spectrum_fails(top):
+    with pytest.raises(MeasureError, match="outside the spectrum"):
+        noise.band_below(FREQUENCY, np.ones_like(FREQUENCY), top)
+
+
+@pytest.mark.parametrize("f, psd, message", [
+    (np.array([1.0, 10.0, 100.0]), np.array([1.0, -1.0, 1.0]), "negative"),
+    (np.array([1.0, 10.0, 10.0]), np.ones(3), "not strictly increasing"),
+    (np.array([1.0, 10.0, 100.0]), np.ones(2), "densities"),
+    (np.array([1.0, 10.0, 100.0]), np.array([1.0, np.nan, 1.0]), "not finite"),
+    (np.array([1.0]), np.ones(1), "at least 2"),
+])
+def test_sample_noise_rejects_bad_spectra(f, psd, message):
+    with pytest.raises(MeasureError, match=message):
+        noise.sample_noise((f, psd), SILENT, 1.0, 50e-9, 0.1, [0.0], [1.0])
+
+
+@pytest.mark.parametrize("arguments, message", [
+    ({"gain": 0.0}, "gain is zero"),
+    ({"share": -0.1}, "negative"),
+    ({"tw": 0.0}, "window"),
+    ({"times": [0.0, 1.0], "weights": [1.0]}, "weights"),
+    ({"times": [], "weights": []}, "weights"),
+])
+def test_sample_noise_rejects_bad_arguments(arguments, message):
+    values = {"track": SILENT, "window": SILENT, "gain": 1.0, "tw": 50e-9, "share": 0.1,
+              "times": [0.0], "weights": [1.0]}
+    values.update(arguments)
+    with pytest.raises(MeasureError, match=message):
+        noise.sample_noise(**values)
+
+
+def test_main_gives_the_sample_command_figures(run_main):
+    figures, _ = run_main(noise.main, "noise/good")
+    window_one = 0.25 ** 2 * pair_answer(WINDOW_LEVEL, WINDOW_CORNER, 50e-9, 1.0) / 2
+    band = WHITE * (BANDWIDTH - 1)
+    assert figures["noise_single_uv"] == pytest.approx(np.sqrt(band + window_one) / 0.8 * 1e6, rel=1e-2)
+    assert figures["noise_frame_uv"] == pytest.approx(np.sqrt(2 * (band + window_one)) / 0.8 * 1e6, rel=1e-2)
+    assert figures["noise_frame_1ms_uv"] == pytest.approx(figures["noise_frame_uv"], rel=1e-2)
+    assert figures["noise_frame_n4_uv"] == pytest.approx(np.sqrt((band + window_one) / 2) / 0.8 * 1e6, rel=1e-2)
+    assert figures["noise_frame_low_uv"] == pytest.approx(np.sqrt(2 * WHITE * 1e4) / 0.8 * 1e6, rel=2e-2)
+    cds_low = WHITE * 4 * np.pi ** 2 * 1e-12 * 1e12 / 3
+    assert figures["noise_cds_low_uv"] == pytest.approx(np.sqrt(cds_low) / 0.8 * 1e6, rel=2e-2)
+
+
+@pytest.mark.parametrize("case, message", [
+    ("noise/garbled_window", "is not a number"),
+    ("noise/high_start", "outside the spectrum"),
+])
+def test_sample_command_bad_inputs_fail(run_script, case, message):
+    result = run_script("noise", case)
+    assert result.returncode != 0
+    assert message in result.stderr

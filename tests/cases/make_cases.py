@@ -134,6 +134,23 @@ write("noise/share_inverted/noise_params.txt", ["index", "gain", "dt", "tw", "c_
 for name in ["noise_track.txt", "noise_window.txt", "noise_spectra.bin", "cells.spice"]:
     (ROOT / f"noise/share_inverted/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
 
+# A window spectrum with one value garbled, and spectra that start above the low band's top
+(ROOT / "noise/garbled_window").mkdir(parents=True, exist_ok=True)
+text = (ROOT / "noise/good/noise_window.txt").read_text().splitlines()
+text[5] = text[5].replace("e-", "e_", 1)
+(ROOT / "noise/garbled_window/noise_window.txt").write_text("\n".join(text) + "\n")
+high = np.logspace(4.5, 9, 91)
+write("noise/high_start/noise_track.txt", ["frequency", "psd"], [high, np.full_like(high, 1e-16)])
+write("noise/high_start/noise_window.txt", ["frequency", "psd"], [high, 1e-14 / (1 + (high / 1e7) ** 2)])
+names_high = ["frequency", "inoise_spectrum", "onoise_spectrum"] + list(devices)
+columns_high = [high, np.full_like(high, spectrum[0] / 0.8), np.full_like(high, spectrum[0])]
+columns_high += [np.full_like(high, value) for value in devices.values()]
+write_raw("noise/high_start/noise_spectra.bin", names_high, columns_high)
+for name in ["noise_track.txt", "noise_params.txt", "noise_spectra.bin", "cells.spice"]:
+    (ROOT / f"noise/garbled_window/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
+for name in ["noise_params.txt", "cells.spice"]:
+    (ROOT / f"noise/high_start/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
+
 # An extracted conveyor against its schematic: two fingers of one device with drain and source
 # swapped, a resistor with its ends swapped, a dummy, a device that the schematic lacks, comments
 # and a continued line.
