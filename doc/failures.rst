@@ -390,3 +390,16 @@ Power-up stalled at ss_hot
    replica's drain each stopped at the same instant. A 1.1 us ramp ran through (0.27% first read,
    3.06 us to ready at ss_hot), as did trapezoidal integration and a gmin of 1e-10. The ramp is now
    1.1 us, which keeps the kit's gear integration that every other bench uses.
+
+Noise benches
+-------------
+
+Reset-noise deck failed at ff_hot_3v0
+   The deck's second operating point, with row 15's reset switch off for VRST's coupling, stopped
+   at ff_hot_3v0 with a time step too small on the photodiode's internal node. PD15 then had no DC
+   path but junction leakage, and at tt the same operating point had put it at 10 mV instead of the
+   reset level, so the coupling was taken with MRD off and the diode at zero bias. A 1 GH inductor
+   from a source at the reset level now holds PD15's DC level and is open in every analysis of the
+   deck, and the deck stops if PD15 sits more than 1 mV from its reset level. The reset figures did
+   not move (283 uV at tt, 324 uV at ss_hot). VRST's coupling at the reset level is 0.33% at tt and
+   0.38% at ss_hot, against 0.30 and 0.32% before (``reset_noise``, extracted core).

@@ -431,3 +431,27 @@ assert len(broken) == len(source) - 1
     "Deliberate test bug: a test applies it to a copy of the sequencer, never to the product.\n"
     "out_row is left out of the reset, so the reset test must find its four bits unknown.\n\n"
     + "".join(difflib.unified_diff(source, broken, "a/rtl/sequencer.sv", "b/rtl/sequencer.sv")))
+
+# mode noise record: two corners' logs, then one figure missing, one repeated and one garbled
+reset_log = "Circuit: case\nvt_mrd_v = 0.68\npd_v = 2.15\nreset_sample_uv = {sample}\nreset_vrst_uv = 100\n" \
+            "reset_pair_uv = {pair}\nreset_vrst_pair_uv = 141.4\npd_read_v = 2.15\nvrst_coupling = 0.003\n"
+noise_log = "noise_uv = {read}\nnoise_cds_uv = 290\nnoise_single_uv = 210\nnoise_frame_uv = 300\n" \
+            "noise_frame_1ms_uv = 295\nnoise_frame_low_uv = 80\nnoise_frame_n4_uv = 160\nnoise_cds_low_uv = 3\n"
+mode = ROOT / "mode_noise"
+for folder, corner, read, pair in [("good", "tt", 300, 400), ("good", "ss_hot", 500, 1200)]:
+    (mode / folder / "reset" / corner).mkdir(parents=True, exist_ok=True)
+    (mode / folder / "noise" / f"{corner}_gate_1.0").mkdir(parents=True, exist_ok=True)
+    (mode / folder / "reset" / corner / "run.log").write_text(reset_log.format(sample=pair / 2 ** 0.5, pair=pair))
+    (mode / folder / "noise" / f"{corner}_gate_1.0" / "post.log").write_text(noise_log.format(read=read))
+good_reset = (mode / "good/reset/tt/run.log").read_text()
+good_noise = (mode / "good/noise/tt_gate_1.0/post.log").read_text()
+broken = {
+    "no_figure": (good_reset.replace("reset_pair_uv = 400\n", ""), good_noise),
+    "repeated": (good_reset, good_noise + "noise_frame_uv = 310\n"),
+    "garbled": (good_reset, good_noise.replace("noise_frame_low_uv = 80", "noise_frame_low_uv = 8O")),
+}
+for folder, (reset_text, noise_text) in broken.items():
+    (mode / folder / "reset" / "tt").mkdir(parents=True, exist_ok=True)
+    (mode / folder / "noise" / "tt_gate_1.0").mkdir(parents=True, exist_ok=True)
+    (mode / folder / "reset" / "tt" / "run.log").write_text(reset_text)
+    (mode / folder / "noise" / "tt_gate_1.0" / "post.log").write_text(noise_text)
