@@ -78,14 +78,15 @@ crossings: $(SETUP)
 # SAMPLE COMMAND'S NOISE
 # The reset-noise deck and the noise bench at gate 1, where the read noise is highest, at the four
 # corners and the two noise crossings, two runs at a time, outside CI. The record is committed in
-# runs/mode_noise/noise.txt.
+# runs/mode_noise/noise.txt. A missed row must not stop the record, so the noise runs' exit status
+# is ignored. A run that printed no figures stops the record's script instead.
 MODE_NOISE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ss_hot_bcs,ff_hot_3v0
 MODE_NOISE_RUNS := build/signoff/crossings.sim
 
 .PHONY: mode-noise
 mode-noise: $(SETUP) layout
 	$(SIGNOFF) sim $(CROSSING_CONFIG) reset_noise --corner $(MODE_NOISE_CORNERS) -j 2
-	$(SIGNOFF) sim $(CROSSING_CONFIG) noise --corner $(MODE_NOISE_CORNERS) --at gate=1 -j 2
+	-$(SIGNOFF) sim $(CROSSING_CONFIG) noise --corner $(MODE_NOISE_CORNERS) --at gate=1 -j 2
 	$(PYTHON) -m measure.mode_noise $(MODE_NOISE_RUNS).reset_noise/spec/reset_noise \
 	    $(MODE_NOISE_RUNS).noise/spec/noise runs/mode_noise $(subst $(comma), ,$(MODE_NOISE_CORNERS))
 

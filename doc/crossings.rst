@@ -326,3 +326,157 @@ n-well junction, 0.3% of it, which by estimate leaves under 0.1 uV per nV/rtHz o
 read noise. The noise bench holds PD with a noiseless source and shows none of it. The deck was
 not run at ss_cold or ff_cold. At the crossings it gave 186, 198 and 179 uV of VRST's share per
 pair at ss_cold_3v6, ff_cold_wcs and ss_hot_bcs, and failed at ff_hot_3v0 (see the table above).
+
+Sample command's noise
+----------------------
+
+A sample command holds one sample with no reset sample beside it, and the next stage takes the
+difference of two samples of one exposure. The reset level and its noise cancel in that difference,
+but the column's offset and its noise below about 10 kHz do not, because the two samples are a frame
+apart rather than 2.8 us. The noise bench estimates each combination from the spectra that it
+already writes (``measure/noise.py``). The variance of a combination of samples is taken from the
+tracking spectrum's correlation at the samples' spacings, integrated exactly over each interval of
+the deck's grid, and each sample's held window is counted as in the read's pair. The band is the
+deck's, from 1 Hz, so the single sample leaves out its noise below 1 Hz. The frame difference's
+weight falls as f^2 below 1/T, so the band's lower end moves it by well under 1%.
+
+The record below is ``runs/mode_noise/noise.txt``, written by ``make mode-noise``: the noise bench
+at gate 1, where the read noise is highest, and the reset-noise deck, at the four corners and the
+two noise crossings, drawn blocks extracted. Figures are gate-referred, in uV rms.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - ff_hot_3v0
+   * - Read, delta-reset CDS pair 2.8 us apart (``noise_uv``)
+     - 285
+     - 351
+     - 218
+     - 237
+     - 440
+     - 387
+   * - Reset pair, two independent resets
+     - 400
+     - 458
+     - 368
+     - 349
+     - 459
+     - 440
+   * - Delta-reset read with both resets
+     - 491
+     - 577
+     - 427
+     - 422
+     - 636
+     - 585
+   * - One sample alone
+     - 211
+     - 260
+     - 164
+     - 175
+     - 322
+     - 283
+   * - Two samples 33.3 ms apart (``noise_frame_uv``)
+     - 297
+     - 365
+     - 230
+     - 246
+     - 453
+     - 398
+   * - Two samples 1 ms apart
+     - 292
+     - 360
+     - 225
+     - 243
+     - 449
+     - 394
+   * - Part of the 33.3 ms difference below 10 kHz
+     - 76
+     - 93
+     - 68
+     - 62
+     - 95
+     - 85
+   * - Mean of four samples 2.4 us apart at each end, 33.3 ms
+     - 162
+     - 198
+     - 129
+     - 134
+     - 240
+     - 212
+   * - Estimate with the column sampled with no row selected at each end
+     - 406
+     - 500
+     - 310
+     - 338
+     - 627
+     - 551
+
+The limit of 10 kHz splits the tracking spectrum's 1/f part from its white floor, which meet near
+there at tt. A CDS pair 2.8 us apart weighs the noise below it by less than 0.031, and its part
+there is 2.1 to 3.5 uV at these corners. The frame difference keeps it whole.
+
+Decision on the second sample
+-----------------------------
+
+The sample command holds nothing in the reset sample cap. A second sample of the column with no row
+selected would cancel the column's offset and its low-frequency part within each end, but each end
+would then carry two white samples instead of one. We estimated that case from the same spectra as
+the white part of the frame difference counted twice (four samples instead of two) with the
+low-frequency part of a pair 2.8 us apart at each end, which assumes that the column with no row
+selected has the tracking spectrum of a selected row. It gave 406 uV at tt and 627 uV at
+ss_hot_bcs, against 297 and 453 uV for the difference of single samples, 1.35 to 1.38 times as
+much at every corner. The low-frequency part that the second sample would remove is 62 to 95 uV, far less
+than the white noise that it adds. The second sample would also need the loop to run with the
+sense line floating. Averaging four sample commands at each end instead brings the frame difference
+to 162 uV at tt and 240 uV at ss_hot_bcs.
+
+The difference of single samples 33.3 ms apart is held to the specification's 450 uV by the
+project's own rows ``ndr_noise`` and ``ndr_noise_crossing``. It was 453 uV at ss_hot_bcs, gate 1, and
+that row stands in ``signoff/pending``.
+
+Reset-noise deck at every corner
+--------------------------------
+
+The reset-noise deck now holds row 15's gate at the reset level through a large inductor while its
+reset switch is off, so VRST's coupling is taken where the read sees it and the operating point
+converges at ff_hot_3v0 (see the design failures). The coupling figures in the section above were
+taken with PD near 0 V. The run of ``make mode-noise`` gave the following (extracted core).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - tt
+     - ss_hot
+     - ss_cold
+     - ff_cold
+     - ss_hot_bcs
+     - ff_hot_3v0
+   * - Reset sample on PD, one reset (uV)
+     - 283
+     - 324
+     - 260
+     - 247
+     - 324
+     - 311
+   * - VRST's share of the pair (uV)
+     - 191
+     - 178
+     - 187
+     - 198
+     - 179
+     - 192
+   * - VRST to a floating PD at the reset level, at 100 kHz
+     - 0.33%
+     - 0.38%
+     - 0.36%
+     - 0.29%
+     - 0.38%
+     - 0.31%

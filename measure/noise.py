@@ -178,6 +178,11 @@ def combination_power(f, psd, times, weights):
     power = 0.0
     for lag in np.unique(lags):
         power += np.sum(products[lags == lag]) * correlation(f, psd, lag)
+
+    # Rounding can leave a cancelled combination slightly below zero, never more
+    scale = np.sum(np.abs(products)) * correlation(f, psd, 0.0)
+    if power < -1e-9 * scale:
+        raise MeasureError(f"sample combination: variance {power:g} is negative")
     return max(power, 0.0)
 
 

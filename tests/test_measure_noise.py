@@ -458,3 +458,8 @@ def test_sample_command_bad_inputs_fail(run_script, case, message):
     result = run_script("noise", case)
     assert result.returncode != 0
     assert message in result.stderr
+
+
+def test_cancelled_combination_is_zero():
+    psd = one_pole(1e-12, 1e5)
+    assert noise.combination_power(FREQUENCY, psd, [1e-3, 1e-3], [1.0, -1.0]) == pytest.approx(0.0, abs=1e-20)
