@@ -134,6 +134,23 @@ write("noise/share_inverted/noise_params.txt", ["index", "gain", "dt", "tw", "c_
 for name in ["noise_track.txt", "noise_window.txt", "noise_spectra.bin", "cells.spice"]:
     (ROOT / f"noise/share_inverted/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
 
+# A window spectrum with one value garbled, and spectra that start above the low band's top
+(ROOT / "noise/garbled_window").mkdir(parents=True, exist_ok=True)
+text = (ROOT / "noise/good/noise_window.txt").read_text().splitlines()
+text[5] = text[5].replace("e-", "e_", 1)
+(ROOT / "noise/garbled_window/noise_window.txt").write_text("\n".join(text) + "\n")
+high = np.logspace(4.5, 9, 91)
+write("noise/high_start/noise_track.txt", ["frequency", "psd"], [high, np.full_like(high, 1e-16)])
+write("noise/high_start/noise_window.txt", ["frequency", "psd"], [high, 1e-14 / (1 + (high / 1e7) ** 2)])
+names_high = ["frequency", "inoise_spectrum", "onoise_spectrum"] + list(devices)
+columns_high = [high, np.full_like(high, spectrum[0] / 0.8), np.full_like(high, spectrum[0])]
+columns_high += [np.full_like(high, value) for value in devices.values()]
+write_raw("noise/high_start/noise_spectra.bin", names_high, columns_high)
+for name in ["noise_track.txt", "noise_params.txt", "noise_spectra.bin", "cells.spice"]:
+    (ROOT / f"noise/garbled_window/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
+for name in ["noise_params.txt", "cells.spice"]:
+    (ROOT / f"noise/high_start/{name}").write_bytes((ROOT / f"noise/good/{name}").read_bytes())
+
 # An extracted conveyor against its schematic: two fingers of one device with drain and source
 # swapped, a resistor with its ends swapped, a dummy, a device that the schematic lacks, comments
 # and a continued line.
@@ -464,3 +481,27 @@ text[2] = text[2].replace("e+00", "e+0O", 1)
 (ROOT / "nondestructive/garbled").mkdir(exist_ok=True)
 (ROOT / "nondestructive/garbled/ndr.txt").write_text("\n".join(text) + "\n")
 write("nondestructive/missing/frame.txt", ["mode", "row", "drop", "cds"], [[1.0], [15.0], [0.5], [0.3]])
+
+# mode noise record: two corners' logs, then one figure missing, one repeated and one garbled
+reset_log = "Circuit: case\nvt_mrd_v = 0.68\npd_v = 2.15\nreset_sample_uv = {sample}\nreset_vrst_uv = 100\n" \
+            "reset_pair_uv = {pair}\nreset_vrst_pair_uv = 141.4\npd_read_v = 2.15\nvrst_coupling = 0.003\n"
+noise_log = "noise_uv = {read}\nnoise_cds_uv = 290\nnoise_single_uv = 210\nnoise_frame_uv = 300\n" \
+            "noise_frame_1ms_uv = 295\nnoise_frame_low_uv = 80\nnoise_frame_n4_uv = 160\nnoise_cds_low_uv = 3\n"
+mode = ROOT / "mode_noise"
+for folder, corner, read, pair in [("good", "tt", 300, 400), ("good", "ss_hot", 500, 1200)]:
+    (mode / folder / "reset" / corner).mkdir(parents=True, exist_ok=True)
+    (mode / folder / "noise" / f"{corner}_gate_1.0").mkdir(parents=True, exist_ok=True)
+    (mode / folder / "reset" / corner / "run.log").write_text(reset_log.format(sample=pair / 2 ** 0.5, pair=pair))
+    (mode / folder / "noise" / f"{corner}_gate_1.0" / "post.log").write_text(noise_log.format(read=read))
+good_reset = (mode / "good/reset/tt/run.log").read_text()
+good_noise = (mode / "good/noise/tt_gate_1.0/post.log").read_text()
+broken = {
+    "no_figure": (good_reset.replace("reset_pair_uv = 400\n", ""), good_noise),
+    "repeated": (good_reset, good_noise + "noise_frame_uv = 310\n"),
+    "garbled": (good_reset, good_noise.replace("noise_frame_low_uv = 80", "noise_frame_low_uv = 8O")),
+}
+for folder, (reset_text, noise_text) in broken.items():
+    (mode / folder / "reset" / "tt").mkdir(parents=True, exist_ok=True)
+    (mode / folder / "noise" / "tt_gate_1.0").mkdir(parents=True, exist_ok=True)
+    (mode / folder / "reset" / "tt" / "run.log").write_text(reset_text)
+    (mode / folder / "noise" / "tt_gate_1.0" / "post.log").write_text(noise_text)
