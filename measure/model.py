@@ -253,18 +253,14 @@ def compare_steady(folder, output, values, full_scale):
 
 
 def model_sample_pairs(folder, values):
-    """The model's sample pairs and delta-reset reads under the sequencer, with the mode's figures,
-    and the same cycles with every reset at V_RESET for the paired follow of the reset steps."""
-    cycles = {}
-    for name, steps in (("stepped", 1), ("level", 0)):
-        work = folder / f"model_nondestructive_{name}"
-        work.mkdir(exist_ok=True)
-        (work / "model_parameters.svh").write_text(parameter_header(values))
-        icarus(work, SAMPLE_PAIR_SOURCES, [f"-Pnondestructive_tb.RESET_STEPS={steps}"])
-        cycles[name] = nondestructive.read_cycles(work / "ndr.txt")
-    figures = nondestructive.figures(cycles["stepped"])
-    figures.update(nondestructive.paired_follow(cycles["stepped"], cycles["level"]))
-    for name, value in figures.items():
+    """The model's sample pairs and delta-reset reads under the sequencer, with the mode's figures."""
+    work = folder / "model_nondestructive"
+    work.mkdir(exist_ok=True)
+    (work / "model_parameters.svh").write_text(parameter_header(values))
+    icarus(work, SAMPLE_PAIR_SOURCES, [])
+    found = nondestructive.figures(nondestructive.read_cycles(work / "ndr.txt"),
+                                   nondestructive.read_transfer(work / "transfer.txt"))
+    for name, value in found.items():
         emit(f"model_{name}", value)
 
 

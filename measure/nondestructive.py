@@ -1,11 +1,12 @@
 import numpy as np
 
-from measure.table import MeasureError, emit, read_table, run, run_folder
+from measure.table import MeasureError, emit, need_increasing, need_points, read_table, run, run_folder
 
 COLUMNS = ("reset_v", "first_v", "second_v", "signal_v", "reset_sample_v", "next_reset_v",
-           "first_out", "second_out", "cds", "t_reset_end", "t_first", "t_second", "t_signal",
-           "t_reset_sample", "t_next_reset_end")
+           "first_out", "second_out", "signal_out", "cds", "t_reset_end", "t_first", "t_second",
+           "t_signal", "t_reset_sample", "t_next_reset_end")
 FULL_SCALE = 1.0        # V at the gate
+TRANSFER_POINTS = 11
 FOLLOW_CYCLES = 3
 FOLLOW_SPREAD = 1e-3    # V, least spread of the reset steps for a slope
 
@@ -15,16 +16,31 @@ def read_cycles(path):
     return {name: table.column(name) for name in COLUMNS}
 
 
-def pair_gain(cycles):
-    """Output volts per gate volt of the delta-reset pair, a fit through the origin."""
-    swing = cycles["reset_sample_v"] - cycles["signal_v"]
-    norm = float(np.dot(swing, swing))
-    if norm <= 0:
-        raise MeasureError("pair gain: the photodiode did not move between the read's samples")
-    gain = float(np.dot(swing, cycles["cds"])) / norm
-    if not gain > 0:
-        raise MeasureError(f"pair gain: {gain:.4g} is not positive")
-    return gain
+def read_transfer(path):
+    """OUTS tracking against PD, the column's own transfer curve, as (gate, out) arrays."""
+    table = read_table(path, min_rows=TRANSFER_POINTS)
+    gate, out = table.column("gate"), table.column("out")
+    need_increasing(gate, f"{table.path.name}: gate")
+    if not np.all(np.diff(out) > 0):
+        raise MeasureError(f"{table.path.name}: OUTS does not rise with the gate at every point")
+    return gate, out
+
+
+def transfer_gain(transfer):
+    """Output volts per gate volt, the slope of the curve's best-fit line."""
+    gate, out = transfer
+    need_points(gate, 2, "transfer gain")
+    return float(np.polyfit(gate, out, 1)[0])
+
+
+def to_gate(out, transfer):
+    """The gate at which the column tracks to each output, by the curve's inverse."""
+    gate, curve = transfer
+    out = np.asarray(out, dtype=float)
+    if np.any(out < curve[0]) or np.any(out > curve[-1]):
+        raise MeasureError(f"to gate: an output lies outside the transfer curve's "
+                           f"{curve[0]:.4g} to {curve[-1]:.4g} V")
+    return np.interp(out, curve, gate)
 
 
 def worst(values):
@@ -42,8 +58,7 @@ def follow_pct(errors, steps, what):
     if np.ptp(steps) < FOLLOW_SPREAD:
         raise MeasureError(f"{what} reset follow: the reset steps spread over {1e3 * np.ptp(steps):.3g} mV, "
                            f"at least {1e3 * FOLLOW_SPREAD:.3g} mV needed")
-    slope = np.polyfit(steps, errors, 1)[0]
-    return 100 * float(slope)
+    return 100 * float(np.polyfit(steps, errors, 1)[0])
 
 
 def positive(values, what):
@@ -53,13 +68,18 @@ def positive(values, what):
     return values
 
 
-def results(cycles):
-    """Reset steps, and each mode's result and error in gate volts, by the pair's gain."""
-    gain = pair_gain(cycles)
-    mode = (cycles["first_out"] - cycles["second_out"]) / gain
-    delta = cycles["cds"] / gain
+def results(cycles, transfer):
+    """Reset steps, and each mode's result and error in gate volts.
+
+    Every held output is referred to the gate through the column's transfer curve, so the column's
+    own bend, which the linearity rows hold, stays out of both modes' errors. The sample pair is
+    judged against the photodiode's drop between its samples. The delta-reset read is judged against
+    the drop from the end of its reset to its signal sample, so its error keeps the reset step and
+    the light lost after its own RST."""
+    mode = to_gate(cycles["first_out"], transfer) - to_gate(cycles["second_out"], transfer)
+    outr = cycles["signal_out"] + cycles["cds"]
+    delta = to_gate(outr, transfer) - to_gate(cycles["signal_out"], transfer)
     return {
-        "gain": gain,
         "steps": cycles["next_reset_v"] - cycles["reset_v"],
         "mode": mode,
         "mode_error": mode - (cycles["first_v"] - cycles["second_v"]),
@@ -68,10 +88,10 @@ def results(cycles):
     }
 
 
-def figures(cycles):
-    """The mode's figures from the cycles' table, in gate volts with a 1 V full scale."""
-    found = results(cycles)
-    gain, steps, mode, mode_error = found["gain"], found["steps"], found["mode"], found["mode_error"]
+def figures(cycles, transfer):
+    """The mode's figures from the cycles' table and the transfer curve, in gate volts with a 1 V full scale."""
+    found = results(cycles, transfer)
+    steps, mode, mode_error = found["steps"], found["mode"], found["mode_error"]
     delta, delta_error = found["delta"], found["delta_error"]
 
     # STEADY LIGHT
@@ -83,6 +103,9 @@ def figures(cycles):
     delta_rate = positive((delta - steps) / delta_span, "delta-reset rate")
     rate_ratio = 1 + worst(mode_rate / delta_rate - 1)
 
+    # GAIN RATIO
+    # For an exposure T from the end of a reset, the pair counts T less the time to its first sample
+    # and the delta-reset read T less its lost time. T is the first cycle's, to its second sample.
     first = int(np.argmin(cycles["t_reset_end"]))
     exposure = cycles["t_second"][first] - cycles["t_reset_end"][first]
     before = cycles["t_first"][first] - cycles["t_reset_end"][first]
@@ -91,7 +114,7 @@ def figures(cycles):
     expected = (exposure - before) / (exposure - lost[first])
 
     return {
-        "pair_gain": gain,
+        "transfer_gain": transfer_gain(transfer),
         "ndr_error_pct": 100 * float(np.max(np.abs(mode_error))) / FULL_SCALE,
         "dr_error_pct": 100 * float(np.max(np.abs(delta_error))) / FULL_SCALE,
         "ndr_reset_follow_pct": follow_pct(mode_error, steps, "sample pair"),
@@ -102,24 +125,10 @@ def figures(cycles):
     }
 
 
-def paired_follow(cycles, level):
-    """Each mode's follow of the reset steps against a run of the same cycles with other steps.
-    The difference drops what the transfer curve's bend puts into the errors, which three cycles
-    of different exposures cannot part from the steps."""
-    if len(cycles["reset_v"]) != len(level["reset_v"]):
-        raise MeasureError("paired follow: the two runs have different numbers of cycles")
-    stepped, reference = results(cycles), results(level)
-    steps = stepped["steps"] - reference["steps"]
-    return {
-        "ndr_reset_follow_paired_pct": follow_pct(stepped["mode_error"] - reference["mode_error"], steps,
-                                                  "paired sample pair"),
-        "dr_reset_follow_paired_pct": follow_pct(stepped["delta_error"] - reference["delta_error"], steps,
-                                                 "paired delta-reset"),
-    }
-
-
 def main():
-    for name, value in figures(read_cycles(run_folder() / "ndr.txt")).items():
+    folder = run_folder()
+    found = figures(read_cycles(folder / "ndr.txt"), read_transfer(folder / "transfer.txt"))
+    for name, value in found.items():
         emit(name, value)
 
 

@@ -5,7 +5,6 @@ module nondestructive_tb;
 
     parameter int ROW = 15;
     parameter real RATE = 0.05;          // photodiode discharge rate, V/us
-    parameter bit RESET_STEPS = 1'b1;    // 0: every reset at V_RESET, for a reference run
 
     localparam int CYCLES = 3;
     localparam int MAX_CLOCKS = 2000;
@@ -63,7 +62,7 @@ module nondestructive_tb;
     real sample_level [2 * CYCLES], sample_time [2 * CYCLES], sample_out [2 * CYCLES];
     real signal_level [CYCLES], signal_time [CYCLES];
     real reset_sample_level [CYCLES], reset_sample_time [CYCLES];
-    real cds [CYCLES];
+    real cds [CYCLES], signal_out [CYCLES];
     int  resets = 0, samples = 0, signals = 0, reset_samples = 0, singles = 0, pairs = 0;
 
     // PD is taken 50 ns after RST opens, on the model's last step before the reset command deselects.
@@ -93,8 +92,10 @@ module nondestructive_tb;
         @(posedge clk);
         if (out_single)
             sample_out[singles++] = outs;
-        else
+        else begin
+            signal_out[pairs] = outs;
             cds[pairs++] = outr - outs;
+        end
     end
 
     // CYCLES
@@ -108,8 +109,6 @@ module nondestructive_tb;
         light[ROW] = RATE;
         #500 rst_n = 1'b1;
         #500;
-        if (!RESET_STEPS)
-            foreach (reset_offsets[index]) reset_offsets[index] = 0.0;
         reset_offset[ROW] = reset_offsets[0];
         command(RESET);
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
@@ -125,6 +124,7 @@ module nondestructive_tb;
             $fatal(1, "counted %0d resets, %0d samples, %0d held samples, %0d signal samples, %0d reset samples, %0d pairs",
                    resets, samples, singles, signals, reset_samples, pairs);
         write_table();
+        write_transfer();
         $finish;
     end
 
@@ -132,15 +132,31 @@ module nondestructive_tb;
     task automatic write_table;
         integer table_file;
         table_file = $fopen("ndr.txt", "w");
-        $fdisplay(table_file, "reset_v first_v second_v signal_v reset_sample_v next_reset_v first_out second_out cds %s",
-                  "t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end");
+        $fdisplay(table_file, "reset_v first_v second_v signal_v reset_sample_v next_reset_v first_out second_out %s",
+                  "signal_out cds t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end");
         for (int cycle = 0; cycle < CYCLES; cycle++)
-            $fdisplay(table_file, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e",
+            $fdisplay(table_file, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e",
                       reset_level[cycle], sample_level[2 * cycle], sample_level[2 * cycle + 1], signal_level[cycle],
                       reset_sample_level[cycle], reset_level[cycle + 1], sample_out[2 * cycle],
-                      sample_out[2 * cycle + 1], cds[cycle], reset_time[cycle] * 1e-9,
+                      sample_out[2 * cycle + 1], signal_out[cycle], cds[cycle], reset_time[cycle] * 1e-9,
                       sample_time[2 * cycle] * 1e-9, sample_time[2 * cycle + 1] * 1e-9, signal_time[cycle] * 1e-9,
                       reset_sample_time[cycle] * 1e-9, reset_time[cycle + 1] * 1e-9);
+        $fclose(table_file);
+    endtask
+
+    // TRANSFER CURVE
+    // Z of the row held with the loop closed, settled, from 1 V below the reset level to 50 mV above
+    // it, which the held samples are referred to the gate through.
+    task automatic write_transfer;
+        integer table_file;
+        real level;
+        table_file = $fopen("transfer.txt", "w");
+        $fdisplay(table_file, "gate out");
+        for (int point = 0; point <= 105; point++) begin
+            level = model.V_RESET - 1.0 + 0.01 * point;
+            $fdisplay(table_file, "%.9e %.9e", level, model.R_LOAD * model.K_COPY
+                      * (model.drain_current(level, model.drain_voltage(ROW, level, 1'b1)) + model.I_EXCESS));
+        end
         $fclose(table_file);
     endtask
 

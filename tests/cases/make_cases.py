@@ -433,11 +433,20 @@ assert len(broken) == len(source) - 1
     + "".join(difflib.unified_diff(source, broken, "a/rtl/sequencer.sv", "b/rtl/sequencer.sv")))
 
 
-# nondestructive read, four resets and three cycles under steady light of 0.08 V/us
-def ndr_cycles(levels, waits, mode_errors, gain=0.6, rate=0.08e6):
+# nondestructive read, four resets and three cycles under steady light of 0.08 V/us, through a
+# transfer curve that bends, OUTS = 0.2 + 0.6 g - 0.1 (g - 2)^2, swept every 0.6 mV
+def transfer(gate):
+    return 0.2 + 0.6 * gate - 0.1 * (gate - 2.0) ** 2
+
+
+SWEEP = np.linspace(1.0, 2.2, 2001)
+
+
+def ndr_cycles(levels, waits, mode_errors, rate=0.08e6):
     columns = {name: [] for name in ["reset_v", "first_v", "second_v", "signal_v", "reset_sample_v",
-                                     "next_reset_v", "first_out", "second_out", "cds", "t_reset_end",
-                                     "t_first", "t_second", "t_signal", "t_reset_sample", "t_next_reset_end"]}
+                                     "next_reset_v", "first_out", "second_out", "signal_out", "cds",
+                                     "t_reset_end", "t_first", "t_second", "t_signal", "t_reset_sample",
+                                     "t_next_reset_end"]}
     start = 3e-6
     for cycle, (wait, error) in enumerate(zip(waits, mode_errors)):
         level, next_level = levels[cycle], levels[cycle + 1]
@@ -451,36 +460,43 @@ def ndr_cycles(levels, waits, mode_errors, gain=0.6, rate=0.08e6):
         reset_sample = next_level - rate * (times["t_reset_sample"] - times["t_next_reset_end"])
         values = dict(times, reset_v=level, first_v=first, second_v=second, signal_v=signal,
                       reset_sample_v=reset_sample, next_reset_v=next_level,
-                      first_out=0.2 + gain * (first + error), second_out=0.2 + gain * second,
-                      cds=gain * (reset_sample - signal))
+                      first_out=transfer(first + error), second_out=transfer(second),
+                      signal_out=transfer(signal), cds=transfer(reset_sample) - transfer(signal))
         for name, value in values.items():
             columns[name].append(value)
         start = times["t_next_reset_end"]
     return list(columns), list(columns.values())
 
 
+def write_ndr(case, names, columns, sweep=SWEEP, curve=None):
+    write(f"nondestructive/{case}/ndr.txt", ["index"] + names, [np.arange(len(columns[0]), dtype=float)] + columns)
+    write(f"nondestructive/{case}/transfer.txt", ["v-sweep", "gate", "out"],
+          [sweep, sweep, transfer(sweep) if curve is None else curve])
+
+
 LEVELS = 2.15 + np.array([0.0, 3e-3, -2e-3, 4e-3])
 WAITS = [3.125e-6, 4.5e-6, 6e-6]
-BENT = [1e-3, 3e-3, -2e-3]     # mode errors that a bent transfer curve leaves, the same in both runs
 for case, levels, waits, errors in [
         ("good", LEVELS, WAITS, [2e-3, 2e-3, 2e-3]),
+        ("exact", LEVELS, WAITS, [0.0, 0.0, 0.0]),
         ("worst_first", LEVELS, WAITS, [3e-3, -1e-3, 0.5e-3]),
         ("worst_last", LEVELS, WAITS, [0.5e-3, -1e-3, -3e-3]),
         ("follows", LEVELS, WAITS, list(0.25 * np.diff(LEVELS))),
         ("two_cycles", LEVELS[:3], WAITS[:2], [2e-3, 2e-3]),
-        ("no_spread", 2.15 + np.array([0.0, 0.3e-3, 0.0, 0.3e-3]), WAITS, [2e-3, 2e-3, 2e-3]),
-        ("level", np.full(4, 2.15), WAITS, BENT),
-        ("bent", LEVELS, WAITS, BENT),
-        ("bent_follows", LEVELS, WAITS, list(np.array(BENT) + 0.25 * np.diff(LEVELS)))]:
-    names, columns = ndr_cycles(levels, waits, errors)
-    write(f"nondestructive/{case}/ndr.txt", ["index"] + names, [np.arange(len(waits), dtype=float)] + columns)
+        ("no_spread", 2.15 + np.array([0.0, 0.3e-3, 0.0, 0.3e-3]), WAITS, [2e-3, 2e-3, 2e-3])]:
+    write_ndr(case, *ndr_cycles(levels, waits, errors))
 names, columns = ndr_cycles(LEVELS, WAITS, [2e-3, 2e-3, 2e-3])
-write("nondestructive/no_column/ndr.txt", names[:7] + names[8:], columns[:7] + columns[8:])
-text = (ROOT / "nondestructive/good/ndr.txt").read_text().splitlines()
+write_ndr("no_column", names[:7] + names[8:], columns[:7] + columns[8:])
+write_ndr("short_curve", names, columns, sweep=np.linspace(1.0, 1.9, 901))
+curve = transfer(SWEEP)
+curve[1000] = curve[999]
+write_ndr("flat_curve", names, columns, curve=curve)
+write_ndr("garbled", names, columns)
+text = (ROOT / "nondestructive/garbled/ndr.txt").read_text().splitlines()
 text[2] = text[2].replace("e+00", "e+0O", 1)
-(ROOT / "nondestructive/garbled").mkdir(exist_ok=True)
 (ROOT / "nondestructive/garbled/ndr.txt").write_text("\n".join(text) + "\n")
-write("nondestructive/missing/frame.txt", ["mode", "row", "drop", "cds"], [[1.0], [15.0], [0.5], [0.3]])
+write("nondestructive/missing/transfer.txt", ["v-sweep", "gate", "out"], [SWEEP, SWEEP, transfer(SWEEP)])
+write("nondestructive/no_transfer/ndr.txt", ["index"] + names, [np.arange(3.0)] + columns)
 
 # mode noise record: two corners' logs, then one figure missing, one repeated and one garbled
 reset_log = "Circuit: case\nvt_mrd_v = 0.68\npd_v = 2.15\nreset_sample_uv = {sample}\nreset_vrst_uv = 100\n" \
