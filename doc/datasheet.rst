@@ -10,8 +10,10 @@ double sampling (CDS). A 20 MHz sequencer orders reset, select, feedback enable 
 - 16 rows, a 1 V photodiode window and 0.64 to 1.09 V of CDS output for full scale over the corners
 - transfer curve within 1.3% of full scale of its best-fit line, rows within 0.05% of each other in gain
 - read noise at most 351 uV rms referred to the photodiode after CDS over the four corners (440 uV
-  at the worst crossing) with the references' stated noise, estimated from .noise, and sqrt(2 kT/C)
-  of photodiode reset noise on top
+  at the worst crossing) with the references' stated noise, estimated from .noise, and 349 to
+  459 uV of photodiode reset noise on top
+- a non-destructive sample command, whose frame difference carries no reset noise: 297 uV at tt
+  against 491 uV for a delta-reset read with both resets, and 162 uV with four samples at each end
 - one row read every 5.2 us back to back, 108 uA from 3.3 V at tt
 - analog supply 3.0 to 3.6 V, logic supply 1.08 to 1.32 V, -20 to 85 C
 
@@ -102,18 +104,20 @@ Sequencer (``rtl/sequencer.sv``):
    * - start
      - input
      - one-clock command strobe, taken while idle
-   * - row[3:0], op, fb_mode
+   * - row[3:0], op[1:0], fb_mode
      - input
-     - command: row, read (op = 0) or reset (op = 1), drain feedback (fb_mode = 1) or plain conveyor
+     - command: row, read (op = 00), reset command (op = 01) or sample command (op = 10), drain
+       feedback (fb_mode = 1) or plain conveyor. A start with op = 11 is not taken.
    * - sel[15:0], rst[15:0], fb_en, shsb, shst, shrb, shrt
      - output
      - switch drives, registered, to the level shifters
    * - busy
      - output
      - a command is running, further starts are ignored
-   * - out_valid, out_row[3:0]
+   * - out_valid, out_row[3:0], out_single
      - output
-     - OUTR and OUTS hold the CDS pair of the read of row out_row
+     - OUTR and OUTS hold the CDS pair of the read of row out_row (out_single = 0), or OUTS alone
+       holds the sample of a sample command of row out_row and OUTR is stale (out_single = 1)
    * - busy_starts[3:0]
      - output
      - starts ignored while busy, saturating at 15, cleared by reset
@@ -219,32 +223,41 @@ The sequencer runs one command at a time. Times are from SEL of the row, in 50 n
    :header-rows: 1
 
    * - Step
-     - Read (op = 0)
-     - Reset command (op = 1)
+     - Read (op = 00)
+     - Reset command (op = 01)
+     - Sample command (op = 10)
    * - SEL rises
+     - 0
      - 0
      - 0
    * - FB_EN rises (fb_mode high), SHS tracks
      - 0.1 us
      - 0.1 us, sampler idle
+     - 0.1 us
    * - Signal sample: SHSB falls, SHST one clock later, SHSB back on VCM
      - 2.2 us
      - none
+     - 2.2 us
    * - RST pulse
      - 2.3 to 2.8 us
      - 2.3 to 2.8 us
+     - none
    * - SHR tracks
      - 2.8 us
+     - none
      - none
    * - Reset sample: SHRB falls, SHRT one clock later
      - 5.0 us
      - none
-   * - SHRB back on VCM, SEL and FB_EN fall, out_valid rises
-     - 5.1 us
+     - none
+   * - SEL and FB_EN fall
+     - 5.1 us, with SHRB back on VCM, out_valid rises
      - 2.85 us, out_valid unchanged
+     - 2.3 us, with SHSB back on VCM, out_valid and out_single rise
    * - Next command's SEL, back to back
      - 5.2 us
      - 2.95 us
+     - 2.4 us
 
 The signal sample is taken before the reset (delta-reset sampling). The result OUTR - OUTS is
 positive and grows as the photodiode discharges. The photodiode keeps integrating from the end of
@@ -258,7 +271,7 @@ from the end of the previous reset to the signal sample:
 The model holds this case to the transistors in the ``model_exposure`` row (see Exposure and the
 select kick). A pair whose OUTS is below V_FLAG = 0.181 V has a
 saturated signal sample, and the next stage must read it as full scale (see Bright pixel under
-Application notes). out_valid falls when the next read's SHS starts
+Application notes). out_valid falls when the next read's or sample command's SHS starts
 tracking, 0.1 us after its SEL, so back to back a CDS pair is valid for 200 ns. The next stage must
 sample OUTR and OUTS while out_valid is high. busy is high while a command runs, while rst_n is
 low and for two clocks after its release. A start while busy is ignored, and busy_starts counts
@@ -268,6 +281,56 @@ Every reset, in a read and in a reset command, happens with the row selected and
 the charge that MRD's channel couples into PD at select and deselect cancels between the exposure's
 start and its read for a dark pixel. After an exposure a part of it remains (see Application
 notes).
+
+Non-destructive read
+~~~~~~~~~~~~~~~~~~~~
+
+A 3T pixel can be sampled without being reset. The sample command selects the row, holds its
+drain and takes the signal sample exactly as a read does, then deselects with no reset, 2.3 us
+after SEL. Two sample commands of one exposure, one right after its reset and one at its end,
+differ by the exposure alone. The reset level, its kT/C noise, VRST's noise, the reset switch's
+injection and MRD's offset all cancel in that difference. The column's own offset and its noise
+below about 10 kHz cancel only as far as they stay put over the frame.
+
+A frame in this mode is run as follows:
+
+- a reset command, then a sample command of the same row (its start sample);
+- the exposure;
+- a sample command at the end of the exposure (its end sample), which the next stage subtracts
+  from the start sample that it keeps in a frame memory.
+
+The next stage takes OUTS alone while out_single is high. OUTR still holds an older reset sample
+and must be ignored. OUTS carries the column's offset and the Z level of the sample, both of which
+cancel in the difference. The next stage's own caps must be reset before each sample, as for a
+read (see Next stage under Application notes). The sample command takes 2.35 us against the read's
+5.15 us, so a row's end sample, reset command and next start sample take 7.75 us.
+
+We take nothing in the reset sample cap during a sample command. A second sample of the column
+with no row selected would cancel the column's offset and low-frequency noise within the command,
+but each end of the frame difference would then carry two white-noise samples instead of one, and
+the loop would run with the sense line floating. The .noise estimate below gives 406 uV for that
+scheme at tt against 297 uV for single samples, and 627 against 453 uV at ss_hot_bcs.
+
+**Gain against the delta-reset read.** A sample pair counts the light between its two samples. A
+delta-reset read counts it from the end of the reset to its signal sample, less the 2.2 us
+between its own RST and its reset sample. For an exposure T from the end of a reset to the end
+sample, the pair gives (T - t1) / (T - 2.2 us) of the delta-reset result, where t1 is the time from
+the end of the reset to the start sample: 2.35 us after a reset command and 4.6 us after a read.
+The two are within 0.2% of each other once T exceeds 100 us. The ``nondestructive`` bench shows
+it under steady light (``rate_ratio`` is the pair's light rate over the delta-reset read's, 1 when
+both count the same light, and ``gain_ratio`` its exposure's ratio).
+
+**Photodiode disturbance.** Selecting a row lifts PD by the select kick (about 0.1 V) until the
+deselect takes it back. Across one sample command the column moves a floating photodiode by at
+most 0.0013% of full scale (``pd_disturb``, a linear stand-in photodiode, at every corner and
+crossing). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
+command. With the kit's antenna diode, which leaks 0.2 nA at 27 C and 0.6 nA at 85 C, that moved
+PD by 0.65 mV at tt and 1.8 mV at ss_hot (same bench, outside CI). For a photodiode of dark
+current I_d(V) the term is about 2.3 us times 0.1 V times dI_d/dV over the node's 60 fF.
+
+**Multiple sampling.** N sample commands back to back at each end of the exposure, averaged by
+the next stage, divide the white part of the frame difference by sqrt(N). The part below 10 kHz
+stays. Four samples at each end give 162 uV at tt and 240 uV at ss_hot_bcs (noise table below).
 
 Electrical characteristics
 --------------------------
@@ -800,55 +863,95 @@ Read noise
         - 387
         - 75
 
-Reset noise
+Reset noise and the sample command's noise
    Delta-reset sampling leaves two independent photodiode resets in each CDS pair, the one before
-   the exposure and the one before the reset sample, so each pair carries sqrt(2 kT/C) of reset
-   noise on about 60 fF of gate node. No circuit in the column removes it. The table adds it to the
-   read noise at the worst gate (CI run above, extracted core). Photon shot noise is not included.
-   VRST's own noise is sampled with each reset. At 10 nV/rtHz behind its resistor it takes
-   191 uV of the pair at tt and 178 uV at ss_hot (reset noise deck in ``bench/crossings.toml``,
-   outside CI), as a share of the reset switch's kT/C rather than in addition to it, because the
-   pair's total stays near sqrt(2 kT/C). It is row noise, and it falls as VRST's impedance at the
-   array falls below the reset switch's on-resistance.
+   the exposure and the one before the reset sample. No circuit in the column removes them. Each
+   reset leaves the reset switch's kT/C on the photodiode node, of which VRST's own noise at
+   10 nV/rtHz takes 178 to 198 uV of the pair, as a share of the kT/C rather than in addition to it.
+   VRST's part is row noise, and it falls as VRST's impedance at the array falls below the reset
+   switch's on-resistance.
+
+   The sample command's frame difference holds no reset. Its noise is one column sample at each
+   end, taken a frame apart, and the column's noise below about 10 kHz is not cancelled over a
+   frame, as it is in a CDS pair 2.8 us apart. The table gives, at the gate where the read noise is
+   highest, the delta-reset read's CDS noise, the reset pair from .noise of the PD node with the
+   reset switch on, their total, one sample alone, the difference of two samples 33.3 ms apart (30
+   frames a second) and 1 ms apart, the 33.3 ms difference's part below 10 kHz, and the 33.3 ms
+   difference with the mean of four sample commands 2.4 us apart at each end. Every figure is an
+   estimate from .noise over the band from 1 Hz with the references' stated noise, drawn blocks
+   extracted (``make mode-noise``, recorded in ``runs/mode_noise/noise.txt``). Photon shot noise and
+   the photodiode's dark-current shot noise are not included.
 
    .. list-table::
       :header-rows: 1
 
       * - Corner
-        - Temperature (C)
-        - Read noise (uV rms)
-        - Reset noise, sqrt(2 kT/C) on 60 fF (uV rms)
-        - Total (uV rms)
+        - Delta-reset read (uV rms)
+        - Reset pair (uV rms)
+        - Delta-reset total (uV rms)
+        - One sample (uV rms)
+        - Frame difference, 33.3 ms (uV rms)
+        - Frame difference, 1 ms (uV rms)
+        - Its part below 10 kHz (uV rms)
+        - Four samples at each end (uV rms)
       * - tt
-        - 27
         - 285
-        - 372
-        - 469
+        - 400
+        - 491
+        - 211
+        - 296
+        - 292
+        - 76
+        - 162
       * - ss_hot
-        - 85
         - 351
-        - 406
-        - 537
+        - 458
+        - 577
+        - 260
+        - 365
+        - 360
+        - 93
+        - 198
       * - ss_cold
-        - -20
         - 218
-        - 341
-        - 405
+        - 368
+        - 428
+        - 164
+        - 230
+        - 225
+        - 68
+        - 129
       * - ff_cold
-        - -20
         - 237
-        - 341
-        - 415
+        - 349
+        - 422
+        - 175
+        - 246
+        - 243
+        - 62
+        - 134
       * - ss_hot_bcs (crossing)
-        - 85
         - 440
-        - 406
-        - 599
+        - 459
+        - 636
+        - 322
+        - 453
+        - 449
+        - 95
+        - 240
       * - ff_hot_3v0 (crossing)
-        - 85
         - 387
-        - 406
-        - 561
+        - 440
+        - 585
+        - 283
+        - 398
+        - 394
+        - 85
+        - 212
+
+   The frame difference is held to 450 uV by the project's rows ``ndr_noise`` and
+   ``ndr_noise_crossing``. It is met at the four corners and at ff_hot_3v0, and misses by 3 uV at
+   ss_hot_bcs, where the delta-reset read's own CDS noise is 440 uV. That row is open.
 
 Exposure and the select kick
    Selecting a row lifts its drain from 0 V to the held voltage, and MRD's channel charge couples
