@@ -186,15 +186,15 @@ constant at Z of 217 ns at tt and 263 ns at ss_hot, which buys read noise with s
 
 The sequencer runs one command at a time at 20 MHz. Times are from SEL of the row.
 
-| Step | Read (op = 0) | Reset command (op = 1) |
-|---|---|---|
-| SEL rises | 0 | 0 |
-| FB_EN rises (fb_mode high) | 0.1 us, SHS tracks | 0.1 us, sampler idle |
-| Signal sample: bottom plate, top gate one clock later, bottom plate back on VCM | 2.2 us | none |
-| RST pulse | 2.3 to 2.8 us | 2.3 to 2.8 us |
-| SHR tracks | 2.8 us | none |
-| Reset sample | 5.0 us | none |
-| SEL and FB_EN fall | 5.1 us | 2.85 us |
+| Step | Read (op = 00) | Reset command (op = 01) | Sample command (op = 10) |
+|---|---|---|---|
+| SEL rises | 0 | 0 | 0 |
+| FB_EN rises (fb_mode high) | 0.1 us, SHS tracks | 0.1 us, sampler idle | 0.1 us, SHS tracks |
+| Signal sample: bottom plate, top gate one clock later, bottom plate back on VCM | 2.2 us | none | 2.2 us |
+| RST pulse | 2.3 to 2.8 us | 2.3 to 2.8 us | none |
+| SHR tracks | 2.8 us | none | none |
+| Reset sample | 5.0 us | none | none |
+| SEL and FB_EN fall | 5.1 us | 2.85 us | 2.3 us, with SHSB back on VCM |
 
 Selecting a row lifts its drain from 0 V to VREF, and MRD's channel couples about 0.12 V of that
 step into PD. Deselecting takes it back. Every reset therefore ends with the row selected and the
@@ -209,11 +209,27 @@ tt). The sequencer bench marks those reads and holds each one to the kick that t
 within 0.1% of full scale, and the datasheet states the case.
 
 rst_n is asserted asynchronously and released through two flip-flops on clk. busy is high while
-rst_n is low and for those two clocks, and a start while busy is ignored. out_valid rises with
-SHRB's return to VCM at 5.1 us and falls when the next read's SHS starts tracking, 0.1 us after its
-SEL, which is 200 ns back to back. The next stage takes the pair on a clock edge after out_valid
-rises. out_row holds the row of that pair, and a reset command leaves both unchanged. busy_starts
-counts starts that come while a command runs, up to 15, and reset clears it.
+rst_n is low and for those two clocks, and a start while busy is ignored. op = 11 is no command: a
+start with it while idle is dropped, busy stays low and no output moves. out_valid rises with
+SHRB's return to VCM at 5.1 us after a read, and with SHSB's return at 2.3 us after a sample
+command. It falls when the next read's or sample command's SHS starts tracking, 0.1 us after its
+SEL, which is 200 ns back to back after a read. The next stage takes the pair on a clock edge after
+out_valid rises. out_row holds the row of that pair. out_single is 0 for a read's pair and 1 after a
+sample command, when OUTS alone holds the sample and OUTR still holds an older reset sample. A reset
+command leaves out_valid, out_row and out_single unchanged. busy_starts counts starts that come
+while a command runs, up to 15, and reset clears it.
+
+The sample command reads a row without resetting it. Two of them, one right after the reset that
+starts an exposure and one at its end, differ by the exposure alone, so the reset level, its kT/C
+noise, VRST's noise and MRD's offset cancel in their difference, which the next stage takes from a
+frame memory. It holds nothing in the reset sample cap, because a second sample of the column with
+no row selected would add a white-noise sample to each end of the frame difference (406 against
+297 uV at tt, `make mode-noise`). The frame difference keeps the column's noise below about 10 kHz.
+Its noise is 297 uV at tt against 491 uV for a delta-reset read with both of its resets, and four
+samples at each end take it to 162 uV. Under steady light a sample pair counts the light between its
+samples and a delta-reset read loses the 2.2 us after its own RST, so for an exposure T from the end
+of the reset the pair gives (T - t1) / (T - 2.2 us) of the read's result, with t1 = 2.35 us after a
+reset command. The datasheet describes the mode and what the next stage must do.
 
 A next stage that samples the pair onto capacitors must reset them to a fixed level before each
 sample. A cap that keeps the previous pair shares 0.2 / (7.46 + 0.2) of it with the held samples,
@@ -339,9 +355,11 @@ back to the specification's 4 kohm.
 | `fpn` | `gain_fpn_pct` | DC gain at Z of all 16 pixels in each of 5 fixed-seed mismatch samples |
 | `settle` | `settle_us` | row 0 at the bottom of the window (or saturated, `low = -1.2`) to row 15 at the top and back, SHS tracking for 10 us |
 | `loop` | `pm_deg`, `pm_plain_deg` | loop broken at the amplifier output, both modes, unity-gain frequencies printed beside the margins |
-| `noise` | `noise_uv` | .noise from 1 Hz across the signal sample cap with CDS weighting for 2.8 us, plus the held windows of both samples (`noise_held_uv`) with the held share measured at the corner from OUTS's capacitance (`held_share`), and the CDS part split by device group (`noise_mrd_uv`, `noise_mirror_uv`, `noise_sink_uv`, `noise_follower_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`), and one group for each reference (`noise_vref_uv`, `noise_vcm_uv`, `noise_vrst_uv`, `noise_irefc_uv`, `noise_irefa_uv`) with their sum in power as `noise_shared_uv`, the part that every column sharing the references sees alike. An extracted conveyor's devices are mapped back to their schematic names by their nets, and `noise_conveyor_uv` keeps what maps to none (dummies) |
+| `noise` | `noise_uv`, `noise_frame_uv` | .noise from 1 Hz across the signal sample cap with CDS weighting for 2.8 us, plus the held windows of both samples (`noise_held_uv`) with the held share measured at the corner from OUTS's capacitance (`held_share`), and the CDS part split by device group (`noise_mrd_uv`, `noise_mirror_uv`, `noise_sink_uv`, `noise_follower_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`), and one group for each reference (`noise_vref_uv`, `noise_vcm_uv`, `noise_vrst_uv`, `noise_irefc_uv`, `noise_irefa_uv`) with their sum in power as `noise_shared_uv`, the part that every column sharing the references sees alike. An extracted conveyor's devices are mapped back to their schematic names by their nets, and `noise_conveyor_uv` keeps what maps to none (dummies). For the sample command, one sample alone (`noise_single_uv`), two samples 33.3 ms and 1 ms apart (`noise_frame_uv`, `noise_frame_1ms_uv`), the 33.3 ms difference's part below 10 kHz (`noise_frame_low_uv`), the same difference with four samples 2.4 us apart at each end (`noise_frame_n4_uv`), and the CDS pair's part below 10 kHz (`noise_cds_low_uv`) |
 | `supply` | `idd_ua` | transient, row 15 at the top of the window, mean supply and reference currents over 1 us |
-| `next_stage` | `memory_reset_pct`, `memory_no_reset_pct` | rows 0 and 15 read alternately at both ends of the window with the read's timing into a next stage of a 200 fF cap_cmim behind an hv NMOS switch on each output, sampling 5.15 to 5.25 us after SEL, once without and once with its caps reset to 0.6 V before each sample. The change of a row's CDS result with the previous row, in % of a full scale taken in the same run, with the held share and the column's own part printed |
+| `next_stage` | `memory_reset_pct`, `memory_no_reset_pct` | rows 0 and 15 read alternately at both ends of the window with the read's timing into a next stage of a 200 fF cap_cmim behind an hv NMOS switch on each output, sampling 5.15 to 5.25 us after SEL, with its caps reset to 0.6 V before each sample (`reset_rule = 0`, in `make next-stage-no-reset` outside CI, leaves them as they are). The change of a row's CDS result with the previous row, in % of a full scale taken in the same run, with the held share and the column's own part printed |
+| `nondestructive` | `ndr_error_pct`, `ndr_reset_follow_pct`, `dr_error_pct`, `dr_reset_follow_pct`, `rate_ratio`, `gain_ratio` | row 15 under steady light: a reset command, then three cycles of a sample command, a wait, a sample command and a read, with VRST stepped before each reset by seeded amounts (numpy seed 16, 5 mV rms). After the transient a DC sweep gives OUTS tracking against PD, the column's own transfer curve, and every held output is referred to the gate through it. The sample pair against the photodiode's drop between its samples, the delta-reset read against its drop from the end of the reset, the slope of each error against the reset steps, and each mode's light rate |
+| `pd_disturb` | `pd_change_pct` | row 15 sampled at the top of the window and near its bottom with no reset, against row 14, which is not selected and has the same light. Both photodiodes are cap_cmim stand-ins, because the kit diode's leakage changes with the select kick's bias |
 | `bright` | `flagged_margin_mv`, `valid_margin_mv` | one transient with the read's timing: row 15 saturated under continuous light of 20 or 100 L0 (L0 = 0.72 nA fills the window in one back-to-back frame of 16 reads), read after a row 0 at the bottom of the window, each OUTS against V_FLAG |
 | `readout` | `row_match_pct`, `first_read_pct`, `ready_us` | whole column with the sequencer in d_cosim (Icarus), power-up from zero, rows 0 and 15 reset by reset commands, exposed alike and read, then row 15 read again after its own reset |
 | `follower` | `follower_pm_deg` | command bench: the conveyor's flipped-follower loop opened at the shunt gate in an edited copy of the netlist, Middlebrook's double injection, column line on X |
@@ -353,8 +371,8 @@ back to the specification's 4 kohm.
 | `ron` (`bench/pixel_switches_ron.sp`) | `ron_msl_kohm`, `ron_path_kohm` | MSL and MSN on-resistance at 10 uA |
 | `model` | `error_pct` | command bench: block decks at the corner (`bench/mrd_region.sp` for MRD, `bench/model/path.sp` for the line, the select switch and the select kick at three gates, `bench/model/conveyor.sp` for the copy and the mirror pole, `sampler_cds`, `amplifier_ol`) give the model's parameters, then the transistors (`bench/model_transfer.sp`) and the model (`bench/model/transfer_tb.sv`, Icarus) read rows 0 and 15 at six gate levels with FB_EN high, largest difference in % of full scale |
 | `model_plain` | `error_pct` | command bench: the same fit, then row 15 with FB_EN low, where the model's drain sits below VREF by the line's drop |
-| `model_exposure` | `error_pct` | command bench: the same fit, then row 15 read with the read's timing after a dark exposure and two lit ones (`bench/model_exposure.sp`, photodiode floating, kit diode), against the model's settled results for the drops that the photodiode showed outside the select edges (`bench/model/exposure_tb.sv`), and after an exposure under light that stays on through its read, against the model run in time with the read's timing at the photodiode's rate (`bench/model/steady_tb.sv`). The lit results less the dark one are compared, so the diode's leakage in the selected phases cancels |
-| `sequencer` | `failures` | command bench (Icarus): the sequencer drives the model through frames in both modes, with shuffled rows, back-to-back commands, starts while busy and resets in mid-command. Every switch level is checked against the sequence table on every clock, with busy, out_valid, out_row and busy_starts, and each CDS pair against the model's settled result within 0.1% of full scale. The first read of each row after a change of fb_mode must match the select kick that the model predicts within the same 0.1% |
+| `model_exposure` | `error_pct`, `model_ndr_error_pct`, `model_ndr_reset_follow_pct` | command bench: the same fit, then row 15 read with the read's timing after a dark exposure and two lit ones (`bench/model_exposure.sp`, photodiode floating, kit diode), against the model's settled results for the drops that the photodiode showed outside the select edges (`bench/model/exposure_tb.sv`), and after an exposure under light that stays on through its read, against the model run in time with the read's timing at the photodiode's rate (`bench/model/steady_tb.sv`). The lit results less the dark one are compared, so the diode's leakage in the selected phases cancels. Then the model under the sequencer runs the `nondestructive` bench's cycles (`bench/model/nondestructive_tb.sv`) and its figures are printed with a `model_` prefix |
+| `sequencer` | `failures` | command bench (Icarus): the sequencer drives the model through frames in both modes, with shuffled rows, back-to-back commands, starts while busy and resets in mid-command. Every switch level is checked against the sequence table on every clock, with busy, out_valid, out_row and busy_starts, and each CDS pair against the model's settled result within 0.1% of full scale. The first read of each row after a change of fb_mode must match the select kick that the model predicts within the same 0.1%. Sample commands run in both modes, back to back with reads, reset commands and each other: no RST, SHR idle, out_single, op = 11 refused, each sample command's change of the gate within the spread of the model's select kick, and OUTS after a sample command equal to OUTS after a read's signal sample from the same gate within 0.1% of full scale |
 | `reset` | `x_outputs` | command bench (Icarus): inputs at X or random under reset, output bits unknown during and after reset |
 | `flow` | `violations`, `setup_slack_ns`, `hold_slack_ns` | command bench: `rtl/sequencer.sv` through the stock OpenROAD flow (ORFS, ihp-sg13g2) into `build/flow` at 20 MHz. Worst slack over the slow and fast Liberty with a 5% derate on the final layout and its RCX parasitics. Violations are detailed-route, antenna and the kit's KLayout minimal deck without its density rules |
 
@@ -370,8 +388,9 @@ the value when its top gate opens, with s the held share, and both samples of a 
 window. The estimate adds the pair's windows to the CDS part and leaves out their negative
 correlation with the tracked value, which keeps it on the high side (`measure/noise.py`). It leaves
 out the photodiode's reset noise. Delta-reset sampling leaves two independent resets in each CDS
-pair, sqrt(2 kT/C) on about 60 fF of gate node, which is about 341 uV rms at -20 C, 372 uV at 27 C
-and 406 uV at 85 C. The datasheet gives the total at each corner.
+pair. `make mode-noise` runs the reset-noise deck (.noise of PD with the reset switch on) and the
+noise bench at the four corners and the two noise crossings into `runs/mode_noise/noise.txt`: the
+pair is 349 to 459 uV. The datasheet gives the totals beside the sample command's frame difference.
 
 ## Planted faults
 
@@ -381,6 +400,7 @@ and 406 uV at 85 C. The datasheet gives the total at each corner.
 | `tests/faults/pair_finger_crossed.patch`: one finger of the amplifier's input device XM1 drawn onto the FOLDM track | amplifier | LVS |
 | `tests/faults/mode_drives_swapped.patch`: the amplifier's two mode-switch drives swapped at the top level, so with FB_EN low the loop holds the drain and with FB_EN high it holds X. The model's block fits cannot see this wiring | column | `model_plain` |
 | `tests/faults/reset_sample_late.patch`: the reset sample's bottom plate opens one clock late, with its top gate | column | `sequencer_bench` |
+| `tests/faults/sample_pulses_rst.patch`: the RST decode taken out of the read's and the reset command's branches, so a sample command pulses RST for one clock as its row deselects | column | `sequencer_bench` |
 
 ## Open items
 
