@@ -13,7 +13,13 @@ Vdda vdda 0 {vdd}
 Vddl vddl 0 {vddl}
 
 .include bench/lib/references.spice
-.include bench/lib/photodiodes.spice
+
+* PHOTODIODES
+* Row 15 and its twin, row 14, get a cap_cmim of the kit diode's 20 fF in place of the diode, whose
+* leakage changes with the select kick's bias and would move row 15 against its twin (see the
+* pd_disturb bench). The rows held in reset need no photodiode.
+XPD14 pd14 0 cap_cmim w=3.65u l=3.65u
+XPD15 pd15 0 cap_cmim w=3.65u l=3.65u
 
 * COLUMN UNDER TEST
 * VRST reaches the column through the reset-level steps below.
@@ -32,99 +38,113 @@ Vforce pd_force 0 dc 1.5
 Rforce pd_force pd15 1e15
 
 * COMMANDS
-* A reset command, then three cycles of a sample command, a wait, a sample command and a read, each
+* Three cycles of a reset command, a sample command, a wait, a sample command and a read, each
 * command 0.1 us after the previous one ends, with the sequencer's timing from SEL:
 *   reset command  SEL 0 to 2.85 us, RST 2.3 to 2.8 us
 *   sample         SEL 0 to 2.3 us, SHS tracking from 0.1 us, bottom plate open 2.2 to 2.3 us
 *   read           SEL 0 to 5.1 us, signal sample at 2.2 us, RST 2.3 to 2.8 us, reset sample at 5.0 us
-* FB_EN follows SEL 0.1 us late. The waits differ, so the three exposures between samples differ.
-.param reset_start=0.5u wait1=0.6u wait2=1.8u wait3=1.2u
-.param first1={reset_start+2.95u} second1={first1+2.4u+wait1} read1={second1+2.4u}
-.param first2={read1+5.2u} second2={first2+2.4u+wait2} read2={second2+2.4u}
-.param first3={read2+5.2u} second3={first3+2.4u+wait3} read3={second3+2.4u}
-.param stop={read3+5.3u}
+* FB_EN follows SEL 0.1 us late. The cycles differ only in their reset levels, so that what a
+* result takes from the reset level is not mistaken for what it takes from the levels it samples.
+.param reset1=0.5u wait=1.2u
+.param first1={reset1+2.95u} second1={first1+2.4u+wait} read1={second1+2.4u}
+.param reset2={read1+5.2u} first2={reset2+2.95u} second2={first2+2.4u+wait} read2={second2+2.4u}
+.param reset3={read2+5.2u} first3={reset3+2.95u} second3={first3+2.4u+wait} read3={second3+2.4u}
 
 Vsel sel_src 0 dc {vddl} pwl(0 0
-+ {reset_start} 0 {reset_start+2n} {vddl} {reset_start+2.85u} {vddl} {reset_start+2.852u} 0
-+ {first1} 0 {first1+2n} {vddl} {first1+2.3u} {vddl} {first1+2.302u} 0
-+ {second1} 0 {second1+2n} {vddl} {second1+2.3u} {vddl} {second1+2.302u} 0
-+ {read1} 0 {read1+2n} {vddl} {read1+5.1u} {vddl} {read1+5.102u} 0
-+ {first2} 0 {first2+2n} {vddl} {first2+2.3u} {vddl} {first2+2.302u} 0
-+ {second2} 0 {second2+2n} {vddl} {second2+2.3u} {vddl} {second2+2.302u} 0
-+ {read2} 0 {read2+2n} {vddl} {read2+5.1u} {vddl} {read2+5.102u} 0
-+ {first3} 0 {first3+2n} {vddl} {first3+2.3u} {vddl} {first3+2.302u} 0
-+ {second3} 0 {second3+2n} {vddl} {second3+2.3u} {vddl} {second3+2.302u} 0
-+ {read3} 0 {read3+2n} {vddl} {read3+5.1u} {vddl} {read3+5.102u} 0)
++ {reset1} 0 {reset1+2n} {vddl} {reset1+2.85u} {vddl} {reset1+2.85u+2n} 0
++ {first1} 0 {first1+2n} {vddl} {first1+2.3u} {vddl} {first1+2.3u+2n} 0
++ {second1} 0 {second1+2n} {vddl} {second1+2.3u} {vddl} {second1+2.3u+2n} 0
++ {read1} 0 {read1+2n} {vddl} {read1+5.1u} {vddl} {read1+5.1u+2n} 0
++ {reset2} 0 {reset2+2n} {vddl} {reset2+2.85u} {vddl} {reset2+2.85u+2n} 0
++ {first2} 0 {first2+2n} {vddl} {first2+2.3u} {vddl} {first2+2.3u+2n} 0
++ {second2} 0 {second2+2n} {vddl} {second2+2.3u} {vddl} {second2+2.3u+2n} 0
++ {read2} 0 {read2+2n} {vddl} {read2+5.1u} {vddl} {read2+5.1u+2n} 0
++ {reset3} 0 {reset3+2n} {vddl} {reset3+2.85u} {vddl} {reset3+2.85u+2n} 0
++ {first3} 0 {first3+2n} {vddl} {first3+2.3u} {vddl} {first3+2.3u+2n} 0
++ {second3} 0 {second3+2n} {vddl} {second3+2.3u} {vddl} {second3+2.3u+2n} 0
++ {read3} 0 {read3+2n} {vddl} {read3+5.1u} {vddl} {read3+5.1u+2n} 0)
 Rsel15 sel_src sel15 1k
 
 Vfb fb_src 0 dc {vddl} pwl(0 0
-+ {reset_start+0.1u} 0 {reset_start+0.102u} {vddl} {reset_start+2.85u} {vddl} {reset_start+2.852u} 0
-+ {first1+0.1u} 0 {first1+0.102u} {vddl} {first1+2.3u} {vddl} {first1+2.302u} 0
-+ {second1+0.1u} 0 {second1+0.102u} {vddl} {second1+2.3u} {vddl} {second1+2.302u} 0
-+ {read1+0.1u} 0 {read1+0.102u} {vddl} {read1+5.1u} {vddl} {read1+5.102u} 0
-+ {first2+0.1u} 0 {first2+0.102u} {vddl} {first2+2.3u} {vddl} {first2+2.302u} 0
-+ {second2+0.1u} 0 {second2+0.102u} {vddl} {second2+2.3u} {vddl} {second2+2.302u} 0
-+ {read2+0.1u} 0 {read2+0.102u} {vddl} {read2+5.1u} {vddl} {read2+5.102u} 0
-+ {first3+0.1u} 0 {first3+0.102u} {vddl} {first3+2.3u} {vddl} {first3+2.302u} 0
-+ {second3+0.1u} 0 {second3+0.102u} {vddl} {second3+2.3u} {vddl} {second3+2.302u} 0
-+ {read3+0.1u} 0 {read3+0.102u} {vddl} {read3+5.1u} {vddl} {read3+5.102u} 0)
++ {reset1+0.1u} 0 {reset1+0.1u+2n} {vddl} {reset1+2.85u} {vddl} {reset1+2.85u+2n} 0
++ {first1+0.1u} 0 {first1+0.1u+2n} {vddl} {first1+2.3u} {vddl} {first1+2.3u+2n} 0
++ {second1+0.1u} 0 {second1+0.1u+2n} {vddl} {second1+2.3u} {vddl} {second1+2.3u+2n} 0
++ {read1+0.1u} 0 {read1+0.1u+2n} {vddl} {read1+5.1u} {vddl} {read1+5.1u+2n} 0
++ {reset2+0.1u} 0 {reset2+0.1u+2n} {vddl} {reset2+2.85u} {vddl} {reset2+2.85u+2n} 0
++ {first2+0.1u} 0 {first2+0.1u+2n} {vddl} {first2+2.3u} {vddl} {first2+2.3u+2n} 0
++ {second2+0.1u} 0 {second2+0.1u+2n} {vddl} {second2+2.3u} {vddl} {second2+2.3u+2n} 0
++ {read2+0.1u} 0 {read2+0.1u+2n} {vddl} {read2+5.1u} {vddl} {read2+5.1u+2n} 0
++ {reset3+0.1u} 0 {reset3+0.1u+2n} {vddl} {reset3+2.85u} {vddl} {reset3+2.85u+2n} 0
++ {first3+0.1u} 0 {first3+0.1u+2n} {vddl} {first3+2.3u} {vddl} {first3+2.3u+2n} 0
++ {second3+0.1u} 0 {second3+0.1u+2n} {vddl} {second3+2.3u} {vddl} {second3+2.3u+2n} 0
++ {read3+0.1u} 0 {read3+0.1u+2n} {vddl} {read3+5.1u} {vddl} {read3+5.1u+2n} 0)
 Rfb fb_src fb 1k
 
 * Row 15 is also reset for the first 0.3 us, so that its photodiode does not float in the operating point.
 Vrst rst_src 0 dc 0 pwl(0 {vddl} 0.3u {vddl} 0.302u 0
-+ {reset_start+2.3u} 0 {reset_start+2.302u} {vddl} {reset_start+2.8u} {vddl} {reset_start+2.802u} 0
-+ {read1+2.3u} 0 {read1+2.302u} {vddl} {read1+2.8u} {vddl} {read1+2.802u} 0
-+ {read2+2.3u} 0 {read2+2.302u} {vddl} {read2+2.8u} {vddl} {read2+2.802u} 0
-+ {read3+2.3u} 0 {read3+2.302u} {vddl} {read3+2.8u} {vddl} {read3+2.802u} 0)
++ {reset1+2.3u} 0 {reset1+2.3u+2n} {vddl} {reset1+2.8u} {vddl} {reset1+2.8u+2n} 0
++ {read1+2.3u} 0 {read1+2.3u+2n} {vddl} {read1+2.8u} {vddl} {read1+2.8u+2n} 0
++ {reset2+2.3u} 0 {reset2+2.3u+2n} {vddl} {reset2+2.8u} {vddl} {reset2+2.8u+2n} 0
++ {read2+2.3u} 0 {read2+2.3u+2n} {vddl} {read2+2.8u} {vddl} {read2+2.8u+2n} 0
++ {reset3+2.3u} 0 {reset3+2.3u+2n} {vddl} {reset3+2.8u} {vddl} {reset3+2.8u+2n} 0
++ {read3+2.3u} 0 {read3+2.3u+2n} {vddl} {read3+2.8u} {vddl} {read3+2.8u+2n} 0)
 Rrst15 rst_src rst15 1k
 
+* TWIN
+* Row 14 is never selected, and is reset with row 15 and lit alike, so its photodiode's drop between
+* row 15's samples is the exposure that the pair must show, whatever the samples do to row 15.
+Rrst14 rst_src rst14 1k
+
 Vshst shst_src 0 dc {vddl} pwl(0 0
-+ {first1+0.1u} 0 {first1+0.102u} {vddl} {first1+2.25u} {vddl} {first1+2.252u} 0
-+ {second1+0.1u} 0 {second1+0.102u} {vddl} {second1+2.25u} {vddl} {second1+2.252u} 0
-+ {read1+0.1u} 0 {read1+0.102u} {vddl} {read1+2.25u} {vddl} {read1+2.252u} 0
-+ {first2+0.1u} 0 {first2+0.102u} {vddl} {first2+2.25u} {vddl} {first2+2.252u} 0
-+ {second2+0.1u} 0 {second2+0.102u} {vddl} {second2+2.25u} {vddl} {second2+2.252u} 0
-+ {read2+0.1u} 0 {read2+0.102u} {vddl} {read2+2.25u} {vddl} {read2+2.252u} 0
-+ {first3+0.1u} 0 {first3+0.102u} {vddl} {first3+2.25u} {vddl} {first3+2.252u} 0
-+ {second3+0.1u} 0 {second3+0.102u} {vddl} {second3+2.25u} {vddl} {second3+2.252u} 0
-+ {read3+0.1u} 0 {read3+0.102u} {vddl} {read3+2.25u} {vddl} {read3+2.252u} 0)
++ {first1+0.1u} 0 {first1+0.1u+2n} {vddl} {first1+2.25u} {vddl} {first1+2.25u+2n} 0
++ {second1+0.1u} 0 {second1+0.1u+2n} {vddl} {second1+2.25u} {vddl} {second1+2.25u+2n} 0
++ {read1+0.1u} 0 {read1+0.1u+2n} {vddl} {read1+2.25u} {vddl} {read1+2.25u+2n} 0
++ {first2+0.1u} 0 {first2+0.1u+2n} {vddl} {first2+2.25u} {vddl} {first2+2.25u+2n} 0
++ {second2+0.1u} 0 {second2+0.1u+2n} {vddl} {second2+2.25u} {vddl} {second2+2.25u+2n} 0
++ {read2+0.1u} 0 {read2+0.1u+2n} {vddl} {read2+2.25u} {vddl} {read2+2.25u+2n} 0
++ {first3+0.1u} 0 {first3+0.1u+2n} {vddl} {first3+2.25u} {vddl} {first3+2.25u+2n} 0
++ {second3+0.1u} 0 {second3+0.1u+2n} {vddl} {second3+2.25u} {vddl} {second3+2.25u+2n} 0
++ {read3+0.1u} 0 {read3+0.1u+2n} {vddl} {read3+2.25u} {vddl} {read3+2.25u+2n} 0)
 Rshst shst_src shst 1k
 
 Vshsb shsb_src 0 dc {vddl} pwl(0 {vddl}
-+ {first1+2.2u} {vddl} {first1+2.202u} 0 {first1+2.3u} 0 {first1+2.302u} {vddl}
-+ {second1+2.2u} {vddl} {second1+2.202u} 0 {second1+2.3u} 0 {second1+2.302u} {vddl}
-+ {read1+2.2u} {vddl} {read1+2.202u} 0 {read1+2.3u} 0 {read1+2.302u} {vddl}
-+ {first2+2.2u} {vddl} {first2+2.202u} 0 {first2+2.3u} 0 {first2+2.302u} {vddl}
-+ {second2+2.2u} {vddl} {second2+2.202u} 0 {second2+2.3u} 0 {second2+2.302u} {vddl}
-+ {read2+2.2u} {vddl} {read2+2.202u} 0 {read2+2.3u} 0 {read2+2.302u} {vddl}
-+ {first3+2.2u} {vddl} {first3+2.202u} 0 {first3+2.3u} 0 {first3+2.302u} {vddl}
-+ {second3+2.2u} {vddl} {second3+2.202u} 0 {second3+2.3u} 0 {second3+2.302u} {vddl}
-+ {read3+2.2u} {vddl} {read3+2.202u} 0 {read3+2.3u} 0 {read3+2.302u} {vddl})
++ {first1+2.2u} {vddl} {first1+2.2u+2n} 0 {first1+2.3u} 0 {first1+2.3u+2n} {vddl}
++ {second1+2.2u} {vddl} {second1+2.2u+2n} 0 {second1+2.3u} 0 {second1+2.3u+2n} {vddl}
++ {read1+2.2u} {vddl} {read1+2.2u+2n} 0 {read1+2.3u} 0 {read1+2.3u+2n} {vddl}
++ {first2+2.2u} {vddl} {first2+2.2u+2n} 0 {first2+2.3u} 0 {first2+2.3u+2n} {vddl}
++ {second2+2.2u} {vddl} {second2+2.2u+2n} 0 {second2+2.3u} 0 {second2+2.3u+2n} {vddl}
++ {read2+2.2u} {vddl} {read2+2.2u+2n} 0 {read2+2.3u} 0 {read2+2.3u+2n} {vddl}
++ {first3+2.2u} {vddl} {first3+2.2u+2n} 0 {first3+2.3u} 0 {first3+2.3u+2n} {vddl}
++ {second3+2.2u} {vddl} {second3+2.2u+2n} 0 {second3+2.3u} 0 {second3+2.3u+2n} {vddl}
++ {read3+2.2u} {vddl} {read3+2.2u+2n} 0 {read3+2.3u} 0 {read3+2.3u+2n} {vddl})
 Rshsb shsb_src shsb 1k
 
 Vshrt shrt_src 0 dc 0 pwl(0 0
-+ {read1+2.8u} 0 {read1+2.802u} {vddl} {read1+5.05u} {vddl} {read1+5.052u} 0
-+ {read2+2.8u} 0 {read2+2.802u} {vddl} {read2+5.05u} {vddl} {read2+5.052u} 0
-+ {read3+2.8u} 0 {read3+2.802u} {vddl} {read3+5.05u} {vddl} {read3+5.052u} 0)
++ {read1+2.8u} 0 {read1+2.8u+2n} {vddl} {read1+5.05u} {vddl} {read1+5.05u+2n} 0
++ {read2+2.8u} 0 {read2+2.8u+2n} {vddl} {read2+5.05u} {vddl} {read2+5.05u+2n} 0
++ {read3+2.8u} 0 {read3+2.8u+2n} {vddl} {read3+5.05u} {vddl} {read3+5.05u+2n} 0)
 Rshrt shrt_src shrt 1k
 
 Vshrb shrb_src 0 dc {vddl} pwl(0 {vddl}
-+ {read1+5.0u} {vddl} {read1+5.002u} 0 {read1+5.1u} 0 {read1+5.102u} {vddl}
-+ {read2+5.0u} {vddl} {read2+5.002u} 0 {read2+5.1u} 0 {read2+5.102u} {vddl}
-+ {read3+5.0u} {vddl} {read3+5.002u} 0 {read3+5.1u} 0 {read3+5.102u} {vddl})
++ {read1+5.0u} {vddl} {read1+5.0u+2n} 0 {read1+5.1u} 0 {read1+5.1u+2n} {vddl}
++ {read2+5.0u} {vddl} {read2+5.0u+2n} 0 {read2+5.1u} 0 {read2+5.1u+2n} {vddl}
++ {read3+5.0u} {vddl} {read3+5.0u+2n} 0 {read3+5.1u} 0 {read3+5.1u+2n} {vddl})
 Rshrb shrb_src shrb 1k
 
 * RESET LEVELS
 * Each reset finds VRST moved by its own amount, which stands in for the reset's kT/C noise. The
-* amounts are numpy.random.default_rng(16).normal(0, 5e-3, 4), drawn once for the reset command
-* and the three reads. They are far above kT/C (0.26 mV rms on 60 fF), so that a result which
-* followed them would stand out of the simulator's error. Each step falls 30 ns after the signal
-* sample's top gate opens, before the RST that it is for.
-.param shift0=-2.9736m shift1=3.1539m shift2=5.1968m shift3=5.1546m
-Vreset_level vrst vrst_stepped pwl(0 {-shift0}
-+ {read1+2.28u} {-shift0} {read1+2.282u} {-shift1}
-+ {read2+2.28u} {-shift1} {read2+2.282u} {-shift2}
-+ {read3+2.28u} {-shift2} {read3+2.282u} {-shift3})
+* amounts are numpy.random.default_rng(16).normal(0, 5e-3, 6), drawn once for the reset command
+* and the read of each cycle in turn. They are far above kT/C (0.26 mV rms on 60 fF), so that a
+* result which followed them would stand out of the simulator's error. A reset command's level is
+* set 1 us after its SEL, a read's 30 ns after its signal sample's top gate opens, each before the
+* RST that it is for.
+.param shift1=-2.9736m shift2=3.1539m shift3=5.1968m shift4=5.1546m shift5=9.0892m shift6=-1.9259m
+Vreset_level vrst vrst_stepped pwl(0 {-shift1}
++ {read1+2.28u} {-shift1} {read1+2.282u} {-shift2}
++ {reset2+1u} {-shift2} {reset2+1.002u} {-shift3}
++ {read2+2.28u} {-shift3} {read2+2.282u} {-shift4}
++ {reset3+1u} {-shift4} {reset3+1.002u} {-shift5}
++ {read3+2.28u} {-shift5} {read3+2.282u} {-shift6})
 
 * OTHER ROWS IDLE
 * Their photodiodes are held in reset, so that no node floats in the operating point.
@@ -159,13 +179,13 @@ Rrst10 logic_high rst10 1k
 Rrst11 logic_high rst11 1k
 Rrst12 logic_high rst12 1k
 Rrst13 logic_high rst13 1k
-Rrst14 logic_high rst14 1k
 
 * LIGHT
-* Steady from the start, as a still scene lights a pixel, about 0.07 V/us on PD with the diode's own
-* leakage. The longest exposure, from the second read's reset to the third read's signal sample,
-* then ends about 0.8 V down the window.
-Iph pd15 0 4.2n
+* Steady from the start, as a still scene lights a pixel, about 0.1 V/us on PD. Each pair then spans
+* about 0.4 V, down to about 0.8 V above V_T, and each read's signal sample, 8.35 us after its reset
+* command, lies about 0.85 V down the window.
+Iph14 pd14 0 6n
+Iph15 pd15 0 6n
 
 .include bench/lib/threshold.spice
 
@@ -173,17 +193,17 @@ Iph pd15 0 4.2n
 set noaskquit
 set wr_singlescale
 set wr_vecnames
-save v(pd15) v(outr) v(outs) v(sel_src) v(rst_src) v(shsb_src) v(shrb_src)
+save v(pd14) v(pd15) v(outr) v(outs) v(sel_src) v(rst_src) v(shsb_src) v(shrb_src)
 
 if $vt < 0.3
   echo "error: no threshold from the replica sweep"
   quit 1
 end
 
-tran 2n 37.2u 0 10n
+tran 2n 43.1u 0 10n
 
 * CYCLES
-* Every instant is found on the bench's own drives, half way through their edges: SHSB falling
+* Every instant is found on the bench's own drives, where their edges cross 0.5 V: SHSB falling
 * for each sample, RST falling for the end of each reset, SHRB falling for the reset sample, and
 * SEL falling for each command's end. The held outputs are taken 60 ns after a command's end. A
 * failed meas keeps the sentinel, which fails the run.
@@ -192,8 +212,8 @@ let failed = 0
 let cycle = 0
 while cycle < 3
   let sample_edge = 3*cycle + 1
-  let command_edge = 3*cycle + 2
-  let reset_edge = cycle + 2
+  let command_edge = 4*cycle + 2
+  let reset_edge = 2*cycle + 2
   let t_reset_end = -99
   let t_next_reset_end = -99
   let t_first = -99
@@ -235,8 +255,8 @@ while cycle < 3
   let second_held = t_second_end + 60n
   let read_held = t_read_end + 60n
   let reset_v = -99
-  let first_v = -99
-  let second_v = -99
+  let twin_first_v = -99
+  let twin_second_v = -99
   let signal_v = -99
   let reset_sample_v = -99
   let next_reset_v = -99
@@ -245,8 +265,8 @@ while cycle < 3
   let outr_held = -99
   let outs_held = -99
   meas tran reset_v find v(pd15) at=$&reset_time
-  meas tran first_v find v(pd15) at=$&t_first
-  meas tran second_v find v(pd15) at=$&t_second
+  meas tran twin_first_v find v(pd14) at=$&t_first
+  meas tran twin_second_v find v(pd14) at=$&t_second
   meas tran signal_v find v(pd15) at=$&t_signal
   meas tran reset_sample_v find v(pd15) at=$&t_reset_sample
   meas tran next_reset_v find v(pd15) at=$&next_reset_time
@@ -254,7 +274,7 @@ while cycle < 3
   meas tran second_out find v(outs) at=$&second_held
   meas tran outr_held find v(outr) at=$&read_held
   meas tran outs_held find v(outs) at=$&read_held
-  if reset_v < -90 | first_v < -90 | second_v < -90 | signal_v < -90 | reset_sample_v < -90
+  if reset_v < -90 | twin_first_v < -90 | twin_second_v < -90 | signal_v < -90 | reset_sample_v < -90
     let failed = failed + 1
   end
   if next_reset_v < -90 | first_out < -90 | second_out < -90 | outr_held < -90 | outs_held < -90
@@ -267,8 +287,8 @@ while cycle < 3
 
   let row = 16*cycle
   let table[row] = reset_v
-  let table[row + 1] = first_v
-  let table[row + 2] = second_v
+  let table[row + 1] = twin_first_v
+  let table[row + 2] = twin_second_v
   let table[row + 3] = signal_v
   let table[row + 4] = reset_sample_v
   let table[row + 5] = next_reset_v
@@ -302,8 +322,8 @@ setplot new
 let index = vector(3)
 let source = {$transient}.table
 let reset_v = vector(3)
-let first_v = vector(3)
-let second_v = vector(3)
+let twin_first_v = vector(3)
+let twin_second_v = vector(3)
 let signal_v = vector(3)
 let reset_sample_v = vector(3)
 let next_reset_v = vector(3)
@@ -320,8 +340,8 @@ let t_next_reset_end = vector(3)
 let k = 0
 while k < 3
   let reset_v[k] = source[16*k]
-  let first_v[k] = source[16*k + 1]
-  let second_v[k] = source[16*k + 2]
+  let twin_first_v[k] = source[16*k + 1]
+  let twin_second_v[k] = source[16*k + 2]
   let signal_v[k] = source[16*k + 3]
   let reset_sample_v[k] = source[16*k + 4]
   let next_reset_v[k] = source[16*k + 5]
@@ -337,14 +357,15 @@ while k < 3
   let t_next_reset_end[k] = source[16*k + 14]
   let k = k + 1
 end
-wrdata ndr.txt reset_v first_v second_v signal_v reset_sample_v next_reset_v first_out second_out signal_out cds t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end
+wrdata ndr.txt reset_v twin_first_v twin_second_v signal_v reset_sample_v next_reset_v first_out second_out signal_out cds t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end
 
 * SWEEP
-* OUTS tracking against PD over the window, the column's own transfer curve at this corner, against
-* which the table's samples are referred to the gate.
+* OUTS tracking against PD over the window and 0.1 V above it, for VRST's tolerance and the reset's
+* own step, the column's own transfer curve at this corner, against which the table's samples are
+* referred to the gate.
 alter rforce 1
 let low = $vt + 0.47
-let high = $vt + 1.47
+let high = $vt + 1.57
 dc vforce $&low $&high 0.01
 let gate = v(pd15)
 let out = v(outs)

@@ -2,13 +2,13 @@ import numpy as np
 
 from measure.table import MeasureError, emit, need_increasing, need_points, read_table, run, run_folder
 
-COLUMNS = ("reset_v", "first_v", "second_v", "signal_v", "reset_sample_v", "next_reset_v",
+COLUMNS = ("reset_v", "twin_first_v", "twin_second_v", "signal_v", "reset_sample_v", "next_reset_v",
            "first_out", "second_out", "signal_out", "cds", "t_reset_end", "t_first", "t_second",
            "t_signal", "t_reset_sample", "t_next_reset_end")
 FULL_SCALE = 1.0        # V at the gate
 TRANSFER_POINTS = 11
 FOLLOW_CYCLES = 3
-FOLLOW_SPREAD = 1e-3    # V, least spread of the reset steps for a slope
+FOLLOW_SPREAD = 1e-3    # V, least spread of the reset levels or steps for a slope
 
 
 def read_cycles(path):
@@ -49,16 +49,16 @@ def worst(values):
     return float(values[np.argmax(np.abs(values))])
 
 
-def follow_pct(errors, steps, what):
-    """Slope of a mode's error against the reset step, in %."""
+def follow_pct(errors, levels, what):
+    """Slope of a mode's error against the reset levels or steps that it might follow, in %."""
     errors = np.asarray(errors, dtype=float)
-    steps = np.asarray(steps, dtype=float)
-    if len(steps) < FOLLOW_CYCLES:
-        raise MeasureError(f"{what} reset follow: {len(steps)} cycles, at least {FOLLOW_CYCLES} needed")
-    if np.ptp(steps) < FOLLOW_SPREAD:
-        raise MeasureError(f"{what} reset follow: the reset steps spread over {1e3 * np.ptp(steps):.3g} mV, "
+    levels = np.asarray(levels, dtype=float)
+    if len(levels) < FOLLOW_CYCLES:
+        raise MeasureError(f"{what} reset follow: {len(levels)} cycles, at least {FOLLOW_CYCLES} needed")
+    if np.ptp(levels) < FOLLOW_SPREAD:
+        raise MeasureError(f"{what} reset follow: the reset levels spread over {1e3 * np.ptp(levels):.3g} mV, "
                            f"at least {1e3 * FOLLOW_SPREAD:.3g} mV needed")
-    return 100 * float(np.polyfit(steps, errors, 1)[0])
+    return 100 * float(np.polyfit(levels, errors, 1)[0])
 
 
 def positive(values, what):
@@ -73,16 +73,17 @@ def results(cycles, transfer):
 
     Every held output is referred to the gate through the column's transfer curve, so the column's
     own bend, which the linearity rows hold, stays out of both modes' errors. The sample pair is
-    judged against the photodiode's drop between its samples. The delta-reset read is judged against
-    the drop from the end of its reset to its signal sample, so its error keeps the reset step and
-    the light lost after its own RST."""
+    judged against the drop of an unselected twin under the same light between its samples, so
+    whatever the samples do to the photodiode shows. The delta-reset read is judged against its own
+    photodiode's drop from the end of its reset to its signal sample, so its error keeps the reset
+    step and the light lost after its own RST."""
     mode = to_gate(cycles["first_out"], transfer) - to_gate(cycles["second_out"], transfer)
     outr = cycles["signal_out"] + cycles["cds"]
     delta = to_gate(outr, transfer) - to_gate(cycles["signal_out"], transfer)
     return {
         "steps": cycles["next_reset_v"] - cycles["reset_v"],
         "mode": mode,
-        "mode_error": mode - (cycles["first_v"] - cycles["second_v"]),
+        "mode_error": mode - (cycles["twin_first_v"] - cycles["twin_second_v"]),
         "delta": delta,
         "delta_error": delta - (cycles["reset_v"] - cycles["signal_v"]),
     }
@@ -113,11 +114,15 @@ def figures(cycles, transfer):
         raise MeasureError("gain ratio: the exposure is not longer than the delta-reset read's lost time")
     expected = (exposure - before) / (exposure - lost[first])
 
+    # RESET FOLLOW
+    # The pair starts from its cycle's reset level and the delta-reset read ends on the next one, so
+    # each error is set against what could reach it: the pair's against its reset level, the read's
+    # against the step between its two resets.
     return {
         "transfer_gain": transfer_gain(transfer),
         "ndr_error_pct": 100 * float(np.max(np.abs(mode_error))) / FULL_SCALE,
         "dr_error_pct": 100 * float(np.max(np.abs(delta_error))) / FULL_SCALE,
-        "ndr_reset_follow_pct": follow_pct(mode_error, steps, "sample pair"),
+        "ndr_reset_follow_pct": follow_pct(mode_error, cycles["reset_v"], "sample pair"),
         "dr_reset_follow_pct": follow_pct(delta_error, steps, "delta-reset"),
         "rate_ratio": rate_ratio,
         "gain_ratio": float(expected * rate_ratio),

@@ -40,7 +40,7 @@ def test_bent_curve_leaves_no_error(run_main):
 def test_mode_error_that_follows_the_reset(run_main):
     figures, _ = run_main(nondestructive.main, "nondestructive/follows")
     assert figures["ndr_reset_follow_pct"] == pytest.approx(25.0, rel=1e-3)
-    assert figures["ndr_error_pct"] == pytest.approx(0.15, rel=1e-3)
+    assert figures["ndr_error_pct"] == pytest.approx(0.075, rel=1e-3)
 
 
 @pytest.mark.parametrize("case, ratio", [("nondestructive/worst_first", 1 + 0.003 / 0.25),
@@ -71,7 +71,7 @@ def test_to_gate_inverts_the_curve(cases):
 
 @pytest.mark.parametrize("case, reason", [
     ("nondestructive/two_cycles", "2 cycles, at least 3 needed"),
-    ("nondestructive/no_spread", "spread over 0.6 mV"),
+    ("nondestructive/no_spread", "spread over 0.3 mV"),
     ("nondestructive/no_column", "no column 'second_out'"),
     ("nondestructive/garbled", "is not a number"),
     ("nondestructive/missing", "ndr.txt: file missing"),
@@ -88,16 +88,16 @@ def test_script_fails_on_bad_input(run_script, case, reason):
 
 def test_deck_reset_levels_are_the_generator_values():
     text = DECK.read_text()
-    assert "numpy.random.default_rng(16).normal(0, 5e-3, 4)" in text
-    written = re.search(r"\.param shift0=(\S+)m shift1=(\S+)m shift2=(\S+)m shift3=(\S+)m", text).groups()
-    values = [float(value) * 1e-3 for value in written]
-    assert values == pytest.approx(np.random.default_rng(16).normal(0, 5e-3, 4), rel=0, abs=1e-7)
+    assert "numpy.random.default_rng(16).normal(0, 5e-3, 6)" in text
+    line = re.search(r"^\.param (shift1=.*)$", text, re.M).group(1)
+    values = [float(item.split("=")[1].removesuffix("m")) * 1e-3 for item in line.split()]
+    assert values == pytest.approx(np.random.default_rng(16).normal(0, 5e-3, 6), rel=0, abs=1e-7)
 
 
 def test_model_reset_offsets_are_the_generator_values():
     text = MODEL_BENCH.read_text()
-    assert "numpy.random.default_rng(RESET_SEED).normal(0, 3e-3, 4)" in text
+    assert "numpy.random.default_rng(RESET_SEED).normal(0, 5e-3, 6)" in text
     seed = int(re.search(r"RESET_SEED = (\d+);", text).group(1))
-    written = re.search(r"reset_offsets \[4\] = '\{([^}]*)\}", text).group(1)
+    written = re.search(r"reset_offsets \[2 \* CYCLES\] = '\{([^}]*)\}", text).group(1)
     values = [float(value) for value in written.split(",")]
-    assert values == pytest.approx(np.random.default_rng(seed).normal(0, 3e-3, 4), rel=1e-8, abs=0)
+    assert values == pytest.approx(np.random.default_rng(seed).normal(0, 5e-3, 6), rel=1e-8, abs=0)

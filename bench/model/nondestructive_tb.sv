@@ -4,21 +4,21 @@
 module nondestructive_tb;
 
     parameter int ROW = 15;
-    parameter real RATE = 0.05;          // photodiode discharge rate, V/us
+    parameter real RATE = 0.1;           // photodiode discharge rate, V/us
 
     localparam int CYCLES = 3;
     localparam int MAX_CLOCKS = 2000;
     localparam logic [1:0] READ = 2'b00, RESET = 2'b01, SAMPLE = 2'b10;
 
-    // Reset level of each reset, the reset command's and every read's, against V_RESET.
-    // numpy.random.default_rng(RESET_SEED).normal(0, 3e-3, 4)
-    localparam int RESET_SEED = 1;
-    real reset_offsets [4] = '{1.03675258e-3, 2.46485443e-3, 9.91311229e-4, -3.90947169e-3};
+    // Reset level of each reset against V_RESET, the reset command's and the read's of each cycle in
+    // turn, the same amounts as the transistor bench's.
+    // numpy.random.default_rng(RESET_SEED).normal(0, 5e-3, 6)
+    localparam int RESET_SEED = 16;
+    real reset_offsets [2 * CYCLES] = '{-2.97361849e-03, 3.15391744e-03, 5.19677062e-03, 5.15460872e-03, 9.08923049e-03, -1.92594690e-03};
 
-    // Waits between the two sample commands, ns. With RATE they give pairs of 0.30 to 0.49 V. The
-    // light is kept low because a cycle after a read starts its first sample 4.6 us after the
-    // read's RST, and its signal sample must stay inside the 1 V window.
-    real waits [CYCLES] = '{5600.0, 7200.0, 3600.0};
+    // Wait between the two sample commands, ns. With RATE the pair spans 0.36 V, and the read's
+    // signal sample, 8.35 us after the reset command, stays inside the 1 V window.
+    localparam real WAIT = 1200.0;
 
     // CLOCK, DESIGN AND MODEL
     logic        clk = 1'b0;
@@ -58,8 +58,8 @@ module nondestructive_tb;
     endtask
 
     // RECORDS
-    real reset_level [CYCLES + 1], reset_time [CYCLES + 1];
-    real sample_level [2 * CYCLES], sample_time [2 * CYCLES], sample_out [2 * CYCLES];
+    real reset_level [2 * CYCLES], reset_time [2 * CYCLES];
+    real sample_time [2 * CYCLES], sample_out [2 * CYCLES];
     real signal_level [CYCLES], signal_time [CYCLES];
     real reset_sample_level [CYCLES], reset_sample_time [CYCLES];
     real cds [CYCLES], signal_out [CYCLES];
@@ -74,7 +74,6 @@ module nondestructive_tb;
 
     always @(negedge shsb) begin
         if (op == SAMPLE) begin
-            sample_level[samples] = gate[ROW];
             sample_time[samples++] = $realtime;
         end else begin
             signal_level[signals] = gate[ROW];
@@ -99,8 +98,8 @@ module nondestructive_tb;
     end
 
     // CYCLES
-    // One reset command, then per cycle two sample commands around a wait and a read, whose RST
-    // resets the next cycle. The reset level moves before every reset.
+    // Each cycle is a reset command, two sample commands around a wait, and a read. The reset level
+    // moves before every reset, so the cycles differ in their reset levels alone.
     initial begin
         foreach (light[index]) begin
             light[index] = 0.0;
@@ -109,17 +108,17 @@ module nondestructive_tb;
         light[ROW] = RATE;
         #500 rst_n = 1'b1;
         #500;
-        reset_offset[ROW] = reset_offsets[0];
-        command(RESET);
         for (int cycle = 0; cycle < CYCLES; cycle++) begin
+            reset_offset[ROW] = reset_offsets[2 * cycle];
+            command(RESET);
             command(SAMPLE);
-            #(waits[cycle]);
+            #(WAIT);
             command(SAMPLE);
-            reset_offset[ROW] = reset_offsets[cycle + 1];
+            reset_offset[ROW] = reset_offsets[2 * cycle + 1];
             command(READ);
         end
         repeat (2) @(posedge clk);
-        if (resets != CYCLES + 1 || samples != 2 * CYCLES || singles != 2 * CYCLES || signals != CYCLES
+        if (resets != 2 * CYCLES || samples != 2 * CYCLES || singles != 2 * CYCLES || signals != CYCLES
                 || reset_samples != CYCLES || pairs != CYCLES)
             $fatal(1, "counted %0d resets, %0d samples, %0d held samples, %0d signal samples, %0d reset samples, %0d pairs",
                    resets, samples, singles, signals, reset_samples, pairs);
@@ -129,18 +128,24 @@ module nondestructive_tb;
     end
 
     // TABLE
+    // The twin is a row that is never selected and sees the same light, so its gate falls by the
+    // light alone, from an arbitrary level.
+    function automatic real twin(input real time_ns);
+        return -RATE * time_ns * 1.0e-3;
+    endfunction
+
     task automatic write_table;
         integer table_file;
         table_file = $fopen("ndr.txt", "w");
-        $fdisplay(table_file, "reset_v first_v second_v signal_v reset_sample_v next_reset_v first_out second_out %s",
+        $fdisplay(table_file, "reset_v twin_first_v twin_second_v signal_v reset_sample_v next_reset_v first_out second_out %s",
                   "signal_out cds t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end");
         for (int cycle = 0; cycle < CYCLES; cycle++)
             $fdisplay(table_file, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e",
-                      reset_level[cycle], sample_level[2 * cycle], sample_level[2 * cycle + 1], signal_level[cycle],
-                      reset_sample_level[cycle], reset_level[cycle + 1], sample_out[2 * cycle],
-                      sample_out[2 * cycle + 1], signal_out[cycle], cds[cycle], reset_time[cycle] * 1e-9,
+                      reset_level[2 * cycle], twin(sample_time[2 * cycle]), twin(sample_time[2 * cycle + 1]),
+                      signal_level[cycle], reset_sample_level[cycle], reset_level[2 * cycle + 1], sample_out[2 * cycle],
+                      sample_out[2 * cycle + 1], signal_out[cycle], cds[cycle], reset_time[2 * cycle] * 1e-9,
                       sample_time[2 * cycle] * 1e-9, sample_time[2 * cycle + 1] * 1e-9, signal_time[cycle] * 1e-9,
-                      reset_sample_time[cycle] * 1e-9, reset_time[cycle + 1] * 1e-9);
+                      reset_sample_time[cycle] * 1e-9, reset_time[2 * cycle + 1] * 1e-9);
         $fclose(table_file);
     endtask
 
