@@ -299,11 +299,15 @@ A frame in this mode is run as follows:
 - a sample command at the end of the exposure (its end sample), which the next stage subtracts
   from the start sample that it keeps in a frame memory.
 
-The next stage takes OUTS alone while out_single is high. OUTR still holds an older reset sample
-and must be ignored. OUTS carries the column's offset and the Z level of the sample, both of which
-cancel in the difference. The next stage's own caps must be reset before each sample, as for a
-read (see Next stage under Application notes). The sample command takes 2.35 us against the read's
-5.15 us, so a row's end sample, reset command and next start sample take 7.75 us.
+The next stage takes OUTS alone while out_single is high. OUTR still holds an older reset sample and
+must be ignored. OUTS carries the column's offset and the Z level of the sample, both of which
+cancel in the difference. OUTS holds the sample from 2.3 us after SEL, when out_valid rises, until
+the next command's SHS starts tracking, 2.5 us after SEL when a command follows back to back. The
+next stage must take OUTS in that window, keyed to out_valid rather than to a read's timing, because
+a read that follows at once puts OUTS back on Z from 2.5 us. Its caps must be reset to a fixed level
+before each sample, as for a read (see Next stage under Application notes), for example while SHS
+tracks from 0.1 to 2.2 us. The sample command takes 2.35 us against the read's 5.15 us, so a row's
+end sample, reset command and next start sample take 7.75 us.
 
 We take nothing in the reset sample cap during a sample command. A second sample of the column
 with no row selected would cancel the column's offset and low-frequency noise within the command,
