@@ -91,8 +91,9 @@ Vrst rst_src 0 dc 0 pwl(0 {vddl} 0.3u {vddl} 0.302u 0
 Rrst15 rst_src rst15 1k
 
 * TWIN
-* Row 14 is never selected, and is reset with row 15 and lit alike, so its photodiode's drop between
-* row 15's samples is the exposure that the pair must show, whatever the samples do to row 15.
+* Row 14 is never selected, and is reset with row 15 and lit alike. Row 15's photodiode is judged
+* against it across each pair, from before the first sample's select to after the second sample's
+* deselect, so whatever the samples do to row 15 shows (pair_disturb_pct).
 Rrst14 rst_src rst14 1k
 
 Vshst shst_src 0 dc {vddl} pwl(0 0
@@ -208,6 +209,7 @@ tran 2n 43.1u 0 10n
 * SEL falling for each command's end. The held outputs are taken 60 ns after a command's end. A
 * failed meas keeps the sentinel, which fails the run.
 let table = vector(3*16)
+let disturbance = vector(3)
 let failed = 0
 let cycle = 0
 while cycle < 3
@@ -255,8 +257,8 @@ while cycle < 3
   let second_held = t_second_end + 60n
   let read_held = t_read_end + 60n
   let reset_v = -99
-  let twin_first_v = -99
-  let twin_second_v = -99
+  let first_v = -99
+  let second_v = -99
   let signal_v = -99
   let reset_sample_v = -99
   let next_reset_v = -99
@@ -265,8 +267,8 @@ while cycle < 3
   let outr_held = -99
   let outs_held = -99
   meas tran reset_v find v(pd15) at=$&reset_time
-  meas tran twin_first_v find v(pd14) at=$&t_first
-  meas tran twin_second_v find v(pd14) at=$&t_second
+  meas tran first_v find v(pd15) at=$&t_first
+  meas tran second_v find v(pd15) at=$&t_second
   meas tran signal_v find v(pd15) at=$&t_signal
   meas tran reset_sample_v find v(pd15) at=$&t_reset_sample
   meas tran next_reset_v find v(pd15) at=$&next_reset_time
@@ -274,7 +276,7 @@ while cycle < 3
   meas tran second_out find v(outs) at=$&second_held
   meas tran outr_held find v(outr) at=$&read_held
   meas tran outs_held find v(outs) at=$&read_held
-  if reset_v < -90 | twin_first_v < -90 | twin_second_v < -90 | signal_v < -90 | reset_sample_v < -90
+  if reset_v < -90 | first_v < -90 | second_v < -90 | signal_v < -90 | reset_sample_v < -90
     let failed = failed + 1
   end
   if next_reset_v < -90 | first_out < -90 | second_out < -90 | outr_held < -90 | outs_held < -90
@@ -287,8 +289,8 @@ while cycle < 3
 
   let row = 16*cycle
   let table[row] = reset_v
-  let table[row + 1] = twin_first_v
-  let table[row + 2] = twin_second_v
+  let table[row + 1] = first_v
+  let table[row + 2] = second_v
   let table[row + 3] = signal_v
   let table[row + 4] = reset_sample_v
   let table[row + 5] = next_reset_v
@@ -302,8 +304,47 @@ while cycle < 3
   let table[row + 12] = t_signal
   let table[row + 13] = t_reset_sample
   let table[row + 14] = t_next_reset_end
+
+  * PAIR DISTURBANCE
+  * Row 15's change across the pair, both ends deselected, against the twin's. The twin was reset
+  * unselected and sits about a select kick higher, so its change is scaled by the two rows' ratio
+  * over the wait between the samples, when both are deselected.
+  let t_before = t_first - 2.25u
+  let t_after = t_second_end + 50n
+  let t_wait_start = t_first_end + 50n
+  let t_wait_end = t_second - 2.25u
+  let own_before = -99
+  let own_after = -99
+  let own_wait_start = -99
+  let own_wait_end = -99
+  let twin_before = -99
+  let twin_after = -99
+  let twin_wait_start = -99
+  let twin_wait_end = -99
+  meas tran own_before find v(pd15) at=$&t_before
+  meas tran own_after find v(pd15) at=$&t_after
+  meas tran own_wait_start find v(pd15) at=$&t_wait_start
+  meas tran own_wait_end find v(pd15) at=$&t_wait_end
+  meas tran twin_before find v(pd14) at=$&t_before
+  meas tran twin_after find v(pd14) at=$&t_after
+  meas tran twin_wait_start find v(pd14) at=$&t_wait_start
+  meas tran twin_wait_end find v(pd14) at=$&t_wait_end
+  if own_before < -90 | own_after < -90 | own_wait_start < -90 | own_wait_end < -90
+    let failed = failed + 1
+  end
+  if twin_before < -90 | twin_after < -90 | twin_wait_start < -90 | twin_wait_end < -90
+    let failed = failed + 1
+  end
+  if failed > 0
+    echo "error: cycle $&cycle had a disturbance measure that found nothing"
+    quit 1
+  end
+  let ratio = (own_wait_end - own_wait_start)/(twin_wait_end - twin_wait_start)
+  let disturbance[cycle] = (own_after - own_before) - ratio*(twin_after - twin_before)
   let cycle = cycle + 1
 end
+let pair_disturb_pct = 100*vecmax(abs(disturbance))
+echo "pair_disturb_pct = $&pair_disturb_pct"
 
 * WINDOW
 * Every sample must lie inside the gate window, from V_T + 0.47 V to V_T + 1.47 V.
@@ -322,8 +363,8 @@ setplot new
 let index = vector(3)
 let source = {$transient}.table
 let reset_v = vector(3)
-let twin_first_v = vector(3)
-let twin_second_v = vector(3)
+let first_v = vector(3)
+let second_v = vector(3)
 let signal_v = vector(3)
 let reset_sample_v = vector(3)
 let next_reset_v = vector(3)
@@ -340,8 +381,8 @@ let t_next_reset_end = vector(3)
 let k = 0
 while k < 3
   let reset_v[k] = source[16*k]
-  let twin_first_v[k] = source[16*k + 1]
-  let twin_second_v[k] = source[16*k + 2]
+  let first_v[k] = source[16*k + 1]
+  let second_v[k] = source[16*k + 2]
   let signal_v[k] = source[16*k + 3]
   let reset_sample_v[k] = source[16*k + 4]
   let next_reset_v[k] = source[16*k + 5]
@@ -357,7 +398,7 @@ while k < 3
   let t_next_reset_end[k] = source[16*k + 14]
   let k = k + 1
 end
-wrdata ndr.txt reset_v twin_first_v twin_second_v signal_v reset_sample_v next_reset_v first_out second_out signal_out cds t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end
+wrdata ndr.txt reset_v first_v second_v signal_v reset_sample_v next_reset_v first_out second_out signal_out cds t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end
 
 * SWEEP
 * OUTS tracking against PD over the window and 0.1 V above it, for VRST's tolerance and the reset's

@@ -2,7 +2,7 @@ import numpy as np
 
 from measure.table import MeasureError, emit, need_increasing, need_points, read_table, run, run_folder
 
-COLUMNS = ("reset_v", "twin_first_v", "twin_second_v", "signal_v", "reset_sample_v", "next_reset_v",
+COLUMNS = ("reset_v", "first_v", "second_v", "signal_v", "reset_sample_v", "next_reset_v",
            "first_out", "second_out", "signal_out", "cds", "t_reset_end", "t_first", "t_second",
            "t_signal", "t_reset_sample", "t_next_reset_end")
 FULL_SCALE = 1.0        # V at the gate
@@ -73,17 +73,17 @@ def results(cycles, transfer):
 
     Every held output is referred to the gate through the column's transfer curve, so the column's
     own bend, which the linearity rows hold, stays out of both modes' errors. The sample pair is
-    judged against the drop of an unselected twin under the same light between its samples, so
-    whatever the samples do to the photodiode shows. The delta-reset read is judged against its own
-    photodiode's drop from the end of its reset to its signal sample, so its error keeps the reset
-    step and the light lost after its own RST."""
+    judged against the photodiode's drop between its samples, and the delta-reset read against the
+    drop from the end of its reset to its signal sample, so the read's error keeps the reset step
+    and the light lost after its own RST. What the samples themselves do to the photodiode is
+    judged against a twin in the bench (pair_disturb_pct)."""
     mode = to_gate(cycles["first_out"], transfer) - to_gate(cycles["second_out"], transfer)
     outr = cycles["signal_out"] + cycles["cds"]
     delta = to_gate(outr, transfer) - to_gate(cycles["signal_out"], transfer)
     return {
         "steps": cycles["next_reset_v"] - cycles["reset_v"],
         "mode": mode,
-        "mode_error": mode - (cycles["twin_first_v"] - cycles["twin_second_v"]),
+        "mode_error": mode - (cycles["first_v"] - cycles["second_v"]),
         "delta": delta,
         "delta_error": delta - (cycles["reset_v"] - cycles["signal_v"]),
     }

@@ -59,7 +59,7 @@ module nondestructive_tb;
 
     // RECORDS
     real reset_level [2 * CYCLES], reset_time [2 * CYCLES];
-    real sample_time [2 * CYCLES], sample_out [2 * CYCLES];
+    real sample_level [2 * CYCLES], sample_time [2 * CYCLES], sample_out [2 * CYCLES];
     real signal_level [CYCLES], signal_time [CYCLES];
     real reset_sample_level [CYCLES], reset_sample_time [CYCLES];
     real cds [CYCLES], signal_out [CYCLES];
@@ -74,6 +74,7 @@ module nondestructive_tb;
 
     always @(negedge shsb) begin
         if (op == SAMPLE) begin
+            sample_level[samples] = gate[ROW];
             sample_time[samples++] = $realtime;
         end else begin
             signal_level[signals] = gate[ROW];
@@ -128,20 +129,14 @@ module nondestructive_tb;
     end
 
     // TABLE
-    // The twin is a row that is never selected and sees the same light, so its gate falls by the
-    // light alone, from an arbitrary level.
-    function automatic real twin(input real time_ns);
-        return -RATE * time_ns * 1.0e-3;
-    endfunction
-
     task automatic write_table;
         integer table_file;
         table_file = $fopen("ndr.txt", "w");
-        $fdisplay(table_file, "reset_v twin_first_v twin_second_v signal_v reset_sample_v next_reset_v first_out second_out %s",
+        $fdisplay(table_file, "reset_v first_v second_v signal_v reset_sample_v next_reset_v first_out second_out %s",
                   "signal_out cds t_reset_end t_first t_second t_signal t_reset_sample t_next_reset_end");
         for (int cycle = 0; cycle < CYCLES; cycle++)
             $fdisplay(table_file, "%.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e %.9e",
-                      reset_level[2 * cycle], twin(sample_time[2 * cycle]), twin(sample_time[2 * cycle + 1]),
+                      reset_level[2 * cycle], sample_level[2 * cycle], sample_level[2 * cycle + 1],
                       signal_level[cycle], reset_sample_level[cycle], reset_level[2 * cycle + 1], sample_out[2 * cycle],
                       sample_out[2 * cycle + 1], signal_out[cycle], cds[cycle], reset_time[2 * cycle] * 1e-9,
                       sample_time[2 * cycle] * 1e-9, sample_time[2 * cycle + 1] * 1e-9, signal_time[cycle] * 1e-9,

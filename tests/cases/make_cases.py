@@ -443,7 +443,7 @@ SWEEP = np.linspace(1.0, 2.2, 2001)
 
 
 def ndr_cycles(levels, waits, mode_errors, rate=0.08e6):
-    columns = {name: [] for name in ["reset_v", "twin_first_v", "twin_second_v", "signal_v", "reset_sample_v",
+    columns = {name: [] for name in ["reset_v", "first_v", "second_v", "signal_v", "reset_sample_v",
                                      "next_reset_v", "first_out", "second_out", "signal_out", "cds",
                                      "t_reset_end", "t_first", "t_second", "t_signal", "t_reset_sample",
                                      "t_next_reset_end"]}
@@ -458,7 +458,7 @@ def ndr_cycles(levels, waits, mode_errors, rate=0.08e6):
         second = level - rate * (times["t_second"] - start)
         signal = level - rate * (times["t_signal"] - start)
         reset_sample = next_level - rate * (times["t_reset_sample"] - times["t_next_reset_end"])
-        values = dict(times, reset_v=level, twin_first_v=first, twin_second_v=second, signal_v=signal,
+        values = dict(times, reset_v=level, first_v=first, second_v=second, signal_v=signal,
                       reset_sample_v=reset_sample, next_reset_v=next_level,
                       first_out=transfer(first + error), second_out=transfer(second),
                       signal_out=transfer(signal), cds=transfer(reset_sample) - transfer(signal))
