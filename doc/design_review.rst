@@ -532,3 +532,90 @@ figures. None changed a block's architecture.
        readout deck's servo, and the linearity row is run at both ends where each binds.
      - ``linearity_vrst_low`` at ff_cold, ``linearity_vrst_high`` at ss_cold, the sweep in the
        crossings record.
+
+Review of the sample command
+----------------------------
+
+The sample command (a non-destructive read), its sequence, its transistor bench and its PD
+disturbance bench were given to a reviewer with the specification and the changed plan before the
+first full run. The reviewer read the RTL, the model and the decks, ran the sequencer bench, the
+mode's bench and altered copies of it at tt in a scratch copy of the project (extracted core), and
+ran the model in Icarus. The findings below were then mended here and the benches rerun at tt and
+at the four crossings.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 24 8 30 34
+
+   * - No.
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - 53
+     - The mode's rows referred the pair to its own photodiode's voltage, so anything that moved
+       the photodiode between the two samples moved the reference with it. A 50 ns RST after each
+       sample command, the logic fault ``sample_pulses_rst`` in analog form, turned the pairs from
+       +209, +292 and +250 mV to -85, -158 and -200 mV, and ``ndr_error_pct`` still read 0.024%.
+     - serious
+     - Row 14 is an unselected twin with the same stand-in photodiode and light, reset with row 15.
+       Row 15's change across each pair, both ends deselected, is held against the twin's, scaled
+       by the two rows' ratio over the wait between the samples. Judging the pair against the twin's
+       drop directly was tried first and read 1.6% more than the twin, because a selected row's
+       photodiode node has less capacitance than a deselected one (design failures).
+     - ``ndr_pair_disturb`` (0.0064% at tt), ``pd_disturb`` at every corner and crossing.
+   * - 54
+     - ``ndr_reset_follow_pct`` regressed the pair's error on the step to the next reset, which
+       comes after both samples. The three exposures differed and ran against the three steps, so
+       an error that grows with the exposure read as a follow (+5.3% at tt, 10.5% at ss_hot_bcs,
+       and 107.6% for the delta-reset read).
+     - moderate
+     - Every cycle now starts with its own reset command and has the same exposure, so the cycles
+       differ in their reset levels alone. The pair's error is set against its own reset level and
+       the delta-reset read's against the step between its two resets. The model runs the same
+       cycles.
+     - ``ndr_reset`` (0.71% at tt), ``ndr_reset_model``, ``dr_reset_follow_pct`` printed (98.7% at tt).
+   * - 55
+     - The model adds the select kick step by step at the gate's present value and takes it back in
+       one step at the deselect, so a sample command leaves a residue on a floating gate: -1.0 mV
+       in the dark, up to +4.4 mV under light at 0.73 V above V_T. The transistors leave 0.01 mV.
+     - moderate
+     - Not mended. Taking the kick at the middle of each step removed most of the residue, but the
+       model's settled result, which the sequencer bench and ``model_exposure`` compare with, takes
+       the deselect's kick at the lifted gate, and 11 reads then missed the sequencer bench's 0.1%.
+       A kick that depends on a deselected level alone needs the settled result and the kick's fit
+       changed with it. The model's rows of the mode carry the residue as error, which makes them
+       pessimistic. The sequencer bench allows each sample command the kick's spread over the gates
+       it passes.
+     - ``ndr_exposure_model``, ``ndr_reset_model``, ``sequencer_bench`` (prints
+       ``sample_gate_change_mv``).
+   * - 56
+     - The transfer sweep stopped at the window's top, V_T + 1.47 V, while the reset levels lay 8 to
+       17 mV above it, so a dim cycle's first sample fell outside the curve and could not be
+       referred to the gate.
+     - moderate
+     - The sweep runs to 0.1 V above the window, for VRST's tolerance and the reset's own step, and
+       the measurement fails on an output outside the curve.
+     - ``nondestructive`` bench, test ``short_curve``.
+   * - 57
+     - No pair spanned more than 29% of full scale or reached the window's lower half, and the
+       error grew with the drop.
+     - moderate
+     - The light is now 0.1 V/us, so each pair spans about 0.34 V and ends about 0.8 V above V_T.
+       A pair across the whole window is not run on the transistors, because the read that follows
+       it in the bench would then sample below the window.
+     - ``ndr_exposure`` (0.085% at tt, at most 0.2% at the crossings).
+   * - 58
+     - The datasheet gave a next stage the read's timing only. After a sample command out_valid is
+       high from 2.3 to 2.5 us when a read follows back to back, and a next stage on the read's
+       timing would take the read's signal as the sample.
+     - moderate
+     - The datasheet states that the next stage takes OUTS while out_valid and out_single are high,
+       keyed to out_valid, and resets its caps while SHS tracks. The ``next_stage`` bench was not
+       extended to a sample command.
+     - none
+   * - 59
+     - The plan's list of the mode table's columns lacked ``signal_out``, which the measurement needs.
+     - minor
+     - The measurement's column list is the table's definition, and the model's bench writes it.
+     - tests of ``measure/nondestructive.py``.

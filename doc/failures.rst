@@ -414,6 +414,22 @@ Mode's error read through the delta-reset gain
    every held output is referred to the gate through that curve. The errors fell to 0.13, -0.26 and
    -0.17 mV.
 
+Reset follow read from unequal exposures
+   The first mode bench gave each of its three cycles a different wait, started the later cycles
+   after a read, and regressed the pair's error on the step to the next reset. The pair's small
+   error grows with the exposure, and the three exposures ran against the three steps, so the slope
+   read +5.3% at tt and 10.5% at ss_hot_bcs, over the 10% row, for a pair that cannot see that
+   step. Every cycle now starts with a reset command and has the same exposure, and the pair's error
+   is set against its own reset level: 0.71% at tt.
+
+Pair judged against an unselected twin's drop
+   To see a disturbance of the photodiode between the samples, the pair was judged against the drop
+   of row 14, never selected, under the same light. It read 340.2 mV against the twin's 334.8 mV
+   in every cycle, 0.54% of full scale, over the 0.5% row. A selected row's photodiode node has
+   less capacitance than a deselected one, so the same charge moves it further. The pair is judged
+   against its own photodiode again, and the twin holds row 15 across each pair with both ends
+   deselected, scaled by the two rows' ratio over the wait (0.0064% at tt).
+
 Noise benches
 -------------
 

@@ -358,7 +358,7 @@ back to the specification's 4 kohm.
 | `noise` | `noise_uv`, `noise_frame_uv` | .noise from 1 Hz across the signal sample cap with CDS weighting for 2.8 us, plus the held windows of both samples (`noise_held_uv`) with the held share measured at the corner from OUTS's capacitance (`held_share`), and the CDS part split by device group (`noise_mrd_uv`, `noise_mirror_uv`, `noise_sink_uv`, `noise_follower_uv`, `noise_amplifier_uv`, `noise_sampler_uv`, `noise_load_uv`, `noise_column_uv`, `noise_bench_uv`), and one group for each reference (`noise_vref_uv`, `noise_vcm_uv`, `noise_vrst_uv`, `noise_irefc_uv`, `noise_irefa_uv`) with their sum in power as `noise_shared_uv`, the part that every column sharing the references sees alike. An extracted conveyor's devices are mapped back to their schematic names by their nets, and `noise_conveyor_uv` keeps what maps to none (dummies). For the sample command, one sample alone (`noise_single_uv`), two samples 33.3 ms and 1 ms apart (`noise_frame_uv`, `noise_frame_1ms_uv`), the 33.3 ms difference's part below 10 kHz (`noise_frame_low_uv`), the same difference with four samples 2.4 us apart at each end (`noise_frame_n4_uv`), and the CDS pair's part below 10 kHz (`noise_cds_low_uv`) |
 | `supply` | `idd_ua` | transient, row 15 at the top of the window, mean supply and reference currents over 1 us |
 | `next_stage` | `memory_reset_pct`, `memory_no_reset_pct` | rows 0 and 15 read alternately at both ends of the window with the read's timing into a next stage of a 200 fF cap_cmim behind an hv NMOS switch on each output, sampling 5.15 to 5.25 us after SEL, with its caps reset to 0.6 V before each sample (`reset_rule = 0`, in `make next-stage-no-reset` outside CI, leaves them as they are). The change of a row's CDS result with the previous row, in % of a full scale taken in the same run, with the held share and the column's own part printed |
-| `nondestructive` | `ndr_error_pct`, `ndr_reset_follow_pct`, `dr_error_pct`, `dr_reset_follow_pct`, `rate_ratio`, `gain_ratio` | row 15 under steady light: a reset command, then three cycles of a sample command, a wait, a sample command and a read, with VRST stepped before each reset by seeded amounts (numpy seed 16, 5 mV rms). After the transient a DC sweep gives OUTS tracking against PD, the column's own transfer curve, and every held output is referred to the gate through it. The sample pair against the photodiode's drop between its samples, the delta-reset read against its drop from the end of the reset, the slope of each error against the reset steps, and each mode's light rate |
+| `nondestructive` | `ndr_error_pct`, `pair_disturb_pct`, `ndr_reset_follow_pct`, `dr_error_pct`, `dr_reset_follow_pct`, `rate_ratio`, `gain_ratio` | row 15 under steady light of about 0.1 V/us, three equal cycles of a reset command, a sample command, a 1.2 us wait, a sample command and a read, with VRST moved before each reset by seeded amounts (numpy seed 16, 5 mV rms). After the transient a DC sweep gives OUTS tracking against PD over the window and 0.1 V above it, and every held output is referred to the gate through that curve. The pair against its photodiode's drop between its samples, the delta-reset read against its drop from the end of its reset, the pair's error against its reset level and the read's against its reset step, each mode's light rate, and row 15's change across each pair against row 14, unselected under the same light. Rows 14 and 15 have cap_cmim stand-in photodiodes |
 | `pd_disturb` | `pd_change_pct` | row 15 sampled at the top of the window and near its bottom with no reset, against row 14, which is not selected and has the same light. Both photodiodes are cap_cmim stand-ins, because the kit diode's leakage changes with the select kick's bias |
 | `bright` | `flagged_margin_mv`, `valid_margin_mv` | one transient with the read's timing: row 15 saturated under continuous light of 20 or 100 L0 (L0 = 0.72 nA fills the window in one back-to-back frame of 16 reads), read after a row 0 at the bottom of the window, each OUTS against V_FLAG |
 | `readout` | `row_match_pct`, `first_read_pct`, `ready_us` | whole column with the sequencer in d_cosim (Icarus), power-up from zero, rows 0 and 15 reset by reset commands, exposed alike and read, then row 15 read again after its own reset |
