@@ -480,3 +480,53 @@ taken with PD near 0 V. The run of ``make mode-noise`` gave the following (extra
      - 0.29%
      - 0.38%
      - 0.31%
+
+Sample command at the crossings
+-------------------------------
+
+The sample command's two benches ran once at the four crossings with ``make crossings``' corners
+(``signoff sim bench/crossings.toml pd_disturb`` and ``nondestructive``, extracted core, the
+benches of commit 4d9ce12). Every row that they hold is met there, as at the locked corners.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure
+     - ss_cold_3v6
+     - ff_hot_3v0
+     - ff_cold_wcs
+     - ss_hot_bcs
+   * - ``pd_change_pct``, one sample command (%)
+     - 0.0008
+     - 0.0012
+     - 0.0010
+     - 0.0012
+   * - ``ndr_error_pct``, pair against its photodiode (%)
+     - 0.067
+     - 0.122
+     - 0.028
+     - 0.160
+   * - ``pair_disturb_pct``, row against its twin across a pair (%)
+     - 0.0046
+     - 0.0087
+     - 0.0041
+     - 0.0098
+   * - ``ndr_reset_follow_pct``, pair against its reset level (%)
+     - 1.43
+     - 0.49
+     - 0.94
+     - 0.63
+   * - ``dr_reset_follow_pct``, delta-reset read against its reset step (%)
+     - 98.3
+     - 98.9
+     - 98.9
+     - 98.4
+   * - ``rate_ratio``, the pair's light rate over the delta-reset read's
+     - 0.993
+     - 0.990
+     - 0.993
+     - 0.989
+
+The pair's rate is about 1% below the delta-reset read's because a selected photodiode node has
+less capacitance than a deselected one, and the read's exposure is mostly deselected. The pd_disturb
+runs are of commit 96dc0b7, whose bench is the same.

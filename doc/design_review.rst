@@ -604,7 +604,7 @@ at the four crossings.
      - The light is now 0.1 V/us, so each pair spans about 0.34 V and ends about 0.8 V above V_T.
        A pair across the whole window is not run on the transistors, because the read that follows
        it in the bench would then sample below the window.
-     - ``ndr_exposure`` (0.085% at tt, at most 0.2% at the crossings).
+     - ``ndr_exposure`` (0.085% at tt, at most 0.16% at the crossings).
    * - 58
      - The datasheet gave a next stage the read's timing only. After a sample command out_valid is
        high from 2.3 to 2.5 us when a read follows back to back, and a next stage on the read's
