@@ -527,6 +527,6 @@ benches of commit 4d9ce12). Every row that they hold is met there, as at the loc
      - 0.993
      - 0.989
 
-The pair's rate is about 1% below the delta-reset read's because a selected photodiode node has
-less capacitance than a deselected one, and the read's exposure is mostly deselected. The pd_disturb
-runs are of commit 96dc0b7, whose bench is the same.
+The pair's light rate is 0.7 to 1.1% below the delta-reset read's, here and at tt (0.8%), although
+both count the same light. The difference was not traced. The pd_disturb runs are of commit
+96dc0b7, whose bench is the same.
