@@ -272,6 +272,8 @@ Longer runs stay outside CI and record their results:
 | `make design-note` | MRD alone at the four corners (`bench/device.toml`), the design note's tables and pictures | `runs/mrd_region/`, `doc/design_note.rst` |
 | `make crossings` | each block's shortest bench at the crossings of the specification's ranges | `doc/crossings.rst` |
 | `make flow` | the sequencer through the stock OpenROAD flow, as the `flow` bench runs it | `build/flow/` |
+| `make mode-noise` | the reset-noise deck and the noise bench at gate 1 at the four corners and the two noise crossings, for the sample command's noise beside the delta-reset read's | `runs/mode_noise/noise.txt` |
+| `make next-stage-no-reset` | the next-stage bench at tt and ff_cold without the next stage's reset, for the pair that it keeps | `build/next_stage_no_reset.txt` |
 | `make lint` | Verilator lint of the sequencer | |
 
 The project needs the sign-off command `signoff`, installed on the machine. It runs the benches of
@@ -287,9 +289,9 @@ each configuration at its corners and judges each figure. Its last line is the v
 | `signoff/pixel_switches.toml` | analog | DRC, LVS and extraction of one pixel's MSL and MSN, their on-resistance |
 | `signoff/sampler.toml` | analog | DRC, LVS and extraction of the sampler, its time constant at Z |
 | `signoff/level_shifter.toml` | analog | DRC, LVS and extraction of the level shifter, its delays, with a slow corner of its own (ss, wcs, -20 C, 1.08 V of logic into 3.6 V) |
-| `signoff/noise_crossings.toml` | models | the read noise at the two crossings where it is highest, ss_hot_bcs and ff_hot_3v0, held to the specification's 450 uV, drawn blocks extracted |
+| `signoff/noise_crossings.toml` | models | the read noise at the two crossings where it is highest, ss_hot_bcs and ff_hot_3v0, held to the specification's 450 uV, and the sample command's frame difference held to the same figure as the project's own row, drawn blocks extracted |
 
-`make crossings` runs each block's shortest bench, the noise bench and the settling bench once at
+`make crossings` runs each block's shortest bench, the noise, settling, reset-noise, next-stage and sample-command benches once at
 the crossings of the specification's ranges, outside CI (`bench/crossings.toml`). Its record is in
 `doc/crossings.rst`. The column keeps its four locked corners. The two crossings at which the read
 noise is highest, ss transistors with bcs passives at 85 C and 3.0 V (ss_hot_bcs) and ff at 85 C
