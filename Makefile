@@ -48,25 +48,16 @@ check: test signoff
 test: $(SETUP)
 	$(PYTHON) -m pytest -q tests
 
-# Every configuration in signoff/, the drawn blocks' own and the column's, each whole. The drawn
-# blocks' and the noise crossings' configurations run on two cores beside the column's, one after
-# another, and their report follows the column's.
+# Every configuration in signoff/, the drawn blocks' own and the column's, each whole.
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
-OTHER_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
 signoff: $(SETUP) $(COSIM) layout
-	mkdir -p build
 	status=0; \
-	( others=0; \
-	  for config in $(OTHER_CONFIGS); do \
-	      echo "== $(SIGNOFF) run $$config"; \
-	      $(SIGNOFF) run $$config -j 2 || others=1; \
-	  done; exit $$others ) > build/signoff_others.txt 2>&1 & others_pid=$$!; \
-	echo "== $(SIGNOFF) run $(CONFIG)"; \
-	$(SIGNOFF) run $(CONFIG) || status=1; \
-	wait $$others_pid || status=1; \
-	cat build/signoff_others.txt; \
+	for config in $(CONFIGS); do \
+	    echo "== $(SIGNOFF) run $$config"; \
+	    $(SIGNOFF) run $$config || status=1; \
+	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 
 # CROSSINGS

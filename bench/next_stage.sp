@@ -109,8 +109,8 @@ Rrst14 logic_high rst14 1k
 * 4.5 us of every read. Without it (reset_rule = 0, a run outside CI) the reset drive stays low
 * and each cap keeps the previous read's pair until it samples again.
 .param reset_rule=1 next_level=0.6
-Vrule rule 0 {reset_rule}
-Rrule rule 0 1meg
+Vrule rule_level 0 {reset_rule}
+Rrule rule_level 0 1meg
 Vnext_sample next_sample_src 0 pulse(0 {vdd} {first+5.15u} 2n 2n 0.098u {period})
 Rnext_sample next_sample_src next_sample 1k
 Vnext_reset next_reset_src 0 pulse(0 {vdd*reset_rule} {first+4.0u} 2n 2n 0.498u {period})
@@ -126,7 +126,7 @@ XNRS outs next_reset next_level 0 sg13_hv_nmos w=1u l=0.45u
 
 .control
 set noaskquit
-save v(column_outr) v(column_outs) v(outr) v(outs) v(vrst) v(rule)
+save v(column_outr) v(column_outs) v(outr) v(outs) v(vrst) v(rule_level)
 
 * The threshold sweep leaves V_T at 0 when it fails.
 if $vt < 0.3
@@ -136,7 +136,7 @@ end
 
 tran 2n 47.5u 0 10n
 let rule = -99
-meas tran rule find v(rule) at=0.4u
+meas tran rule find v(rule_level) at=0.4u
 if rule < -90
   echo "error: the rule's level was not found"
   quit 1

@@ -430,6 +430,28 @@ Pair judged against an unselected twin's drop
    against its own photodiode again, and the twin holds row 15 across each pair with both ends
    deselected, scaled by the two rows' ratio over the wait (0.0064% at tt).
 
+CI time
+-------
+
+Readout clock with slow edges
+   Each edge of the readout's 20 MHz clock is a breakpoint after which ngspice restarts with a short
+   step, and most of the readout's 24101 time points at tt follow them. A clock with 10 ns edges,
+   which feeds only the d_cosim bridge, cut them to 18985 at tt with the same figures, but in the CI
+   run of 0a05475 the readout at ff_cold stopped with a time reversal in the Icarus shim, as a
+   sine clock had at tt. A step rejected after the bridge had passed an edge to Icarus cannot be
+   taken back. The clock has its 1 ns edges again.
+
+Drawn blocks' configurations beside the column's
+   The same CI run started the drawn blocks' and the noise crossings' configurations on two cores
+   beside the column's eight. Every run slowed while they overlapped (linearity 355 s a run against
+   250 s, the noise crossings 301 s against 62 s), and the whole took 36.8 minutes. They run after
+   the column's again.
+
+Next-stage deck read its own vector
+   When the next-stage deck's two transients became one, it named the reset rule's node and the
+   control vector that measures it alike. The ``let`` replaced the node's vector, the measure found
+   nothing, and the deck stopped at both corners in the same CI run. The node is now rule_level.
+
 Noise benches
 -------------
 

@@ -1,10 +1,7 @@
 * SEQUENCER IN D_COSIM
 * 20 MHz clock, rst_n released at 1.5 us, drain feedback on. The deck drives start, row_high, op1
 * and op (op[1] and op[0]). Only rows 0 and 15 are read, so one node drives all four row bits.
-* The clock feeds only the d_cosim bridge. Its edges take 10 ns, because ngspice restarts with a
-* step of a tenth of the time to the next breakpoint at each edge's start, and 1 ns edges cost
-* the readout a fifth more time points (24101 against 18985 at tt).
-Vclk clk 0 pulse(0 1.2 0 10n 10n 15n 50n)
+Vclk clk 0 pulse(0 1.2 0 1n 1n 24n 50n)
 Vrstn rstn 0 pwl(0 0 1.5u 0 1.501u 1.2)
 Vfbmode fbmode 0 1.2
 
