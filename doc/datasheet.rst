@@ -321,8 +321,9 @@ between its own RST and its reset sample. For an exposure T from the end of a re
 sample, the pair gives (T - t1) / (T - 2.2 us) of the delta-reset result, where t1 is the time from
 the end of the reset to the start sample: 2.35 us after a reset command and 4.6 us after a read.
 The two are within 0.2% of each other once T exceeds 100 us. The ``nondestructive`` bench shows
-it under steady light (``rate_ratio`` is the pair's light rate over the delta-reset read's, 1 when
-both count the same light, and ``gain_ratio`` its exposure's ratio).
+it under steady light: ``rate_ratio``, the pair's light rate over the delta-reset read's, was 0.992
+at tt in the CI run, and ``gain_ratio`` 0.952 against 0.960 from the timing alone for its 3.6 us
+pair 5.95 us after the reset.
 
 **Photodiode disturbance.** Selecting a row lifts PD by the select kick (about 0.1 V) until the
 deselect takes it back. Across one sample command the column moves a floating photodiode by at
@@ -340,7 +341,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit e7f1c2d, on 8 cores, in 36 minutes. Later commits changed only
+a clean clone of commit 519985f, on 8 cores, in 38 minutes. Later commits changed only
 documents and the open-items list.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
 cell is a corner at which the row is not judged. The read noise at the two crossings in
@@ -502,7 +503,7 @@ nothing.
      - met
    * - flow_setup_slack
      - at least 0
-     - 27.06
+     - 27.8
      -
      -
      -
@@ -511,7 +512,7 @@ nothing.
      - met
    * - flow_hold_slack
      - at least 0
-     - 0.1303
+     - 0.117
      -
      -
      -
@@ -549,6 +550,204 @@ nothing.
      - Unit
      - From
      - Status
+   * - next_stage_memory
+     - at most 0.1
+     - 0.003363
+     -
+     -
+     - 0.01249
+     - %
+     - extracted core
+     - met
+   * - pd_disturb
+     - at most 0.1
+     - 0.001
+     - 0.0011
+     - 0.0013
+     - 0.001
+     - %
+     - extracted core
+     - met
+   * - ndr_exposure
+     - at most 0.5
+     - 0.08527
+     -
+     -
+     -
+     - %
+     - extracted core
+     - met
+   * - ndr_pair_disturb
+     - at most 0.1
+     - 0.006369
+     -
+     -
+     -
+     - %
+     - extracted core
+     - met
+   * - ndr_reset
+     - -10 to 10
+     - 0.7134
+     -
+     -
+     -
+     - %
+     - extracted core
+     - met
+   * - model_plain
+     - at most 1
+     - 0.1509
+     - 0.1215
+     - 0.1924
+     - 0.1614
+     - %
+     - model
+     - met
+   * - model_exposure
+     - at most 1
+     - 0.5396
+     - 0.5758
+     - 0.3436
+     - 0.3979
+     - %
+     - model
+     - met
+   * - ndr_exposure_model
+     - at most 0.5
+     -
+     - 0.2474
+     - 0.2031
+     - 0.1217
+     - %
+     - model
+     - met
+   * - ndr_reset_model
+     - -10 to 10
+     -
+     - 0.2958
+     - 0.2524
+     - 0.2767
+     - %
+     - model
+     - met
+   * - linearity_vrst_low
+     - at most 2
+     -
+     -
+     -
+     - 1.819
+     - %
+     - extracted core
+     - met
+   * - linearity_vrst_high
+     - at most 2
+     -
+     -
+     - 1.751
+     -
+     - %
+     - extracted core
+     - met
+   * - bright_flagged
+     - at least 10
+     - 83.51
+     - 51.42
+     - 91.39
+     - 107.9
+     - mV
+     - extracted core
+     - met
+   * - bright_valid
+     - at least 10
+     - 117.2
+     - 101.4
+     - 178.9
+     - 153
+     - mV
+     - extracted core
+     - met
+   * - phase_margin_dark
+     - at least 60
+     - 74.68
+     - 73.23
+     - 75.2
+     - 73.19
+     - deg
+     - extracted core
+     - met
+   * - phase_margin_plain_dark
+     - at least 60
+     - 84.53
+     - 84.78
+     - 84.64
+     - 83.89
+     - deg
+     - extracted core
+     - met
+   * - phase_margin_dark_mismatch
+     - at least 60
+     - 74.48
+     -
+     -
+     -
+     - deg
+     - extracted core
+     - met
+   * - phase_margin_plain_dark_mismatch
+     - at least 60
+     - 84.42
+     -
+     -
+     -
+     - deg
+     - extracted core
+     - met
+   * - settling_dark
+     - at most 2
+     - 1.522
+     - 1.876
+     - 1.835
+     - 1.203
+     - us
+     - extracted core
+     - met
+   * - settling_dark_mismatch
+     - at most 2
+     - 1.528
+     -
+     -
+     -
+     - us
+     - extracted core
+     - met
+   * - first_read
+     - at most 0.5
+     - 0.1647
+     - 0.2655
+     - 0.04859
+     - 0.1256
+     - %
+     - extracted core
+     - met
+   * - power_up_ready
+     - at most 8
+     - 4.164
+     - 3.059
+     - 4.951
+     - 5.621
+     - us
+     - extracted core
+     - met
+   * - ndr_noise
+     - at most 450
+     - 296.5
+     - 365.3
+     - 229.8
+     - 246.5
+     - uV
+     - extracted core
+     - met
    * - conveyor_x_impedance
      - at most 1.5
      - 1.285
@@ -630,141 +829,6 @@ nothing.
      - deg
      - extracted core
      - missed
-   * - model_plain
-     - at most 1
-     - 0.1509
-     - 0.1215
-     - 0.1924
-     - 0.1614
-     - %
-     - model
-     - met
-   * - model_exposure
-     - at most 1
-     - 0.5396
-     - 0.5758
-     - 0.3436
-     - 0.3979
-     - %
-     - model
-     - met
-   * - linearity_vrst_low
-     - at most 2
-     -
-     -
-     -
-     - 1.819
-     - %
-     - extracted core
-     - met
-   * - linearity_vrst_high
-     - at most 2
-     -
-     -
-     - 1.751
-     -
-     - %
-     - extracted core
-     - met
-   * - first_read
-     - at most 0.5
-     - 0.1647
-     - 0.2655
-     - 0.04859
-     - 0.1256
-     - %
-     - extracted core
-     - met
-   * - power_up_ready
-     - at most 8
-     - 4.164
-     - 3.059
-     - 4.951
-     - 5.621
-     - us
-     - extracted core
-     - met
-   * - phase_margin_dark
-     - at least 60
-     - 74.68
-     - 73.23
-     - 75.2
-     - 73.19
-     - deg
-     - extracted core
-     - met
-   * - phase_margin_plain_dark
-     - at least 60
-     - 84.53
-     - 84.78
-     - 84.64
-     - 83.89
-     - deg
-     - extracted core
-     - met
-   * - phase_margin_dark_mismatch
-     - at least 60
-     - 74.48
-     -
-     -
-     -
-     - deg
-     - extracted core
-     - met
-   * - phase_margin_plain_dark_mismatch
-     - at least 60
-     - 84.42
-     -
-     -
-     -
-     - deg
-     - extracted core
-     - met
-   * - settling_dark
-     - at most 2
-     - 1.522
-     - 1.876
-     - 1.835
-     - 1.203
-     - us
-     - extracted core
-     - met
-   * - settling_dark_mismatch
-     - at most 2
-     - 1.528
-     -
-     -
-     -
-     - us
-     - extracted core
-     - met
-   * - bright_flagged
-     - at least 10
-     - 83.51
-     - 51.42
-     - 91.39
-     - 107.9
-     - mV
-     - extracted core
-     - met
-   * - bright_valid
-     - at least 10
-     - 117.2
-     - 101.4
-     - 178.9
-     - 153
-     - mV
-     - extracted core
-     - met
-   * - next_stage_memory
-     - at most 0.1
-     - 0.003363
-     -
-     -
-     - 0.01249
-     - %
-     - extracted core
-     - met
 
 Typical curves
 --------------
@@ -1117,6 +1181,15 @@ The drain loop's pole is taken from the closed loop's crossing in the column's o
 ``model_plain`` does the same with FB_EN low, and ``model_exposure`` after a dark and two lit
 exposures of a floating photodiode.
 
+The model takes the sample command through its inputs, as the sequencer drives them, and its
+``reset_offset`` input moves each row's reset level. ``model_exposure`` also runs the
+``nondestructive`` bench's cycles on the model under the sequencer with each corner's fit
+(``bench/model/nondestructive_tb.sv``), and its rows hold the mode at the corners where the
+transistor bench does not run. In the CI run the pair's error was 0.17, 0.25, 0.20 and 0.12% of
+full scale (tt, ss_hot, ss_cold, ff_cold) against 0.085% on the transistors at tt, and its follow
+of the reset level at most 0.32%. The model leaves a few mV on a floating gate across a sample
+command, where the transistors leave 0.01 mV, so these rows read high (see the design review).
+
 .. list-table:: Model against transistors, largest difference in % of full scale (CI run)
    :header-rows: 1
 
@@ -1191,7 +1264,15 @@ Open items
   holds over the window. A larger X sink excess raises the margin and the read noise together, and
   read noise binds at the ss_hot_bcs crossing. Five attempts on two conveyors are recorded in the
   design failures. The drain loop keeps 73 degrees or more in that case.
-- The stretch read noise of 300 uV is missed at ss_hot (345 uV) and at both noise crossings. The
+- The stretch read noise of 300 uV is missed at ss_hot (351 uV) and at both noise crossings. The
   stretch row gates nothing.
+- The sample command's frame difference of two single samples 33.3 ms apart is 453 uV at the
+  ss_hot_bcs crossing, 3 uV over the 450 uV that the project's row ``ndr_noise_crossing`` holds.
+  Four samples at each end give 240 uV there.
+- The model leaves a few mV on a floating gate across each sample command, where the transistors
+  leave 0.01 mV. Its rows of the sample command read high by that much.
+- CI took 38 minutes on 8 cores, over its 30-minute aim.
+- A next stage's memory after a sample command followed by a read is not simulated, only its
+  timing rule is stated.
 - The exposure-referred deviation comes from the model. The transistors are compared with it at
   three exposures per corner (``model_exposure``), not over a fine staircase of exposures.

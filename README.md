@@ -28,7 +28,7 @@ held drain voltage set the gain directly.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit e7f1c2d with 8 cores). Later commits changed only documents and the open-items
+clone of commit 519985f with 8 cores). Later commits changed only documents and the open-items
 list. The column's rows simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
 level shifter) as extracted from its layout (capacitance only), and the pixel's MRD and MRS and the
 lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
@@ -57,8 +57,8 @@ Rows of the specification (`signoff/column.limits.toml`):
 | sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
 | sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
-| flow_setup_slack | at least 0 | 27.06 |  |  |  | ns | routed layout | met |
-| flow_hold_slack | at least 0 | 0.1303 |  |  |  | ns | routed layout | met |
+| flow_setup_slack | at least 0 | 27.8 |  |  |  | ns | routed layout | met |
+| flow_hold_slack | at least 0 | 0.117 |  |  |  | ns | routed layout | met |
 | read_noise_stretch | at most 300 (stretch) | 284.7 | 351.2 | 217.8 | 236.9 | uV | extracted core | missed |
 | row_gain_stretch | at most 0.2 (stretch) | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
 
@@ -66,6 +66,28 @@ Rows of the project's own (`signoff/column.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
+| next_stage_memory | at most 0.1 | 0.003363 |  |  | 0.01249 | % | extracted core | met |
+| pd_disturb | at most 0.1 | 0.001 | 0.0011 | 0.0013 | 0.001 | % | extracted core | met |
+| ndr_exposure | at most 0.5 | 0.08527 |  |  |  | % | extracted core | met |
+| ndr_pair_disturb | at most 0.1 | 0.006369 |  |  |  | % | extracted core | met |
+| ndr_reset | -10 to 10 | 0.7134 |  |  |  | % | extracted core | met |
+| model_plain | at most 1 | 0.1509 | 0.1215 | 0.1924 | 0.1614 | % | model | met |
+| model_exposure | at most 1 | 0.5396 | 0.5758 | 0.3436 | 0.3979 | % | model | met |
+| ndr_exposure_model | at most 0.5 |  | 0.2474 | 0.2031 | 0.1217 | % | model | met |
+| ndr_reset_model | -10 to 10 |  | 0.2958 | 0.2524 | 0.2767 | % | model | met |
+| linearity_vrst_low | at most 2 |  |  |  | 1.819 | % | extracted core | met |
+| linearity_vrst_high | at most 2 |  |  | 1.751 |  | % | extracted core | met |
+| bright_flagged | at least 10 | 83.51 | 51.42 | 91.39 | 107.9 | mV | extracted core | met |
+| bright_valid | at least 10 | 117.2 | 101.4 | 178.9 | 153 | mV | extracted core | met |
+| phase_margin_dark | at least 60 | 74.68 | 73.23 | 75.2 | 73.19 | deg | extracted core | met |
+| phase_margin_plain_dark | at least 60 | 84.53 | 84.78 | 84.64 | 83.89 | deg | extracted core | met |
+| phase_margin_dark_mismatch | at least 60 | 74.48 |  |  |  | deg | extracted core | met |
+| phase_margin_plain_dark_mismatch | at least 60 | 84.42 |  |  |  | deg | extracted core | met |
+| settling_dark | at most 2 | 1.522 | 1.876 | 1.835 | 1.203 | us | extracted core | met |
+| settling_dark_mismatch | at most 2 | 1.528 |  |  |  | us | extracted core | met |
+| first_read | at most 0.5 | 0.1647 | 0.2655 | 0.04859 | 0.1256 | % | extracted core | met |
+| power_up_ready | at most 8 | 4.164 | 3.059 | 4.951 | 5.621 | us | extracted core | met |
+| ndr_noise | at most 450 | 296.5 | 365.3 | 229.8 | 246.5 | uV | extracted core | met |
 | conveyor_x_impedance | at most 1.5 | 1.285 | 1.413 | 1.401 | 1.177 | kohm | extracted conveyor | met |
 | amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | extracted amplifier | met |
 | amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9145 | 0.9157 | 1.161 | MHz | extracted amplifier | met |
@@ -75,21 +97,6 @@ Rows of the project's own (`signoff/column.toml`):
 | drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | schematic pixel | met |
 | follower_margin | at least 45 | 51.83 | 53 | 54.13 | 48.68 | deg | extracted core | met |
 | follower_margin_dark | at least 45 | 43.46 | 49.02 | 44.73 | 40.92 | deg | extracted core | missed |
-| model_plain | at most 1 | 0.1509 | 0.1215 | 0.1924 | 0.1614 | % | model | met |
-| model_exposure | at most 1 | 0.5396 | 0.5758 | 0.3436 | 0.3979 | % | model | met |
-| linearity_vrst_low | at most 2 |  |  |  | 1.819 | % | extracted core | met |
-| linearity_vrst_high | at most 2 |  |  | 1.751 |  | % | extracted core | met |
-| first_read | at most 0.5 | 0.1647 | 0.2655 | 0.04859 | 0.1256 | % | extracted core | met |
-| power_up_ready | at most 8 | 4.164 | 3.059 | 4.951 | 5.621 | us | extracted core | met |
-| phase_margin_dark | at least 60 | 74.68 | 73.23 | 75.2 | 73.19 | deg | extracted core | met |
-| phase_margin_plain_dark | at least 60 | 84.53 | 84.78 | 84.64 | 83.89 | deg | extracted core | met |
-| phase_margin_dark_mismatch | at least 60 | 74.48 |  |  |  | deg | extracted core | met |
-| phase_margin_plain_dark_mismatch | at least 60 | 84.42 |  |  |  | deg | extracted core | met |
-| settling_dark | at most 2 | 1.522 | 1.876 | 1.835 | 1.203 | us | extracted core | met |
-| settling_dark_mismatch | at most 2 | 1.528 |  |  |  | us | extracted core | met |
-| bright_flagged | at least 10 | 83.51 | 51.42 | 91.39 | 107.9 | mV | extracted core | met |
-| bright_valid | at least 10 | 117.2 | 101.4 | 178.9 | 153 | mV | extracted core | met |
-| next_stage_memory | at most 0.1 | 0.003363 |  |  | 0.01249 | % | extracted core | met |
 
 The read noise at the crossings (`signoff/noise_crossings.toml`, extracted core, worst gate) was
 440 uV at ss_hot_bcs and 387 uV at ff_hot_3v0, against 450 uV. The drawn cells' own
@@ -100,8 +107,16 @@ of 0.80, 1.15 and 0.60 kohm, a sampler time constant at Z of 216, 264 and 176 ns
 ff_cold), and level shifter delays of at most 0.90 and 2.58 ns at tt and 1.90 and 3.59 ns with
 1.08 V of logic into 3.6 V at ss and -20 C (rise and fall). The readout's CDS results at tt were 527 mV on row 0, 526 mV on row 15 and 527 mV on row 15's
 second read. The column's mean
-gain at Z over the five fpn samples has a sigma of 0.21% of its mean. All three planted faults of
-the column were caught. The sign-off noted that the `sampler_cds` bench's operating point
+gain at Z over the five fpn samples has a sigma of 0.21% of its mean. All four planted faults of
+the column were caught.
+
+The sample command's transistor bench gave, at tt, 0.085% of full scale for the pair against its
+photodiode, 0.0064% for the row against its unselected twin across a pair, and a follow of the
+reset level of 0.71% for the pair against 98.7% for the delta-reset read. The model under the
+sequencer, fitted at each corner, gave the pair 0.17, 0.25, 0.20 and 0.12% (tt, ss_hot, ss_cold,
+ff_cold) and a follow of at most 0.32%. The frame difference of two single samples 33.3 ms apart
+met 450 uV at the four corners and at ff_hot_3v0, and missed it by 3 uV at ss_hot_bcs (453 uV),
+which `signoff/pending` lists. The sign-off noted that the `sampler_cds` bench's operating point
 converged only through ngspice's transient fallback. That bench holds no latch, and its figures
 come from its transient.
 
@@ -111,43 +126,35 @@ the mirror 175 uV, MRD 140 uV, the X sink 115 uV, the amplifier 92 uV, the lines
 part 347 uV), and the held windows of both samples 52 uV with a held share of 0.040. The
 references' part, which every column sharing them sees alike, is 64 uV there, and 56, 46 and
 52 uV at tt, ss_cold and ff_cold. The next stage's memory without its reset was 2.67% of full scale at tt and 2.68% at ff_cold
-(`memory_no_reset_pct`).
+(`memory_no_reset_pct`, CI run of e7f1c2d, which ran that case in CI; it now runs in `make next-stage-no-reset`).
 
 ### Run times
 
-The whole of `.ci/run` took 36 minutes in that run, over the 30 minutes that CI aims at: the
-column's rows 1848 s and its three planted faults 172 s, with up to eight runs at once on 8 cores,
-the crossings' noise 62 s, and the tests, the layout and the drawn cells' configurations about two
-minutes together. With the sampler and the level shifters extracted, every column run takes about
-two and a half times as long as with their schematics (linearity's longest run went from 111 to
-270 s), and the new rows added the next-stage bench, four linearity runs and a longer exposure
-bench. The overrun is listed in `signoff/pending`. Each bench's runs are timed from their folders'
-file times.
+The whole of `.ci/run` took 38 minutes in that run, over the 30 minutes that CI aims at: the
+column's rows 1901 s and its four planted faults 195 s, with up to eight runs at once on 8 cores,
+and the tests, the layout, the drawn cells' configurations and the crossings' noise about three
+minutes together. The column's runs add up to 252 CPU-minutes. Every run took 20 to 40% longer than
+the same run in the CI run of e7f1c2d (linearity's longest 329 s against 270 s, the readout's
+727 s against 579 s), so the sample command's benches (about 10 CPU-minutes) and the halved
+next-stage bench do not account for the change. The overrun is listed in `signoff/pending`. Each
+bench's runs are timed from their folders' file times.
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| linearity | 12 | 270 s | 2989 s |
-| readout | 4 | 579 s | 2238 s |
-| next_stage | 2 | 446 s | 880 s |
-| model_exposure | 4 | 221 s | 854 s |
-| bright | 8 | 120 s | 847 s |
-| settle | 13 | 72 s | 822 s |
-| noise | 12 | 80 s | 770 s |
-| model | 4 | 185 s | 715 s |
-| fpn | 5 | 138 s | 658 s |
-| loop | 42 | 14 s | 443 s |
-| model_plain | 4 | 115 s | 422 s |
-| follower | 24 | 11 s | 214 s |
-| rowgain | 4 | 37 s | 143 s |
-| flow | 1 | 122 s | 122 s |
-| amplifier_ol | 4 | 9 s | 33 s |
-| supply | 1 | 27 s | 27 s |
-| sequencer | 1 | 24 s | 24 s |
-| sampler_cds | 4 | 4 s | 11 s |
-| conveyor_zx | 4 | 2 s | 5 s |
-| level_shifter_edge | 4 | 1 s | 3 s |
-| reset | 1 | 1 s | 1 s |
-| junctions | 4 | 1 s | 1 s |
+| linearity | 12 | 329 s | 3560 s |
+| readout | 4 | 727 s | 2800 s |
+| model_exposure | 4 | 302 s | 994 s |
+| model | 4 | 256 s | 945 s |
+| bright | 8 | 129 s | 910 s |
+| noise | 12 | 91 s | 895 s |
+| settle | 13 | 90 s | 893 s |
+| fpn | 5 | 192 s | 879 s |
+| next_stage | 2 | 373 s | 692 s |
+| loop | 42 | 19 s | 595 s |
+| model_plain | 4 | 144 s | 525 s |
+| nondestructive | 1 | 300 s | 300 s |
+| pd_disturb | 4 | 74 s | 277 s |
+| follower | 24 | 13 s | 255 s |
 
 ## Blocks
 
