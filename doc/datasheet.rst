@@ -14,6 +14,7 @@ double sampling (CDS). A 20 MHz sequencer orders reset, select, feedback enable 
   459 uV of photodiode reset noise on top
 - a non-destructive sample command, whose frame difference carries no reset noise: 297 uV at tt
   against 491 uV for a delta-reset read with both resets, and 162 uV with four samples at each end
+  (estimates from .noise, ``make mode-noise``)
 - one row read every 5.2 us back to back, 108 uA from 3.3 V at tt
 - analog supply 3.0 to 3.6 V, logic supply 1.08 to 1.32 V, -20 to 85 C
 
@@ -327,10 +328,11 @@ pair 5.95 us after the reset.
 
 **Photodiode disturbance.** Selecting a row lifts PD by the select kick (about 0.1 V) until the
 deselect takes it back. Across one sample command the column moves a floating photodiode by at
-most 0.0013% of full scale (``pd_disturb``, a linear stand-in photodiode, at every corner and
-crossing). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
+most 0.0013% of full scale (``pd_disturb``, a linear stand-in photodiode, at every corner in the
+CI run of 519985f and at the crossings in the crossings record). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
 command. With the kit's antenna diode, which leaks 0.2 nA at 27 C and 0.6 nA at 85 C, that moved
-PD by 0.65 mV at tt and 1.8 mV at ss_hot (same bench, outside CI). For a photodiode of dark
+PD by 0.65 mV at tt and 1.8 mV at ss_hot (the same bench with the kit diode, run outside CI at
+commit 22e80bb). For a photodiode of dark
 current I_d(V) the term is about 2.3 us times 0.1 V times dI_d/dV over the node's 60 fF.
 
 **Multiple sampling.** N sample commands back to back at each end of the exposure, averaged by
