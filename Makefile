@@ -51,12 +51,24 @@ test: $(SETUP)
 # Every configuration in signoff/, the drawn blocks' own and the column's, each whole.
 CONFIGS := $(sort $(wildcard signoff/*.toml))
 CONFIGS := $(filter-out signoff/%.limits.toml,$(CONFIGS))
+SMALL_CONFIGS := $(filter-out $(CONFIG),$(CONFIGS))
 
+# The column's runs fill every core, so it runs alone. The small configurations then run side by
+# side, each into its own log, which is printed when all have ended.
 signoff: $(SETUP) $(COSIM) layout
 	status=0; \
-	for config in $(CONFIGS); do \
+	echo "== $(SIGNOFF) run $(CONFIG)"; \
+	$(SIGNOFF) run $(CONFIG) || status=1; \
+	mkdir -p build/logs; \
+	pids=""; \
+	for config in $(SMALL_CONFIGS); do \
+	    $(SIGNOFF) run $$config > build/logs/$$(basename $$config .toml).log 2>&1 & \
+	    pids="$$pids $$!"; \
+	done; \
+	for pid in $$pids; do wait $$pid || status=1; done; \
+	for config in $(SMALL_CONFIGS); do \
 	    echo "== $(SIGNOFF) run $$config"; \
-	    $(SIGNOFF) run $$config || status=1; \
+	    cat build/logs/$$(basename $$config .toml).log; \
 	done; \
 	echo; echo "Open items (signoff/pending):"; cat signoff/pending; exit $$status
 

@@ -131,6 +131,10 @@ Iph pd15 0 {light*l0}
 
 .include bench/lib/threshold.spice
 
+* Loose truncation error and steps of up to 100 ns, because the figures are read where the
+* circuit has settled. Against the default and 10 ns steps they moved by under 0.1 mV at tt.
+.option trtol=20
+
 .control
 set noaskquit
 
@@ -145,7 +149,7 @@ set noaskquit
 * were. A read of a saturated row 15 at tt moved by under 1 mV.
 altermod darea tt=0
 save v(pd15) v(xdut.z) v(outr) v(outs) v(light_value) v(flag_value) v(valid_value) v(bright_value) v(l0_value)
-tran 2n 18u 0 10n
+tran 2n 18u 0 100n
 
 * BENCH VALUES
 let light = v(light_value)[0]

@@ -87,11 +87,15 @@ Iph pd15 0 pwl(0 0
 
 .include bench/lib/threshold.spice
 
+* Loose truncation error and steps of up to 100 ns, because the figures are read where the
+* circuit has settled. Against the default and 10 ns steps they moved by under 0.1 mV at tt.
+.option trtol=20
+
 .control
 set wr_singlescale
 set wr_vecnames
 save v(pd15) v(outr) v(outs)
-tran 2n 38.8u 0 10n
+tran 2n 38.8u 0 100n
 
 * EXPOSURES
 * Each exposure's drop is what the photodiode loses while its drain stays put: from the end of the

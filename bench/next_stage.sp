@@ -134,7 +134,7 @@ if $vt < 0.3
   quit 1
 end
 
-tran 2n 47.5u 0 10n
+tran 2n 47.5u 0 100n
 let rule = -99
 meas tran rule find v(rule_level) at=0.4u
 if rule < -90

@@ -190,6 +190,10 @@ Iph15 pd15 0 6n
 
 .include bench/lib/threshold.spice
 
+* Loose truncation error and steps of up to 100 ns, because the figures are read where the
+* circuit has settled. Against the default and 10 ns steps they moved by under 0.1 mV at tt.
+.option trtol=20
+
 .control
 set noaskquit
 set wr_singlescale
@@ -201,7 +205,7 @@ if $vt < 0.3
   quit 1
 end
 
-tran 2n 43.1u 0 10n
+tran 2n 43.1u 0 100n
 
 * CYCLES
 * Every instant is found on the bench's own drives, where their edges cross 0.5 V: SHSB falling

@@ -100,10 +100,14 @@ Iph15 pd15 0 pwl(0 0 3.2u 0 3.202u 40n 4.4u 40n 4.402u 0)
 
 .include bench/lib/threshold.spice
 
+* Loose truncation error and steps of up to 100 ns, because the figures are read where the
+* circuit has settled. Against the default and 10 ns steps they moved by under 0.1 mV at tt.
+.option trtol=20
+
 .control
 set noaskquit
 save v(pd14) v(pd15)
-tran 2n 8.0u 0 10n
+tran 2n 8.0u 0 100n
 
 * CHANGE ACROSS EACH SAMPLE
 * From 50 ns before SEL to 0.6 us after the deselect, once the drain has emptied, less the

@@ -73,8 +73,10 @@ set wr_singlescale
 set wr_vecnames
 
 * STEPS
+* The band crossing is interpolated between time points, so the step is held to 20 ns. At 50 ns
+* the settling time at tt came out 33 ns shorter.
 save v(vddl) v(sel0) v(sel15) v(outs)
-tran 2n 21u 0 10n
+tran 2n 21u 0 20n
 let half = v(vddl)[0]/2
 meas tran edge_up when v(sel15)=$&half rise=1
 meas tran edge_down when v(sel0)=$&half rise=1

@@ -441,6 +441,26 @@ Readout clock with slow edges
    sine clock had at tt. A step rejected after the bridge had passed an edge to Icarus cannot be
    taken back. The clock has its 1 ns edges again.
 
+Readout clock without breakpoints
+   A clock with no breakpoints, 0.6 V + 0.6 V tanh(8 sin 2 pi f t) with edges of about 2 ns, cut
+   the readout's time points at tt from 24101 to 9579 and its time by 42%. The sequencer then sees
+   each edge only at the first time point past it, up to one step late, and with 5 ns steps row
+   15's CDS result moved by 1.9 mV. At ss_hot the Icarus shim reported a time reversal 9.1 us in. A
+   d_osc clock in the event domain gave time reversals at tt and stopped the transient with a time
+   step too small at 20.2 us. Edges of 10 fs and of 0.1 ps ran longer than a whole run with 1 ns
+   edges and were stopped. The clock keeps its 1 ns pulse edges.
+
+Steps held to 10 ns in the long transients
+   Most time points of the long transients gather at the switch edges, and the 10 ns limit added
+   the rest. With steps of up to 100 ns and trtol = 20 a linearity run at tt took 77 s against
+   147 s, and every level stayed within 0.03 mV of the old curve. The bright, photodiode
+   disturbance, sample-command and exposure-model benches take the same settings, and their
+   figures at tt moved by under 0.1 mV. The settling bench keeps 20 ns steps and the default trtol,
+   because its band crossing is interpolated between time points: 50 ns steps read 33 ns shorter
+   (1.450 us against 1.483 us at tt), 20 ns steps 4 ns shorter. The next-stage bench keeps the
+   default trtol, because with 20 its memory figure moved from 0.0034% to 0.0122% at tt. The
+   readout keeps its 10 ns limit, which its clock's edges make idle.
+
 Drawn blocks' configurations beside the column's
    The same CI run started the drawn blocks' and the noise crossings' configurations on two cores
    beside the column's eight. Every run slowed while they overlapped (linearity 355 s a run against

@@ -4,7 +4,7 @@
 set wr_singlescale
 set wr_vecnames
 save v(pd_src) v(outr) v(outs)
-tran 2n $stop 0 10n
+tran 2n $stop 0 100n
 let level = 0
 let vpd = vector($levels)
 let cds = vector($levels)
