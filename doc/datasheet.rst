@@ -329,7 +329,7 @@ pair 5.95 us after the reset.
 **Photodiode disturbance.** Selecting a row lifts PD by the select kick (about 0.1 V) until the
 deselect takes it back. Across one sample command the column moves a floating photodiode by at
 most 0.0013% of full scale (``pd_disturb``, a linear stand-in photodiode, at every corner in the
-CI run of 519985f and at the crossings in the crossings record). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
+CI run of 89bc30e and at the crossings in the crossings record). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
 command. With the kit's antenna diode, which leaks 0.2 nA at 27 C and 0.6 nA at 85 C, that moved
 PD by 0.65 mV at tt and 1.8 mV at ss_hot (the same bench with the kit diode, run outside CI at
 commit 22e80bb). For a photodiode of dark
@@ -343,7 +343,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit 519985f, on 8 cores, in 38 minutes. Later commits changed only
+a clean clone of commit 89bc30e, on 8 cores, in 17 minutes. Later commits changed only
 documents and the open-items list.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
 cell is a corner at which the row is not judged. The read noise at the two crossings in
@@ -379,10 +379,10 @@ nothing.
      - Status
    * - linearity
      - at most 2
-     - 1.002
-     - 1.065
-     - 1.254
-     - 1.01
+     - 1
+     - 1.06
+     - 1.248
+     - 1.011
      - %
      - extracted core
      - met
@@ -406,10 +406,10 @@ nothing.
      - met
    * - settling
      - at most 2
-     - 1.483
-     - 1.818
-     - 1.813
-     - 1.166
+     - 1.479
+     - 1.815
+     - 1.81
+     - 1.162
      - us
      - extracted core
      - met
@@ -469,10 +469,10 @@ nothing.
      - met
    * - model
      - at most 1
-     - 0.1754
-     - 0.3032
-     - 0.2175
-     - 0.1339
+     - 0.1862
+     - 0.338
+     - 0.2327
+     - 0.1324
      - %
      - model
      - met
@@ -554,25 +554,25 @@ nothing.
      - Status
    * - next_stage_memory
      - at most 0.1
-     - 0.003363
+     - 0.003744
      -
      -
-     - 0.01249
+     - 0.01745
      - %
      - extracted core
      - met
    * - pd_disturb
      - at most 0.1
-     - 0.001
+     - 0.0011
      - 0.0011
      - 0.0013
-     - 0.001
+     - 0.0012
      - %
      - extracted core
      - met
    * - ndr_exposure
      - at most 0.5
-     - 0.08527
+     - 0.081
      -
      -
      -
@@ -581,7 +581,7 @@ nothing.
      - met
    * - ndr_pair_disturb
      - at most 0.1
-     - 0.006369
+     - 0.006669
      -
      -
      -
@@ -590,7 +590,7 @@ nothing.
      - met
    * - ndr_reset
      - -10 to 10
-     - 0.7134
+     - 0.4923
      -
      -
      -
@@ -599,19 +599,19 @@ nothing.
      - met
    * - model_plain
      - at most 1
-     - 0.1509
-     - 0.1215
-     - 0.1924
-     - 0.1614
+     - 0.1182
+     - 0.1273
+     - 0.1529
+     - 0.1523
      - %
      - model
      - met
    * - model_exposure
      - at most 1
-     - 0.5396
-     - 0.5758
-     - 0.3436
-     - 0.3979
+     - 0.5364
+     - 0.576
+     - 0.3336
+     - 0.4473
      - %
      - model
      - met
@@ -638,7 +638,7 @@ nothing.
      -
      -
      -
-     - 1.819
+     - 1.82
      - %
      - extracted core
      - met
@@ -646,16 +646,16 @@ nothing.
      - at most 2
      -
      -
-     - 1.751
+     - 1.745
      -
      - %
      - extracted core
      - met
    * - bright_flagged
      - at least 10
-     - 83.51
-     - 51.42
-     - 91.39
+     - 83.58
+     - 51.54
+     - 91.5
      - 107.9
      - mV
      - extracted core
@@ -663,8 +663,8 @@ nothing.
    * - bright_valid
      - at least 10
      - 117.2
-     - 101.4
-     - 178.9
+     - 101.5
+     - 179
      - 153
      - mV
      - extracted core
@@ -707,16 +707,16 @@ nothing.
      - met
    * - settling_dark
      - at most 2
-     - 1.522
-     - 1.876
-     - 1.835
-     - 1.203
+     - 1.518
+     - 1.872
+     - 1.832
+     - 1.198
      - us
      - extracted core
      - met
    * - settling_dark_mismatch
      - at most 2
-     - 1.528
+     - 1.524
      -
      -
      -
@@ -1188,7 +1188,7 @@ The model takes the sample command through its inputs, as the sequencer drives t
 ``nondestructive`` bench's cycles on the model under the sequencer with each corner's fit
 (``bench/model/nondestructive_tb.sv``), and its rows hold the mode at the corners where the
 transistor bench does not run. In the CI run the pair's error was 0.17, 0.25, 0.20 and 0.12% of
-full scale (tt, ss_hot, ss_cold, ff_cold) against 0.085% on the transistors at tt, and its follow
+full scale (tt, ss_hot, ss_cold, ff_cold) against 0.081% on the transistors at tt, and its follow
 of the reset level at most 0.32%. The model leaves a few mV on a floating gate across a sample
 command, where the transistors leave 0.01 mV, so these rows read high (see the design review).
 
@@ -1201,20 +1201,20 @@ command, where the transistors leave 0.01 mV, so these rows read high (see the d
      - ss_cold
      - ff_cold
    * - ``model``, rows 0 and 15, FB_EN high
-     - 0.18
-     - 0.30
-     - 0.22
-     - 0.14
-   * - ``model_plain``, row 15, FB_EN low
-     - 0.14
-     - 0.13
      - 0.19
-     - 0.16
+     - 0.34
+     - 0.23
+     - 0.13
+   * - ``model_plain``, row 15, FB_EN low
+     - 0.12
+     - 0.13
+     - 0.15
+     - 0.15
    * - ``model_exposure``, row 15, floating photodiode, three exposures
      - 0.54
-     - 0.57
-     - 0.34
-     - 0.40
+     - 0.58
+     - 0.33
+     - 0.45
 
 The model's records (``make records``, outside CI) give, at the four corners:
 
@@ -1273,7 +1273,6 @@ Open items
   Four samples at each end give 240 uV there.
 - The model leaves a few mV on a floating gate across each sample command, where the transistors
   leave 0.01 mV. Its rows of the sample command read high by that much.
-- CI took 38 minutes on 8 cores, over its 30-minute aim.
 - A next stage's memory after a sample command followed by a read is not simulated, only its
   timing rule is stated.
 - The exposure-referred deviation comes from the model. The transistors are compared with it at

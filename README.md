@@ -28,7 +28,7 @@ held drain voltage set the gain directly.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 519985f with 8 cores). Later commits changed only documents and the open-items
+clone of commit 89bc30e with 8 cores). Later commits changed only documents and the open-items
 list. The column's rows simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
 level shifter) as extracted from its layout (capacitance only), and the pixel's MRD and MRS and the
 lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
@@ -43,17 +43,17 @@ Rows of the specification (`signoff/column.limits.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| linearity | at most 2 | 1.002 | 1.065 | 1.254 | 1.01 | % | extracted core | met |
+| linearity | at most 2 | 1 | 1.06 | 1.248 | 1.011 | % | extracted core | met |
 | row_gain | at most 0.5 | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
 | gain_fpn | at most 2 | 0.3737 |  |  |  | % | extracted core | met |
-| settling | at most 2 | 1.483 | 1.818 | 1.813 | 1.166 | us | extracted core | met |
+| settling | at most 2 | 1.479 | 1.815 | 1.81 | 1.162 | us | extracted core | met |
 | phase_margin | at least 60 | 75.12 | 73.56 | 75.74 | 73.86 | deg | extracted core | met |
 | phase_margin_plain | at least 60 | 84.86 | 85.02 | 85.05 | 84.37 | deg | extracted core | met |
 | read_noise | at most 450 | 284.7 | 351.2 | 217.8 | 236.9 | uV | extracted core | met |
 | supply_current | at most 250 | 108.3 |  |  |  | uA | extracted core | met |
 | readout_typical | at most 0.5 | 0.05869 |  |  |  | % | extracted core | met |
 | readout | at most 0.5 | 0.05869 | 0.0429 | 0.006199 | 0.0604 | % | extracted core | met |
-| model | at most 1 | 0.1754 | 0.3032 | 0.2175 | 0.1339 | % | model | met |
+| model | at most 1 | 0.1862 | 0.338 | 0.2327 | 0.1324 | % | model | met |
 | sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
 | sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
@@ -66,25 +66,25 @@ Rows of the project's own (`signoff/column.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| next_stage_memory | at most 0.1 | 0.003363 |  |  | 0.01249 | % | extracted core | met |
-| pd_disturb | at most 0.1 | 0.001 | 0.0011 | 0.0013 | 0.001 | % | extracted core | met |
-| ndr_exposure | at most 0.5 | 0.08527 |  |  |  | % | extracted core | met |
-| ndr_pair_disturb | at most 0.1 | 0.006369 |  |  |  | % | extracted core | met |
-| ndr_reset | -10 to 10 | 0.7134 |  |  |  | % | extracted core | met |
-| model_plain | at most 1 | 0.1509 | 0.1215 | 0.1924 | 0.1614 | % | model | met |
-| model_exposure | at most 1 | 0.5396 | 0.5758 | 0.3436 | 0.3979 | % | model | met |
+| next_stage_memory | at most 0.1 | 0.003744 |  |  | 0.01745 | % | extracted core | met |
+| pd_disturb | at most 0.1 | 0.0011 | 0.0011 | 0.0013 | 0.0012 | % | extracted core | met |
+| ndr_exposure | at most 0.5 | 0.081 |  |  |  | % | extracted core | met |
+| ndr_pair_disturb | at most 0.1 | 0.006669 |  |  |  | % | extracted core | met |
+| ndr_reset | -10 to 10 | 0.4923 |  |  |  | % | extracted core | met |
+| model_plain | at most 1 | 0.1182 | 0.1273 | 0.1529 | 0.1523 | % | model | met |
+| model_exposure | at most 1 | 0.5364 | 0.576 | 0.3336 | 0.4473 | % | model | met |
 | ndr_exposure_model | at most 0.5 |  | 0.2474 | 0.2031 | 0.1217 | % | model | met |
 | ndr_reset_model | -10 to 10 |  | 0.2958 | 0.2524 | 0.2767 | % | model | met |
-| linearity_vrst_low | at most 2 |  |  |  | 1.819 | % | extracted core | met |
-| linearity_vrst_high | at most 2 |  |  | 1.751 |  | % | extracted core | met |
-| bright_flagged | at least 10 | 83.51 | 51.42 | 91.39 | 107.9 | mV | extracted core | met |
-| bright_valid | at least 10 | 117.2 | 101.4 | 178.9 | 153 | mV | extracted core | met |
+| linearity_vrst_low | at most 2 |  |  |  | 1.82 | % | extracted core | met |
+| linearity_vrst_high | at most 2 |  |  | 1.745 |  | % | extracted core | met |
+| bright_flagged | at least 10 | 83.58 | 51.54 | 91.5 | 107.9 | mV | extracted core | met |
+| bright_valid | at least 10 | 117.2 | 101.5 | 179 | 153 | mV | extracted core | met |
 | phase_margin_dark | at least 60 | 74.68 | 73.23 | 75.2 | 73.19 | deg | extracted core | met |
 | phase_margin_plain_dark | at least 60 | 84.53 | 84.78 | 84.64 | 83.89 | deg | extracted core | met |
 | phase_margin_dark_mismatch | at least 60 | 74.48 |  |  |  | deg | extracted core | met |
 | phase_margin_plain_dark_mismatch | at least 60 | 84.42 |  |  |  | deg | extracted core | met |
-| settling_dark | at most 2 | 1.522 | 1.876 | 1.835 | 1.203 | us | extracted core | met |
-| settling_dark_mismatch | at most 2 | 1.528 |  |  |  | us | extracted core | met |
+| settling_dark | at most 2 | 1.518 | 1.872 | 1.832 | 1.198 | us | extracted core | met |
+| settling_dark_mismatch | at most 2 | 1.524 |  |  |  | us | extracted core | met |
 | first_read | at most 0.5 | 0.1647 | 0.2655 | 0.04859 | 0.1256 | % | extracted core | met |
 | power_up_ready | at most 8 | 4.164 | 3.059 | 4.951 | 5.621 | us | extracted core | met |
 | ndr_noise | at most 450 | 296.5 | 365.3 | 229.8 | 246.5 | uV | extracted core | met |
@@ -110,9 +110,9 @@ second read. The column's mean
 gain at Z over the five fpn samples has a sigma of 0.21% of its mean. All four planted faults of
 the column were caught.
 
-The sample command's transistor bench gave, at tt, 0.085% of full scale for the pair against its
-photodiode, 0.0064% for the row against its unselected twin across a pair, and a follow of the
-reset level of 0.71% for the pair against 98.7% for the delta-reset read. The model under the
+The sample command's transistor bench gave, at tt, 0.081% of full scale for the pair against its
+photodiode, 0.0067% for the row against its unselected twin across a pair, and a follow of the
+reset level of 0.49% for the pair against 98.7% for the delta-reset read. The model under the
 sequencer, fitted at each corner, gave the pair 0.17, 0.25, 0.20 and 0.12% (tt, ss_hot, ss_cold,
 ff_cold) and a follow of at most 0.32%. The frame difference of two single samples 33.3 ms apart
 met 450 uV at the four corners and at ff_hot_3v0, and missed it by 3 uV at ss_hot_bcs (453 uV),
@@ -130,31 +130,35 @@ references' part, which every column sharing them sees alike, is 64 uV there, an
 
 ### Run times
 
-The whole of `.ci/run` took 38 minutes in that run, over the 30 minutes that CI aims at: the
-column's rows 1901 s and its four planted faults 195 s, with up to eight runs at once on 8 cores,
-and the tests, the layout, the drawn cells' configurations and the crossings' noise about three
-minutes together. The column's runs add up to 252 CPU-minutes. Every run took 20 to 40% longer than
-the same run in the CI run of e7f1c2d (linearity's longest 329 s against 270 s, the readout's
-727 s against 579 s), so the sample command's benches (about 10 CPU-minutes) and the halved
-next-stage bench do not account for the change. The overrun is listed in `signoff/pending`. Each
-bench's runs are timed from their folders' file times.
+The whole of `.ci/run` took 17 minutes (1045 s) in that run. The column's rows took 806 s and its
+four planted faults 144 s, with up to eight runs at once on 8 cores. The drawn cells'
+configurations and the crossings' noise then ran side by side in under a minute, and the tests and
+the layout took under a minute before. The column's runs add up to 108 CPU-minutes, and the
+readout, whose 20 MHz clock edges set its time steps, takes a fifth of them. Each run below is timed
+from the start of its log to its folder's last file.
+
+The CI run of 519985f took 38 minutes. Its table timed each run from its folder's first file, which
+includes the wait for a core, so its run times cannot be set against these. On this machine, at tt
+and with up to four runs at once, a linearity run took 77 s with the decks' new step settings
+against 147 s with the old, and a bright run 45 s against 63 s (outside CI, see the design
+failures).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| linearity | 12 | 329 s | 3560 s |
-| readout | 4 | 727 s | 2800 s |
-| model_exposure | 4 | 302 s | 994 s |
-| model | 4 | 256 s | 945 s |
-| bright | 8 | 129 s | 910 s |
-| noise | 12 | 91 s | 895 s |
-| settle | 13 | 90 s | 893 s |
-| fpn | 5 | 192 s | 879 s |
-| next_stage | 2 | 373 s | 692 s |
-| loop | 42 | 19 s | 595 s |
-| model_plain | 4 | 144 s | 525 s |
-| nondestructive | 1 | 300 s | 300 s |
-| pd_disturb | 4 | 74 s | 277 s |
-| follower | 24 | 13 s | 255 s |
+| readout | 4 | 356 s | 1372 s |
+| linearity | 12 | 135 s | 1292 s |
+| noise | 12 | 47 s | 458 s |
+| bright | 8 | 59 s | 423 s |
+| settle | 13 | 38 s | 400 s |
+| model_exposure | 4 | 119 s | 390 s |
+| fpn | 5 | 80 s | 377 s |
+| model | 4 | 96 s | 339 s |
+| loop | 42 | 12 s | 306 s |
+| next_stage | 2 | 147 s | 288 s |
+| model_plain | 4 | 46 s | 170 s |
+| follower | 24 | 9 s | 161 s |
+| flow | 1 | 125 s | 125 s |
+| pd_disturb | 4 | 29 s | 103 s |
 
 ## Blocks
 
@@ -270,6 +274,8 @@ Both install the Python packages in `requirements.txt` into a virtual environmen
 build the co-simulated sequencer and draw the core (`make layout`) first. Every measurement runs from
 that environment, because a Debian Python refuses a system-wide pip install. `.ci/run` calls
 `make check` after installing `make` and `python3-venv` with apt.
+`make check` runs the column's configuration alone, because its runs fill every core, and then
+the other configurations side by side, printing each one's output once all have ended.
 
 Longer runs stay outside CI and record their results:
 
