@@ -137,11 +137,12 @@ the layout took under a minute before. The column's runs add up to 108 CPU-minut
 readout, whose 20 MHz clock edges set its time steps, takes a fifth of them. Each run below is timed
 from the start of its log to its folder's last file.
 
-The CI run of 519985f took 38 minutes. Its table timed each run from its folder's first file, which
-includes the wait for a core, so its run times cannot be set against these. On this machine, at tt
-and with up to four runs at once, a linearity run took 77 s with the decks' new step settings
-against 147 s with the old, and a bright run 45 s against 63 s (outside CI, see the design
-failures).
+The same `.ci/run` on a clean clone of 93a9bae, the tree before the decks' new step settings and
+the side-by-side configurations, took 1216 s on this machine (the column's rows 965 s, their runs
+129 CPU-minutes), so the changes saved 14% of the whole. The CI runs of 519985f and fa7429e took 38
+and 41 minutes on an earlier machine, about half as fast for the same tree. At tt with up to four
+runs at once, a linearity run took 77 s with the new settings against 147 s with the old, and a
+bright run 45 s against 63 s (outside CI, see the design failures).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
