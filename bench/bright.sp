@@ -131,9 +131,7 @@ Iph pd15 0 {light*l0}
 
 .include bench/lib/threshold.spice
 
-* Loose truncation error and steps of up to 100 ns, because the figures are read where the
-* circuit has settled. Against the default and 10 ns steps they moved by under 0.1 mV at tt.
-.option trtol=20
+.include bench/lib/settled_steps.spice
 
 .control
 set noaskquit

@@ -100,9 +100,7 @@ Iph15 pd15 0 pwl(0 0 3.2u 0 3.202u 40n 4.4u 40n 4.402u 0)
 
 .include bench/lib/threshold.spice
 
-* Loose truncation error and steps of up to 100 ns, because the figures are read where the
-* circuit has settled. Against the default and 10 ns steps they moved by under 0.1 mV at tt.
-.option trtol=20
+.include bench/lib/settled_steps.spice
 
 .control
 set noaskquit

@@ -21,9 +21,7 @@ Rpd15 pd_src pd15 1k
 Vfb fb_src 0 {vddl*feedback}
 Rfb fb_src fb 1k
 
-* Loose truncation error and steps of up to 100 ns, because the figures are read where the
-* circuit has settled. Against the default and 10 ns steps they moved by under 0.1 mV at tt.
-.option trtol=20
+.include bench/lib/settled_steps.spice
 
 * SAMPLER SEQUENCE
 * Reset sample: tracks from the start, bottom plate opens at 2.0 us, top gate at 2.05 us.
