@@ -329,7 +329,7 @@ pair 5.95 us after the reset.
 **Photodiode disturbance.** Selecting a row lifts PD by the select kick (about 0.1 V) until the
 deselect takes it back. Across one sample command the column moves a floating photodiode by at
 most 0.0013% of full scale (``pd_disturb``, a linear stand-in photodiode, at every corner in the
-CI run of 89bc30e and at the crossings in the crossings record). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
+CI run of 1245fdc and at the crossings in the crossings record). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
 command. With the kit's antenna diode, which leaks 0.2 nA at 27 C and 0.6 nA at 85 C, that moved
 PD by 0.65 mV at tt and 1.8 mV at ss_hot (the same bench with the kit diode, run outside CI at
 commit 22e80bb). For a photodiode of dark
@@ -343,7 +343,7 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit 89bc30e, on 8 cores, in 17 minutes. Later commits changed only
+a clean clone of commit 1245fdc, on 8 cores, in 15 minutes. Later commits changed only
 documents and the open-items list.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
 cell is a corner at which the row is not judged. The read noise at the two crossings in

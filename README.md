@@ -28,7 +28,7 @@ held drain voltage set the gain directly.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 89bc30e with 8 cores). Later commits changed only documents and the open-items
+clone of commit 1245fdc with 8 cores). Later commits changed only documents and the open-items
 list. The column's rows simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
 level shifter) as extracted from its layout (capacitance only), and the pixel's MRD and MRS and the
 lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
@@ -130,36 +130,37 @@ references' part, which every column sharing them sees alike, is 64 uV there, an
 
 ### Run times
 
-The whole of `.ci/run` took 17 minutes (1045 s) in that run. The column's rows took 806 s and its
-four planted faults 144 s, with up to eight runs at once on 8 cores. The drawn cells'
-configurations and the crossings' noise then ran side by side in under a minute, and the tests and
-the layout took under a minute before. The column's runs add up to 108 CPU-minutes, and the
-readout, whose 20 MHz clock edges set its time steps, takes a fifth of them. Each run below is timed
-from the start of its log to its folder's last file.
+The whole of `.ci/run` took 15 minutes (889 s) in that run. The column's rows took 676 s and its
+four planted faults 120 s, with up to eight runs at once on 8 cores. The drawn cells'
+configurations and the crossings' noise then ran side by side in 49 s, and the apt step, the
+tests and the layout took 43 s before. The column's runs add up to 91 CPU-minutes, and the readout,
+whose 20 MHz clock edges set its time steps, takes a fifth of them. Each run below is timed from
+the start of its log to its folder's last file.
 
-The same `.ci/run` on a clean clone of 93a9bae, the tree before the decks' new step settings and
-the side-by-side configurations, took 1216 s on this machine (the column's rows 965 s, their runs
-129 CPU-minutes), so the changes saved 14% of the whole. The CI runs of 519985f and fa7429e took 38
-and 41 minutes on an earlier machine, about half as fast for the same tree. At tt with up to four
-runs at once, a linearity run took 77 s with the new settings against 147 s with the old, and a
-bright run 45 s against 63 s (outside CI, see the design failures).
+An earlier CI run of the same benches, on a clean clone of 89bc30e, took 1045 s on this machine
+with the same figures. The same `.ci/run` on a clean clone of 93a9bae, the tree before the decks'
+new step settings and the side-by-side configurations, took 1216 s here (the column's rows 965 s,
+their runs 129 CPU-minutes). The CI runs of 519985f and fa7429e took 38 and 41 minutes on an
+earlier machine, about half as fast for the same tree. At tt with up to four runs at once, a
+linearity run took 77 s with the new settings against 147 s with the old, and a bright run 45 s
+against 63 s (outside CI, see the design failures).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 356 s | 1372 s |
-| linearity | 12 | 135 s | 1292 s |
-| noise | 12 | 47 s | 458 s |
-| bright | 8 | 59 s | 423 s |
-| settle | 13 | 38 s | 400 s |
-| model_exposure | 4 | 119 s | 390 s |
-| fpn | 5 | 80 s | 377 s |
-| model | 4 | 96 s | 339 s |
-| loop | 42 | 12 s | 306 s |
-| next_stage | 2 | 147 s | 288 s |
-| model_plain | 4 | 46 s | 170 s |
-| follower | 24 | 9 s | 161 s |
-| flow | 1 | 125 s | 125 s |
-| pd_disturb | 4 | 29 s | 103 s |
+| readout | 4 | 297 s | 1163 s |
+| linearity | 12 | 97 s | 1037 s |
+| noise | 12 | 37 s | 391 s |
+| fpn | 5 | 74 s | 348 s |
+| settle | 13 | 30 s | 343 s |
+| model_exposure | 4 | 81 s | 299 s |
+| model | 4 | 80 s | 299 s |
+| bright | 8 | 49 s | 299 s |
+| loop | 42 | 10 s | 281 s |
+| next_stage | 2 | 124 s | 237 s |
+| model_plain | 4 | 45 s | 167 s |
+| follower | 24 | 7 s | 145 s |
+| flow | 1 | 104 s | 104 s |
+| pd_disturb | 4 | 23 s | 88 s |
 
 ## Blocks
 
