@@ -143,7 +143,7 @@ new step settings and the side-by-side configurations, took 1216 s here (the col
 their runs 129 CPU-minutes). The CI runs of 519985f and fa7429e took 38 and 41 minutes on an
 earlier machine, about half as fast for the same tree. At tt with up to four runs at once, a
 linearity run took 77 s with the new settings against 147 s with the old, and a bright run 45 s
-against 63 s (outside CI, see the design failures).
+with 100 ns steps and the default trtol against 63 s (outside CI, see the design failures).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
