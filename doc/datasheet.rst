@@ -1128,8 +1128,8 @@ sequencer is placed and routed by the stock OpenROAD flow on a 151 um square die
      - Size
      - Extracted wiring
    * - conveyor
-     - 134.0 x 206.7 um
-     - 1263 fF, about 460 fF of it on the rppd bodies' unconnected nodes
+     - 142.1 x 206.7 um
+     - 1294 fF, about 460 fF of it on the rppd bodies' unconnected nodes
    * - amplifier
      - 205 x 124 um, mostly its 22 pF MIM compensation
      - 496 fF
@@ -1147,7 +1147,8 @@ sequencer is placed and routed by the stock OpenROAD flow on a 151 um square die
 
    Conveyor. The input unit stands in the middle of the four output units, in the mirror row and in
    the cascode row, with dummies at both ends. The five units' source resistors stand side by side
-   in the same order, between dummies.
+   in the same order, between dummies. A substrate tie column stands beside each device of the IREF
+   row (top left), whose fingers reach more than 20 um from the row's tie strip.
 
 .. figure:: layout_amplifier.png
 

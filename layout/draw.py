@@ -162,15 +162,19 @@ class Block:
         self.tracks.append([net, y, x, x])
 
     # ROWS
-    def row(self, y, tap, supply, devices, start=0.0):
+    def row(self, y, tap, supply, devices, start=0.0, columns=False):
         """Devices side by side on one baseline over a tap strip. Returns the height used and the devices' box.
 
         The supply's strips drop straight onto the tap strip. Every other source or drain net gets a
         Metal2 track in the channel under the row, and every gate net one in the channel over it.
+        With columns, a 1 um tap column rises from the strip before each device and after the last,
+        up to the top of the tallest device.
         """
         strip_nets = list(dict.fromkeys(net for device in devices for net in device.nets if net != supply))
         gate_nets = list(dict.fromkeys(device.gate for device in devices))
         length = sum(device.width for device in devices) + GAP * (len(devices) - 1)
+        if columns:
+            length += (len(devices) + 1) * (1.0 + GAP)
         height = max(device.w for device in devices)
         below = {net: y + 1.5 + PITCH * n for n, net in enumerate(strip_nets)}
         base = y + 1.5 + PITCH * len(strip_nets) + 0.3
@@ -185,6 +189,9 @@ class Block:
 
         x = start
         for device in devices:
+            if columns:
+                self.column(tap, x, y, base + height)
+                x += 1.0 + GAP
             self.device(device.model, x, base, w=f"{snap(device.w * device.ng):.3f}u", l=f"{device.l:.3f}u", ng=str(device.ng))
 
             # SOURCES AND DRAINS
@@ -202,9 +209,20 @@ class Block:
             self.rect("Metal1", contact - STRIP / 2, top + 0.38, contact + STRIP / 2, above[device.gate])
             self.land(device.gate, contact, above[device.gate])
             x += device.width + GAP
+        if columns:
+            self.column(tap, x, y, base + height)
 
         self.right = max(self.right, start + length)
         return base + height + 1.2 + PITCH * len(gate_nets) + 0.3 - y, (start, y, start + length, base + height)
+
+    def column(self, tap, x, y, top):
+        """A 1 um tap column at x, from the top of the row's tap strip at y up to top.
+
+        The PCells leave a gap narrower than M1.b between the column's Metal1 and the strip's, so a
+        bridge joins them.
+        """
+        self.device(tap, x, y + 1.0, w="1u", l=f"{snap(top - y - 1.0):.3f}u")
+        self.rect("Metal1", x + 0.08, y + 0.5, x + 0.92, y + 1.5)
 
     def strip(self, tap, net, x, y, length):
         """A tap strip tied every 2 um to a Metal2 track of net along its middle."""
@@ -450,10 +468,12 @@ def conveyor():
 
     # IREF ROW
     # The sink comes first, next to the spine of xf. The reference and the feed stand side by side.
+    # Their fingers reach more than 20 um from the row's tap strip (LU.b), so a tap column stands
+    # beside every device, which also gives each the same neighbours on both sides.
     sink = nmos(["xf", "sink_source"], "IREF", 24.8, 12)
     feed = nmos(["source_gate", "nsource_source"], "IREF", 40, 12)
     devices = [dummy(sink, "VSS"), sink, nmos(["ref_source", "IREF"], "IREF", 40, 12), feed, dummy(feed, "VSS")]
-    height, boxes["sinks"] = block.row(y, "ptap1", "VSS", devices)
+    height, boxes["sinks"] = block.row(y, "ptap1", "VSS", devices, columns=True)
 
     # IREF ROW RESISTORS
     # Right of the IREF row, with their Metal2 inside the device height of the PMOS sources. The

@@ -335,8 +335,9 @@ sampler and the level shifter) from the PDK's PCells, one PCell at a time, with 
 into `build/gds/CELL.gds`. It stops at once when `PDK_ROOT` is unset or the kit's SG13_dev PCell
 library does not load. The conveyor's input unit stands in the middle of its four output units, in
 the mirror row, the cascode row and the bank of their source resistors, each with dummies at both
-ends. The amplifier's input pair is common-centroid, and its folding sinks and PMOS mirror are
-interleaved with dummies.
+ends. A 1 um substrate tie column stands beside each device of the conveyor's IREF row, whose 40 um
+fingers reach more than 20 um from the row's tie strip (the kit's rule LU.b). The amplifier's input
+pair is common-centroid, and its folding sinks and PMOS mirror are interleaved with dummies.
 
 Each sample cap of the sampler is two 49.835 um MIM units, and the four units are crossed, so both
 caps share one centroid, with a dummy column at each end tied to VSS. The reset path is the signal
@@ -351,7 +352,7 @@ the column's benches simulate the extracted netlists.
 
 | Cell | Size | Extracted wiring | Picture |
 |---|---|---|---|
-| conveyor | 134.0 x 206.7 um | 1263 fF, about 460 fF of it on the rppd bodies' unconnected nodes | `doc/layout_conveyor.png` |
+| conveyor | 142.1 x 206.7 um | 1294 fF, about 460 fF of it on the rppd bodies' unconnected nodes | `doc/layout_conveyor.png` |
 | amplifier | 205 x 124 um (mostly its 22 pF MIM) | 496 fF | `doc/layout_amplifier.png` |
 | pixel_switches | 28.7 um2 | 2 fF | `doc/layout_pixel_switches.png` |
 | sampler | 154.7 x 183.7 um | 337 fF, mostly the bottom plates to VSS (65 fF each) and the resistor bodies | `doc/layout_sampler.png` |
