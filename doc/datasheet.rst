@@ -329,7 +329,7 @@ pair 5.95 us after the reset.
 **Photodiode disturbance.** Selecting a row lifts PD by the select kick (about 0.1 V) until the
 deselect takes it back. Across one sample command the column moves a floating photodiode by at
 most 0.0013% of full scale (``pd_disturb``, a linear stand-in photodiode, at every corner in the
-CI run of 1245fdc and at the crossings in the crossings record). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
+CI run of 682e248 and at the crossings in the crossings record). The photodiode's own dark current changes with the lifted bias for the 2.3 us of the
 command. With the kit's antenna diode, which leaks 0.2 nA at 27 C and 0.6 nA at 85 C, that moved
 PD by 0.65 mV at tt and 1.8 mV at ss_hot (the same bench with the kit diode, run outside CI at
 commit 22e80bb). For a photodiode of dark
@@ -343,8 +343,8 @@ Electrical characteristics
 --------------------------
 
 Every figure below comes from ``signoff run`` in one CI run: ``bash .ci/run`` with an empty HOME on
-a clean clone of commit 1245fdc, on 8 cores, in 15 minutes. Later commits changed only
-documents and the open-items list.
+a clean clone of commit 682e248, on 8 cores, in 19 minutes. Later commits changed only
+documents.
 Each cell is the worst value at that corner over the row's rows, gates or mismatch samples. A blank
 cell is a corner at which the row is not judged. The read noise at the two crossings in
 ``signoff/noise_crossings.toml`` and the reset noise are in the application notes.
@@ -379,7 +379,7 @@ nothing.
      - Status
    * - linearity
      - at most 2
-     - 1
+     - 0.9999
      - 1.06
      - 1.248
      - 1.011
@@ -397,7 +397,7 @@ nothing.
      - met
    * - gain_fpn
      - at most 2
-     - 0.3737
+     - 0.3734
      -
      -
      -
@@ -406,10 +406,10 @@ nothing.
      - met
    * - settling
      - at most 2
-     - 1.479
-     - 1.815
+     - 1.478
+     - 1.814
      - 1.81
-     - 1.162
+     - 1.165
      - us
      - extracted core
      - met
@@ -433,10 +433,10 @@ nothing.
      - met
    * - read_noise
      - at most 450
-     - 284.7
-     - 351.2
-     - 217.8
-     - 236.9
+     - 284.6
+     - 351.1
+     - 217.7
+     - 236.8
      - uV
      - extracted core
      - met
@@ -451,7 +451,7 @@ nothing.
      - met
    * - readout_typical
      - at most 0.5
-     - 0.05869
+     - 0.0585
      -
      -
      -
@@ -460,18 +460,18 @@ nothing.
      - met
    * - readout
      - at most 0.5
-     - 0.05869
+     - 0.0585
      - 0.0429
-     - 0.006199
+     - 0.00634
      - 0.0604
      - %
      - extracted core
      - met
    * - model
      - at most 1
-     - 0.1862
-     - 0.338
-     - 0.2327
+     - 0.1864
+     - 0.3387
+     - 0.2326
      - 0.1324
      - %
      - model
@@ -523,10 +523,10 @@ nothing.
      - met
    * - read_noise_stretch
      - at most 300 (stretch)
-     - 284.7
-     - 351.2
-     - 217.8
-     - 236.9
+     - 284.6
+     - 351.1
+     - 217.7
+     - 236.8
      - uV
      - extracted core
      - missed
@@ -554,10 +554,10 @@ nothing.
      - Status
    * - next_stage_memory
      - at most 0.1
-     - 0.003744
+     - 0.01036
      -
      -
-     - 0.01745
+     - 0.01695
      - %
      - extracted core
      - met
@@ -572,7 +572,7 @@ nothing.
      - met
    * - ndr_exposure
      - at most 0.5
-     - 0.081
+     - 0.08114
      -
      -
      -
@@ -581,7 +581,7 @@ nothing.
      - met
    * - ndr_pair_disturb
      - at most 0.1
-     - 0.006669
+     - 0.006768
      -
      -
      -
@@ -590,7 +590,7 @@ nothing.
      - met
    * - ndr_reset
      - -10 to 10
-     - 0.4923
+     - 0.4908
      -
      -
      -
@@ -599,37 +599,37 @@ nothing.
      - met
    * - model_plain
      - at most 1
-     - 0.1182
-     - 0.1273
-     - 0.1529
-     - 0.1523
+     - 0.1177
+     - 0.128
+     - 0.1528
+     - 0.1522
      - %
      - model
      - met
    * - model_exposure
      - at most 1
-     - 0.5364
-     - 0.576
-     - 0.3336
-     - 0.4473
+     - 0.5372
+     - 0.5761
+     - 0.3333
+     - 0.4469
      - %
      - model
      - met
    * - ndr_exposure_model
      - at most 0.5
      -
-     - 0.2474
-     - 0.2031
-     - 0.1217
+     - 0.2476
+     - 0.2033
+     - 0.1218
      - %
      - model
      - met
    * - ndr_reset_model
      - -10 to 10
      -
-     - 0.2958
-     - 0.2524
-     - 0.2767
+     - 0.2964
+     - 0.2526
+     - 0.277
      - %
      - model
      - met
@@ -638,7 +638,7 @@ nothing.
      -
      -
      -
-     - 1.82
+     - 1.819
      - %
      - extracted core
      - met
@@ -654,8 +654,8 @@ nothing.
    * - bright_flagged
      - at least 10
      - 83.58
-     - 51.54
-     - 91.5
+     - 51.55
+     - 91.51
      - 107.9
      - mV
      - extracted core
@@ -689,7 +689,7 @@ nothing.
      - met
    * - phase_margin_dark_mismatch
      - at least 60
-     - 74.48
+     - 74.49
      -
      -
      -
@@ -698,7 +698,7 @@ nothing.
      - met
    * - phase_margin_plain_dark_mismatch
      - at least 60
-     - 84.42
+     - 84.43
      -
      -
      -
@@ -708,7 +708,7 @@ nothing.
    * - settling_dark
      - at most 2
      - 1.518
-     - 1.872
+     - 1.869
      - 1.832
      - 1.198
      - us
@@ -725,35 +725,35 @@ nothing.
      - met
    * - first_read
      - at most 0.5
-     - 0.1647
-     - 0.2655
-     - 0.04859
-     - 0.1256
+     - 0.1644
+     - 0.2652
+     - 0.04844
+     - 0.1255
      - %
      - extracted core
      - met
    * - power_up_ready
      - at most 8
-     - 4.164
-     - 3.059
-     - 4.951
-     - 5.621
+     - 4.167
+     - 3.062
+     - 4.955
+     - 5.623
      - us
      - extracted core
      - met
    * - ndr_noise
      - at most 450
-     - 296.5
-     - 365.3
-     - 229.8
-     - 246.5
+     - 296.4
+     - 365.1
+     - 229.7
+     - 246.4
      - uV
      - extracted core
      - met
    * - conveyor_x_impedance
      - at most 1.5
      - 1.285
-     - 1.413
+     - 1.412
      - 1.401
      - 1.177
      - kohm
@@ -815,19 +815,19 @@ nothing.
      - met
    * - follower_margin
      - at least 45
-     - 51.83
-     - 53
-     - 54.13
-     - 48.68
+     - 51.81
+     - 52.98
+     - 54.11
+     - 48.65
      - deg
      - extracted core
      - met
    * - follower_margin_dark
      - at least 45
-     - 43.46
-     - 49.02
-     - 44.73
-     - 40.92
+     - 43.45
+     - 49.01
+     - 44.72
+     - 40.9
      - deg
      - extracted core
      - missed
@@ -1051,7 +1051,7 @@ Column gain spread
    The gain fixed-pattern noise over the 16 pixels is given above. The column's own gain, the mean
    over its 16 pixels, moves with the mismatch of what every row shares, chiefly the conveyor's
    mirror, and with the mean of the 16 MRDs. Over the five fixed-seed mismatch samples at tt the
-   column's mean DC gain at Z has a sigma of 0.27% of its mean (``fpn`` bench, extracted core).
+   column's mean DC gain at Z has a sigma of 0.34% of its mean (``fpn`` bench, extracted core).
 
 Output valid
    out_valid rises on the clock edge at which SHRB returns to VCM. The next stage must take OUTR

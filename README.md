@@ -28,8 +28,7 @@ held drain voltage set the gain directly.
 ## Results
 
 These figures are from `signoff run` in one CI run (`bash .ci/run` with an empty HOME, on a clean
-clone of commit 1245fdc with 8 cores). Later commits changed only documents and the open-items
-list. The column's rows simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
+clone of commit 682e248 with 8 cores). Later commits changed only documents. The column's rows simulate every leaf block (the conveyor, the amplifier, the pixel switches, the sampler and the
 level shifter) as extracted from its layout (capacitance only), and the pixel's MRD and MRS and the
 lines as schematics ("extracted core" below; the sign-off itself labels such a mixed run
 "schematic"). The references carry the noise that the datasheet states. The model rows compare the
@@ -43,60 +42,60 @@ Rows of the specification (`signoff/column.limits.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| linearity | at most 2 | 1 | 1.06 | 1.248 | 1.011 | % | extracted core | met |
+| linearity | at most 2 | 0.9999 | 1.06 | 1.248 | 1.011 | % | extracted core | met |
 | row_gain | at most 0.5 | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
-| gain_fpn | at most 2 | 0.3737 |  |  |  | % | extracted core | met |
-| settling | at most 2 | 1.479 | 1.815 | 1.81 | 1.162 | us | extracted core | met |
+| gain_fpn | at most 2 | 0.3734 |  |  |  | % | extracted core | met |
+| settling | at most 2 | 1.478 | 1.814 | 1.81 | 1.165 | us | extracted core | met |
 | phase_margin | at least 60 | 75.12 | 73.56 | 75.74 | 73.86 | deg | extracted core | met |
 | phase_margin_plain | at least 60 | 84.86 | 85.02 | 85.05 | 84.37 | deg | extracted core | met |
-| read_noise | at most 450 | 284.7 | 351.2 | 217.8 | 236.9 | uV | extracted core | met |
+| read_noise | at most 450 | 284.6 | 351.1 | 217.7 | 236.8 | uV | extracted core | met |
 | supply_current | at most 250 | 108.3 |  |  |  | uA | extracted core | met |
-| readout_typical | at most 0.5 | 0.05869 |  |  |  | % | extracted core | met |
-| readout | at most 0.5 | 0.05869 | 0.0429 | 0.006199 | 0.0604 | % | extracted core | met |
-| model | at most 1 | 0.1862 | 0.338 | 0.2327 | 0.1324 | % | model | met |
+| readout_typical | at most 0.5 | 0.0585 |  |  |  | % | extracted core | met |
+| readout | at most 0.5 | 0.0585 | 0.0429 | 0.00634 | 0.0604 | % | extracted core | met |
+| model | at most 1 | 0.1864 | 0.3387 | 0.2326 | 0.1324 | % | model | met |
 | sequencer_bench | at most 0 | 0 |  |  |  |  | RTL with model | met |
 | sequencer_reset | at most 0 | 0 |  |  |  |  | RTL | met |
 | flow_violations | at most 0 | 0 |  |  |  |  | routed layout | met |
 | flow_setup_slack | at least 0 | 27.8 |  |  |  | ns | routed layout | met |
 | flow_hold_slack | at least 0 | 0.117 |  |  |  | ns | routed layout | met |
-| read_noise_stretch | at most 300 (stretch) | 284.7 | 351.2 | 217.8 | 236.9 | uV | extracted core | missed |
+| read_noise_stretch | at most 300 (stretch) | 284.6 | 351.1 | 217.7 | 236.8 | uV | extracted core | missed |
 | row_gain_stretch | at most 0.2 (stretch) | 0.01605 | 0.04683 | 0.01267 | 0.01299 | % | extracted core | met |
 
 Rows of the project's own (`signoff/column.toml`):
 
 | Row | Limit | tt | ss_hot | ss_cold | ff_cold | Unit | From | Status |
 |---|---|---|---|---|---|---|---|---|
-| next_stage_memory | at most 0.1 | 0.003744 |  |  | 0.01745 | % | extracted core | met |
+| next_stage_memory | at most 0.1 | 0.01036 |  |  | 0.01695 | % | extracted core | met |
 | pd_disturb | at most 0.1 | 0.0011 | 0.0011 | 0.0013 | 0.0012 | % | extracted core | met |
-| ndr_exposure | at most 0.5 | 0.081 |  |  |  | % | extracted core | met |
-| ndr_pair_disturb | at most 0.1 | 0.006669 |  |  |  | % | extracted core | met |
-| ndr_reset | -10 to 10 | 0.4923 |  |  |  | % | extracted core | met |
-| model_plain | at most 1 | 0.1182 | 0.1273 | 0.1529 | 0.1523 | % | model | met |
-| model_exposure | at most 1 | 0.5364 | 0.576 | 0.3336 | 0.4473 | % | model | met |
-| ndr_exposure_model | at most 0.5 |  | 0.2474 | 0.2031 | 0.1217 | % | model | met |
-| ndr_reset_model | -10 to 10 |  | 0.2958 | 0.2524 | 0.2767 | % | model | met |
-| linearity_vrst_low | at most 2 |  |  |  | 1.82 | % | extracted core | met |
+| ndr_exposure | at most 0.5 | 0.08114 |  |  |  | % | extracted core | met |
+| ndr_pair_disturb | at most 0.1 | 0.006768 |  |  |  | % | extracted core | met |
+| ndr_reset | -10 to 10 | 0.4908 |  |  |  | % | extracted core | met |
+| model_plain | at most 1 | 0.1177 | 0.128 | 0.1528 | 0.1522 | % | model | met |
+| model_exposure | at most 1 | 0.5372 | 0.5761 | 0.3333 | 0.4469 | % | model | met |
+| ndr_exposure_model | at most 0.5 |  | 0.2476 | 0.2033 | 0.1218 | % | model | met |
+| ndr_reset_model | -10 to 10 |  | 0.2964 | 0.2526 | 0.277 | % | model | met |
+| linearity_vrst_low | at most 2 |  |  |  | 1.819 | % | extracted core | met |
 | linearity_vrst_high | at most 2 |  |  | 1.745 |  | % | extracted core | met |
-| bright_flagged | at least 10 | 83.58 | 51.54 | 91.5 | 107.9 | mV | extracted core | met |
+| bright_flagged | at least 10 | 83.58 | 51.55 | 91.51 | 107.9 | mV | extracted core | met |
 | bright_valid | at least 10 | 117.2 | 101.5 | 179 | 153 | mV | extracted core | met |
 | phase_margin_dark | at least 60 | 74.68 | 73.23 | 75.2 | 73.19 | deg | extracted core | met |
 | phase_margin_plain_dark | at least 60 | 84.53 | 84.78 | 84.64 | 83.89 | deg | extracted core | met |
-| phase_margin_dark_mismatch | at least 60 | 74.48 |  |  |  | deg | extracted core | met |
-| phase_margin_plain_dark_mismatch | at least 60 | 84.42 |  |  |  | deg | extracted core | met |
-| settling_dark | at most 2 | 1.518 | 1.872 | 1.832 | 1.198 | us | extracted core | met |
+| phase_margin_dark_mismatch | at least 60 | 74.49 |  |  |  | deg | extracted core | met |
+| phase_margin_plain_dark_mismatch | at least 60 | 84.43 |  |  |  | deg | extracted core | met |
+| settling_dark | at most 2 | 1.518 | 1.869 | 1.832 | 1.198 | us | extracted core | met |
 | settling_dark_mismatch | at most 2 | 1.524 |  |  |  | us | extracted core | met |
-| first_read | at most 0.5 | 0.1647 | 0.2655 | 0.04859 | 0.1256 | % | extracted core | met |
-| power_up_ready | at most 8 | 4.164 | 3.059 | 4.951 | 5.621 | us | extracted core | met |
-| ndr_noise | at most 450 | 296.5 | 365.3 | 229.8 | 246.5 | uV | extracted core | met |
-| conveyor_x_impedance | at most 1.5 | 1.285 | 1.413 | 1.401 | 1.177 | kohm | extracted conveyor | met |
+| first_read | at most 0.5 | 0.1644 | 0.2652 | 0.04844 | 0.1255 | % | extracted core | met |
+| power_up_ready | at most 8 | 4.167 | 3.062 | 4.955 | 5.623 | us | extracted core | met |
+| ndr_noise | at most 450 | 296.4 | 365.1 | 229.7 | 246.4 | uV | extracted core | met |
+| conveyor_x_impedance | at most 1.5 | 1.285 | 1.412 | 1.401 | 1.177 | kohm | extracted conveyor | met |
 | amplifier_margin | at least 82.5 | 86.21 | 86.51 | 86.57 | 85.77 | deg | extracted amplifier | met |
 | amplifier_unity_gain | 0.8 to 1.2 | 1.029 | 0.9145 | 0.9157 | 1.161 | MHz | extracted amplifier | met |
 | sampler_time_constant | at most 270 | 216.4 | 264 | 257 | 175.5 | ns | extracted sampler | met |
 | level_shifter_rise | at most 20 | 0.8989 | 1.732 | 1.514 | 0.5546 | ns | extracted level shifter | met |
 | level_shifter_fall | at most 20 | 2.576 | 4.46 | 3.472 | 1.681 | ns | extracted level shifter | met |
 | drain_junction_area | at least 0.1 | 0.408 | 0.408 | 0.408 | 0.408 | um2 | schematic pixel | met |
-| follower_margin | at least 45 | 51.83 | 53 | 54.13 | 48.68 | deg | extracted core | met |
-| follower_margin_dark | at least 45 | 43.46 | 49.02 | 44.73 | 40.92 | deg | extracted core | missed |
+| follower_margin | at least 45 | 51.81 | 52.98 | 54.11 | 48.65 | deg | extracted core | met |
+| follower_margin_dark | at least 45 | 43.45 | 49.01 | 44.72 | 40.9 | deg | extracted core | missed |
 
 The read noise at the crossings (`signoff/noise_crossings.toml`, extracted core, worst gate) was
 440 uV at ss_hot_bcs and 387 uV at ff_hot_3v0, against 450 uV. The drawn cells' own
@@ -107,11 +106,11 @@ of 0.80, 1.15 and 0.60 kohm, a sampler time constant at Z of 216, 264 and 176 ns
 ff_cold), and level shifter delays of at most 0.90 and 2.58 ns at tt and 1.90 and 3.59 ns with
 1.08 V of logic into 3.6 V at ss and -20 C (rise and fall). The readout's CDS results at tt were 527 mV on row 0, 526 mV on row 15 and 527 mV on row 15's
 second read. The column's mean
-gain at Z over the five fpn samples has a sigma of 0.21% of its mean. All four planted faults of
+gain at Z over the five fpn samples has a sigma of 0.34% of its mean. All four planted faults of
 the column were caught.
 
 The sample command's transistor bench gave, at tt, 0.081% of full scale for the pair against its
-photodiode, 0.0067% for the row against its unselected twin across a pair, and a follow of the
+photodiode, 0.0068% for the row against its unselected twin across a pair, and a follow of the
 reset level of 0.49% for the pair against 98.7% for the delta-reset read. The model under the
 sequencer, fitted at each corner, gave the pair 0.17, 0.25, 0.20 and 0.12% (tt, ss_hot, ss_cold,
 ff_cold) and a follow of at most 0.32%. The frame difference of two single samples 33.3 ms apart
@@ -130,37 +129,39 @@ references' part, which every column sharing them sees alike, is 64 uV there, an
 
 ### Run times
 
-The whole of `.ci/run` took 15 minutes (889 s) in that run. The column's rows took 676 s and its
-four planted faults 120 s, with up to eight runs at once on 8 cores. The drawn cells'
-configurations and the crossings' noise then ran side by side in 49 s, and the apt step, the
-tests and the layout took 43 s before. The column's runs add up to 91 CPU-minutes, and the readout,
-whose 20 MHz clock edges set its time steps, takes a fifth of them. Each run below is timed from
-the start of its log to its folder's last file.
+The whole of `.ci/run` took 19 minutes (1112 s) in that run. The column's rows took 893 s and its
+four planted faults 112 s, with up to eight runs at once on 8 cores. The drawn cells'
+configurations and the crossings' noise then ran side by side in 55 s, and the apt step, the
+tests and the layout took 51 s before. The column's runs add up to 119 CPU-minutes, and the
+readout, whose 20 MHz clock edges set its time steps, takes a fifth of them. Each run below is
+timed from the start of its log to its folder's last file.
 
-An earlier CI run of the same benches, on a clean clone of 89bc30e, took 1045 s on this machine
-with the same figures. The same `.ci/run` on a clean clone of 93a9bae, the tree before the decks'
-new step settings and the side-by-side configurations, took 1216 s here (the column's rows 965 s,
-their runs 129 CPU-minutes). The CI runs of 519985f and fa7429e took 38 and 41 minutes on an
-earlier machine, about half as fast for the same tree. At tt with up to four runs at once, a
-linearity run took 77 s with the new settings against 147 s with the old, and a bright run 45 s
-with 100 ns steps and the default trtol against 63 s (outside CI, see the design failures).
+The CI run of 1245fdc, whose netlists differ from these only in the conveyor's extracted wiring
+(the same devices and nets), took 889 s with the column's rows in 676 s and their runs in
+91 CPU-minutes, and a CI run of 7f91f43 took 936 s. Why this run took longer was not traced. The
+same `.ci/run` on a clean clone of 93a9bae, the tree before the decks' new step settings and the
+side-by-side configurations, took 1216 s (the column's rows 965 s, their runs 129 CPU-minutes).
+The CI runs of 519985f and fa7429e took 38 and 41 minutes on an earlier machine, about half as
+fast for the same tree. At tt with up to four runs at once, a linearity run took 77 s with the new
+settings against 147 s with the old, and a bright run 45 s with 100 ns steps and the default
+trtol against 63 s (outside CI, see the design failures).
 
 | Bench | Runs | Longest run | All runs |
 |---|---|---|---|
-| readout | 4 | 297 s | 1163 s |
-| linearity | 12 | 97 s | 1037 s |
-| noise | 12 | 37 s | 391 s |
-| fpn | 5 | 74 s | 348 s |
-| settle | 13 | 30 s | 343 s |
-| model_exposure | 4 | 81 s | 299 s |
-| model | 4 | 80 s | 299 s |
-| bright | 8 | 49 s | 299 s |
-| loop | 42 | 10 s | 281 s |
-| next_stage | 2 | 124 s | 237 s |
-| model_plain | 4 | 45 s | 167 s |
-| follower | 24 | 7 s | 145 s |
-| flow | 1 | 104 s | 104 s |
-| pd_disturb | 4 | 23 s | 88 s |
+| readout | 4 | 422 s | 1597 s |
+| linearity | 12 | 126 s | 1262 s |
+| noise | 12 | 51 s | 497 s |
+| fpn | 5 | 103 s | 480 s |
+| model_exposure | 4 | 118 s | 423 s |
+| model | 4 | 115 s | 420 s |
+| settle | 13 | 40 s | 415 s |
+| bright | 8 | 57 s | 379 s |
+| next_stage | 2 | 193 s | 359 s |
+| loop | 42 | 11 s | 335 s |
+| model_plain | 4 | 68 s | 228 s |
+| follower | 24 | 10 s | 162 s |
+| flow | 1 | 147 s | 147 s |
+| pd_disturb | 4 | 44 s | 142 s |
 
 ## Blocks
 
