@@ -1119,7 +1119,8 @@ Every leaf block (the conveyor, the amplifier, one pixel's select and sense swit
 and the level shifter) is drawn from the PDK's PCells by ``layout/draw.py``. Each passes DRC and LVS
 in its own sign-off configuration, and the column's benches simulate their extracted netlists
 (capacitance only). MRD with its reset switch and the lines are simulated as schematics. The
-sequencer is placed and routed by the stock OpenROAD flow on a 151 um square die.
+sequencer is placed and routed by the stock OpenROAD flow on a 151 um square die. The sizes and
+the extracted wiring below are from the cells' configurations in the CI run of 682e248.
 
 .. list-table::
    :header-rows: 1

@@ -336,9 +336,10 @@ sampler and the level shifter) from the PDK's PCells, one PCell at a time, with 
 into `build/gds/CELL.gds`. It stops at once when `PDK_ROOT` is unset or the kit's SG13_dev PCell
 library does not load. The conveyor's input unit stands in the middle of its four output units, in
 the mirror row, the cascode row and the bank of their source resistors, each with dummies at both
-ends. A 1 um substrate tie column stands beside each device of the conveyor's IREF row, whose 40 um
-fingers reach more than 20 um from the row's tie strip (the kit's rule LU.b). The amplifier's input
-pair is common-centroid, and its folding sinks and PMOS mirror are interleaved with dummies.
+ends. A 1 um substrate tie column stands beside each device of the conveyor's IREF row, whose 24.8
+and 40 um fingers reach more than 20 um from the row's tie strip (the kit's rule LU.b). The
+amplifier's input pair is common-centroid, and its folding sinks and PMOS mirror are interleaved
+with dummies.
 
 Each sample cap of the sampler is two 49.835 um MIM units, and the four units are crossed, so both
 caps share one centroid, with a dummy column at each end tied to VSS. The reset path is the signal
@@ -349,7 +350,9 @@ series between two dummies. The level shifter is one cell, placed 37 times in th
 input inverter in thin-oxide rows on VDDL.
 
 `layout/plot.py` draws the pictures in `doc/`. The schematics carry no estimated wire loads, because
-the column's benches simulate the extracted netlists.
+the column's benches simulate the extracted netlists. The sizes are the bounding boxes of the
+layouts and the wiring is the extracted capacitance that each cell's configuration gave in the CI
+run of 682e248.
 
 | Cell | Size | Extracted wiring | Picture |
 |---|---|---|---|
