@@ -7,11 +7,14 @@ its current is linear in the photodiode voltage with a gain that the held drain 
 conveyor copies the pixel current to a resistor load, and two bottom-plate samples give correlated
 double sampling (CDS). A 20 MHz sequencer orders reset, select, feedback enable and the two samples.
 
+The figures in this list are from the CI run of 682e248 (see Electrical characteristics), except
+those of ``make mode-noise``, a record made outside CI.
+
 - 16 rows, a 1 V photodiode window and 0.64 to 1.09 V of CDS output for full scale over the corners
 - transfer curve within 1.3% of full scale of its best-fit line, rows within 0.05% of each other in gain
 - read noise at most 351 uV rms referred to the photodiode after CDS over the four corners (440 uV
   at the worst crossing) with the references' stated noise, estimated from .noise, and 349 to
-  459 uV of photodiode reset noise on top
+  459 uV of photodiode reset noise on top (``make mode-noise``)
 - a non-destructive sample command, whose frame difference carries no reset noise: 297 uV at tt
   against 491 uV for a delta-reset read with both resets, and 162 uV with four samples at each end
   (estimates from .noise, ``make mode-noise``)
@@ -38,10 +41,11 @@ pixel's drain at VREF through the sense switch, and with FB_EN low it holds the 
 there (plain conveyor). The conveyor's offset therefore stays inside the loop, and its accuracy lies
 in the current copy from X to Z.
 
-Z carries four times the X current, from four output units of the conveyor's mirror, into a
-25 kohm rppd load, and each sample cap is 7.4 pF. This halves the mirror's output noise and
-quarters the load's against the signal, for about 36 uA more supply current at tt (108 uA against
-72 uA with a single output unit).
+Z carries four times the X current, from four output units of the conveyor's mirror, into a 25 kohm
+rppd load, and each sample cap is 7.4 pF. This halves the mirror's output noise and quarters the
+load's against the signal, for about 36 uA more supply current at tt (108 uA in the CI run of
+682e248, against 72 uA with a single output unit, from an earlier run that the project did not
+record).
 
 Pins
 ----
@@ -1026,26 +1030,26 @@ Reset noise and the sample command's noise
 Exposure and the select kick
    Selecting a row lifts its drain from 0 V to the held voltage, and MRD's channel charge couples
    part of that step into the floating photodiode. Deselecting takes it back. The coupled share
-   falls with the gate, from 0.303 at the top of the window to 0.283 in the middle and 0.218 at the
-   bottom (tt, ``model`` bench's path deck), so after an exposure the select no longer cancels the
-   deselect that followed the reset. A full-scale exposure reads about 34 mV of gate less than it
-   integrated. The linearity row refers the CDS result to the photodiode's voltage, which holds
-   this step. Referred to the exposure, the model's frames give a worst deviation from the best-fit
-   line of 1.0 to 1.04% of full scale over six exposures at the four corners (``make records``,
-   model). The step is the same on every row, so a flat-field gain calibration absorbs its gain
-   part. The model is held to the transistors in this case by the ``model_exposure`` row, which
-   reads row 15 after a dark exposure and two lit ones (about 0.45 and 0.9 V) with the photodiode
-   floating, and compares the lit results less the dark one. The same row reads an exposure under
-   light that stays on through the read (about 0.1 V/us), whose reset sample falls by 0.21 V at tt,
-   and compares it with the model run in time with the read's timing at the rate that the
-   photodiode showed.
+   falls with the gate, from 0.304 at the top of the window to 0.283 in the middle and 0.219 at the
+   bottom (tt, ``model`` bench's path deck, CI run of 682e248), so after an exposure the select no
+   longer cancels the deselect that followed the reset. A full-scale exposure reads about 34 mV of
+   gate less than it integrated. The linearity row refers the CDS result to the photodiode's
+   voltage, which holds this step. Referred to the exposure, the model's frames give a worst
+   deviation from the best-fit line of 1.0 to 1.04% of full scale over six exposures at the four
+   corners (``make records``, model). The step is the same on every row, so a flat-field gain
+   calibration absorbs its gain part. The model is held to the transistors in this case by the
+   ``model_exposure`` row, which reads row 15 after a dark exposure and two lit ones (about 0.45 and
+   0.9 V) with the photodiode floating, and compares the lit results less the dark one. The same row
+   reads an exposure under light that stays on through the read (about 0.1 V/us), whose reset sample
+   falls by 0.21 V at tt, and compares it with the model run in time with the read's timing at the
+   rate that the photodiode showed.
 
 Change of fb_mode
    Within one mode the select kick cancels. When fb_mode changes between frames, each row was last
    reset with its drain at the other mode's level, so the first read of each row after the change
    keeps part of the kick. On row 15 at tt this is about 1.3% of full scale (the sequencer bench's
-   marked reads, model). Reset every row once in the new mode, or discard the first frame, before
-   reading after a change of fb_mode.
+   marked reads, model, CI run of 682e248). Reset every row once in the new mode, or discard the
+   first frame, before reading after a change of fb_mode.
 
 Column gain spread
    The gain fixed-pattern noise over the 16 pixels is given above. The column's own gain, the mean

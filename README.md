@@ -194,7 +194,8 @@ shunt keeps conducting with the pixel off or no row selected. A 750 ohm rppd bet
 and the port X keeps the column line's capacitance out of the follower's own loop. The output gates
 and a 0.95 pF cap on the mirror's diode node put the mirror pole near 1 MHz, which keeps the
 follower's noise above the drain loop's bandwidth out of Z. The sampler's 7.4 pF caps set a time
-constant at Z of 217 ns at tt and 263 ns at ss_hot, which buys read noise with settling margin.
+constant at Z of 216 ns at tt and 264 ns at ss_hot (`sampler_time_constant`, CI run of 682e248),
+which buys read noise with settling margin.
 
 ## Sequence
 
@@ -214,13 +215,14 @@ Selecting a row lifts its drain from 0 V to VREF, and MRD's channel couples abou
 step into PD. Deselecting takes it back. Every reset therefore ends with the row selected and the
 drain held at VREF, and a reset command uses the read's own timing from SEL to the end of RST, so
 the step cancels for a dark pixel between the deselect that starts an exposure and the select that
-reads it. The coupled share falls with the gate (0.303 at the top of the window, 0.218 at the
-bottom, tt), so a full-scale exposure keeps about 34 mV of it. The datasheet gives the
-exposure-referred transfer that follows, from the model. With fb_mode low, FB_EN never rises and the
-column is a plain conveyor whose X end, not the drain, is held at VREF. A change of fb_mode between
-frames leaves part of the step in the first read of each row (about 1.3% of full scale on row 15 at
-tt). The sequencer bench marks those reads and holds each one to the kick that the model predicts,
-within 0.1% of full scale, and the datasheet states the case.
+reads it. The coupled share falls with the gate (0.304 at the top of the window, 0.219 at the
+bottom, tt, the `model` bench's path deck in the CI run of 682e248), so a full-scale exposure keeps
+about 34 mV of it. The datasheet gives the exposure-referred transfer that follows, from the model.
+With fb_mode low, FB_EN never rises and the column is a plain conveyor whose X end, not the drain,
+is held at VREF. A change of fb_mode between frames leaves part of the step in the first read of
+each row (about 1.3% of full scale on row 15 at tt, the sequencer bench's marked reads in the CI run
+of 682e248). The sequencer bench marks those reads and holds each one to the kick that the model
+predicts, within 0.1% of full scale, and the datasheet states the case.
 
 rst_n is asserted asynchronously and released through two flip-flops on clk. busy is high while
 rst_n is low and for those two clocks, and a start while busy is ignored. op = 11 is no command: a
